@@ -1,0 +1,27 @@
+lna noise figure from 5.15 to 5.85 GHz
+.include ../ip/lna.sp
+.include supply.sp
+.include iref_source.sp
+.include mixer_input.sp
+
+vsupply supply 0 {vdd}
+xfeed supply vdd supply_feed
+xreference iref supply 0 iref_source
+vpd pd_source 0 0
+rpd pd_source pd 1k
+
+* source at 290 K whatever the corner, load noiseless
+* ngspice 45 takes a resistor's temp as an offset from 300.15 K in .noise: temp=-10.15 is 290 K
+vsource source 0 dc 0 ac 1
+rsource source rf_in 50 temp=-10.15
+xdut rf_in rf_out vdd 0 iref pd lna
+xmixer rf_out vdd 0 mixer_input
+rload rf_out 0 50 noisy=0
+
+.control
+set num_threads=1
+noise v(rf_out) vsource lin 71 5.15e9 5.85e9
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

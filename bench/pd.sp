@@ -1,0 +1,31 @@
+lna current in power-down with the reference running
+.include ../ip/lna.sp
+.include supply.sp
+.include iref_source.sp
+.include mixer_input.sp
+
+vsupply supply 0 pwl(0 0 5n {vdd})
+xfeed supply vdd supply_feed
+vbench bench 0 pwl(0 0 5n {vdd})
+xreference reference bench 0 iref_source
+viref reference iref 0
+vpd pd_source 0 pwl(0 0 5n {vdd})
+rpd pd_source pd 1k
+
+rsource rf_in 0 50
+xdut rf_in rf_out vdd 0 iref pd lna
+xmixer rf_out vdd 0 mixer_input
+rload rf_out 0 50
+
+.control
+set num_threads=1
+save i(vsupply) i(viref)
+tran 0.1n 400n
+meas tran supply_avg avg i(vsupply) from=300n to=400n
+meas tran iref_avg avg i(viref) from=300n to=400n
+let off_current = -supply_avg + iref_avg
+echo "pd_current_ua = $&(off_current*1e6)"
+echo "pd_supply_ua = $&(-supply_avg*1e6)"
+echo "pd_iref_ua = $&(iref_avg*1e6)"
+.endc
+.end

@@ -1,0 +1,34 @@
+lna supply power with the amplifier on
+.include ../ip/lna.sp
+.include supply.sp
+.include iref_source.sp
+.include mixer_input.sp
+
+vsupply supply 0 pwl(0 0 5n {vdd})
+xfeed supply vdd supply_feed
+vbench bench 0 pwl(0 0 5n {vdd})
+xreference reference bench 0 iref_source
+viref reference iref 0
+vpd pd_source 0 0
+rpd pd_source pd 1k
+
+rsource rf_in 0 50
+xdut rf_in rf_out vdd 0 iref pd lna
+xmixer rf_out vdd 0 mixer_input
+rload rf_out 0 50
+
+.csparam supply_volts = {vdd}
+
+.control
+set num_threads=1
+save i(vsupply) i(viref)
+tran 0.1n 200n
+meas tran supply_avg avg i(vsupply) from=150n to=200n
+meas tran iref_avg avg i(viref) from=150n to=200n
+let on_current = -supply_avg + iref_avg
+let power = supply_volts * on_current * 1e3
+echo "power_mw = $&power"
+echo "supply_ma = $&(-supply_avg*1e3)"
+echo "iref_ua = $&(iref_avg*1e6)"
+.endc
+.end

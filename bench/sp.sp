@@ -1,0 +1,25 @@
+lna s-parameters from 0.1 to 20 GHz
+.include ../ip/lna.sp
+.include supply.sp
+.include iref_source.sp
+.include mixer_input.sp
+
+vsupply supply 0 {vdd}
+xfeed supply vdd supply_feed
+xreference iref supply 0 iref_source
+vpd pd_source 0 0
+rpd pd_source pd 1k
+
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+xdut rf_in rf_out vdd 0 iref pd lna
+xmixer rf_out vdd 0 mixer_input
+vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+save none
+sp lin 1991 0.1e9 20e9
+let Rbase = 50
+wrs2p lna.s2p
+.endc
+.end

@@ -1,0 +1,22 @@
+.include lna_stage1.sp
+.include lna_stage2.sp
+.include lna_bias.sp
+
+.subckt lna_core lg1 s1 d1 lg2a lg2b d2 out vdd vss iref pd
+xstage1 lg1 s1 d1 vb1 pd vss lna_stage1
+xstage2 d1 lg2a lg2b d2 out vb2 pd vss lna_stage2
+xbias iref pd vb1 vb2 vdd vss lna_bias
+
+* damped supply decoupling
+* 40 pF in series with about 1.2 ohm of rsil holds the 0.5 nH and 1 ohm feed to a q below 2
+xdecouple_1 vdd decouple_1 cap_cmim w=58u l=58u
+xdecouple_2 vdd decouple_1 cap_cmim w=58u l=58u
+xdecouple_3 vdd decouple_1 cap_cmim w=58u l=58u
+xdecouple_4 vdd decouple_1 cap_cmim w=58u l=58u
+xdecouple_5 vdd decouple_2 cap_cmim w=58u l=58u
+xdecouple_6 vdd decouple_2 cap_cmim w=58u l=58u
+xdecouple_7 vdd decouple_2 cap_cmim w=58u l=58u
+xdecouple_8 vdd decouple_2 cap_cmim w=58u l=58u
+xdamp_1 decouple_1 vss vss rsil w=10u l=2u
+xdamp_2 decouple_2 vss vss rsil w=10u l=2u
+.ends lna_core

@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""Noise figure from the input-referred noise table of the noise bench."""
+import argparse
+import sys
+
+import numpy as np
+
+from reading import MeasureError, read_table, run_file
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+def noise_figure_db(inoise, source_ohm):
+    """inoise is the input-referred noise voltage density, the source resistor at 290 K included."""
+    return 10 * np.log10(inoise**2 / (4 * BOLTZMANN * T0 * source_ohm))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--file", help="noise table (default: noise.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--start", type=float, default=5.15e9)
+    parser.add_argument("--stop", type=float, default=5.85e9)
+    parser.add_argument("--points", type=int, default=71)
+    parser.add_argument("--source-ohm", type=float, default=50.0)
+    args = parser.parse_args(argv)
+    try:
+        path = run_file(args.file, "noise.txt")
+        table = read_table(path, 2, args.start, args.stop, args.points)
+        if np.any(table[:, 1] <= 0):
+            raise MeasureError(f"{path}: noise density is not positive")
+        nf = noise_figure_db(table[:, 1], args.source_ohm)
+    except MeasureError as error:
+        print(f"noise_figure: {error}", file=sys.stderr)
+        return 1
+    worst = int(np.argmax(nf))
+    print(f"nf_max_db = {nf[worst]:.6g}")
+    print(f"nf_max_ghz = {table[worst, 0] / 1e9:.6g}")
+    print(f"nf_mid_db = {float(np.interp(5.5e9, table[:, 0], nf)):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

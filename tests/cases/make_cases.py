@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Write the typed-in measurement cases of tests/cases.
+
+The asymmetric, non-reciprocal two-port has S11 = 0.3, S22 = 0.6, S21 = 4 and S12 = 0.02 at every
+point, so K = 3.5 and |Delta| = 0.10. The two variants dip in the band and at the sweep ends with
+unequal values, once with the worse dip first and once with it last.
+"""
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+FREQ = np.linspace(0.1e9, 20e9, 200)
+FIRST_IN_BAND = int(np.argmax(FREQ >= 5.15e9))
+LAST_IN_BAND = int(np.nonzero(FREQ <= 5.85e9)[0][-1])
+
+
+def base():
+    s = np.zeros((len(FREQ), 2, 2))
+    s[:, 0, 0] = 0.3
+    s[:, 1, 1] = 0.6
+    s[:, 1, 0] = 4.0
+    s[:, 0, 1] = 0.02
+    return s
+
+
+def dips(s, worse, better):
+    s[worse, 1, 0], s[better, 1, 0] = 3.0, 3.5
+    s[worse, 0, 0], s[better, 0, 0] = 0.5, 0.4
+    return s
+
+
+def ends(s, worse, better):
+    s[worse, 0, 1], s[better, 0, 1] = -0.04, -0.03
+    return s
+
+
+def write_touchstone(name, s):
+    lines = [f"! written by tests/cases/make_cases.py", "# Hz S RI R 50"]
+    for freq, matrix in zip(FREQ, s):
+        pairs = [matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1]]
+        lines.append(f"{freq:.6e} " + " ".join(f"{value:.6e} 0.000000e+00" for value in pairs))
+    with open(os.path.join(HERE, name), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def write_noise(name, nf_db):
+    freq = np.linspace(5.15e9, 5.85e9, 71)
+    density = np.sqrt(4 * 1.380649e-23 * 290 * 50 * 10 ** (nf_db / 10))
+    with open(os.path.join(HERE, name), "w") as handle:
+        for point, value in zip(freq, density):
+            handle.write(f" {point:.8e}  {value:.8e} \n")
+
+
+def main():
+    write_touchstone("asymmetric.s2p", base())
+    write_touchstone("asymmetric_worst_first.s2p", ends(dips(base(), FIRST_IN_BAND, LAST_IN_BAND), 0, -1))
+    write_touchstone("asymmetric_worst_last.s2p", ends(dips(base(), LAST_IN_BAND, FIRST_IN_BAND), -1, 0))
+
+    flat = np.full(71, 2.0)
+    first, last = flat.copy(), flat.copy()
+    first[0], first[-1] = 3.0, 2.5
+    last[0], last[-1] = 2.5, 3.0
+    write_noise("noise_worst_first.txt", first)
+    write_noise("noise_worst_last.txt", last)
+
+
+if __name__ == "__main__":
+    main()
