@@ -23,15 +23,16 @@ rpd pd_source pd 1k
 vsource source 0 sin(0 {vtone} {ftone})
 rsource source rf_in 50
 xdut rf_in rf_out vdd 0 iref pd lna
-xmixer rf_out vdd 0 mixer_input
+xmixer rf_out bench 0 mixer_input
 rload rf_out 0 50
 
 .control
 set num_threads=1
 save v(rf_out) i(vsupply)
 * 55 cycles of 5.5 GHz are exactly 10 ns
-tran 2p 70n
-meas tran supply_on avg i(vsupply) from=60n to=70n
+tran 5p 120n
+meas tran supply_on avg i(vsupply) from=110n to=120n
+let supply_current = -supply_on * 1e3
 let threshold = 0.98 * supply_on
 meas tran settled when i(vsupply)=$&threshold cross=last
 let wake = (settled - trelease) * 1e9
@@ -39,13 +40,13 @@ echo "wake_ns = $&wake"
 
 * tone amplitude by a dft over the window
 linearize v(rf_out)
-let inside = time ge 60e-9
+let inside = time ge 110e-9
 let phase = 2 * pi * ftone * time
 let in_phase = 2 * mean(v(rf_out) * cos(phase) * inside) / mean(inside)
 let quadrature = 2 * mean(v(rf_out) * sin(phase) * inside) / mean(inside)
 let amplitude = sqrt(in_phase^2 + quadrature^2)
 let gain = 20 * log10(2 * amplitude / vtone)
 echo "gain_db = $&gain"
-echo "supply_on_ma = $&(-supply_on*1e3)"
+echo "supply_on_ma = $&supply_current"
 .endc
 .end

@@ -15,13 +15,33 @@ rpd pd_source pd 1k
 vsource source 0 dc 0 ac 1
 rsource source rf_in 50 temp=-10.15
 xdut rf_in rf_out vdd 0 iref pd lna
-xmixer rf_out vdd 0 mixer_input
+xmixer rf_out supply 0 mixer_input
 rload rf_out 0 50 noisy=0
+
+* rppd noise probe
+* rppd is an osdi r3_cmc device, and its thermal noise must show in .noise
+* compared at 1 MHz with a plain resistor of the same value, set once the operating point is known
+iprobe 0 probe dc 1u ac 1
+xprobe probe 0 0 rppd w=0.5u l=20u
+ireference 0 reference dc 1u ac 1
+rreference reference 0 1k
 
 .control
 set num_threads=1
 noise v(rf_out) vsource lin 71 5.15e9 5.85e9
 setplot noise1
 wrdata noise.txt inoise_spectrum
+
+op
+let probe_ohm = v(probe) / 1u
+alter rreference = $&probe_ohm
+noise v(probe) iprobe lin 2 1e6 2e6
+setplot noise3
+let probe_noise = onoise_spectrum[0]
+noise v(reference) ireference lin 2 1e6 2e6
+setplot noise5
+let ratio = (noise3.probe_noise / onoise_spectrum[0])^2
+echo "rppd_noise_ratio = $&ratio"
+echo "rppd_ohm = $&op2.probe_ohm"
 .endc
 .end

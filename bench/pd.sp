@@ -14,7 +14,7 @@ rpd pd_source pd 1k
 
 rsource rf_in 0 50
 xdut rf_in rf_out vdd 0 iref pd lna
-xmixer rf_out vdd 0 mixer_input
+xmixer rf_out bench 0 mixer_input
 rload rf_out 0 50
 
 .control
@@ -23,9 +23,11 @@ save i(vsupply) i(viref)
 tran 0.1n 400n
 meas tran supply_avg avg i(vsupply) from=300n to=400n
 meas tran iref_avg avg i(viref) from=300n to=400n
-let off_current = -supply_avg + iref_avg
-echo "pd_current_ua = $&(off_current*1e6)"
-echo "pd_supply_ua = $&(-supply_avg*1e6)"
-echo "pd_iref_ua = $&(iref_avg*1e6)"
+let pd_current = (iref_avg - supply_avg) * 1e6
+let pd_supply = -supply_avg * 1e6
+let pd_iref = iref_avg * 1e6
+echo "pd_current_ua = $&pd_current"
+echo "pd_supply_ua = $&pd_supply"
+echo "pd_iref_ua = $&pd_iref"
 .endc
 .end

@@ -14,7 +14,7 @@ rpd pd_source pd 1k
 
 rsource rf_in 0 50
 xdut rf_in rf_out vdd 0 iref pd lna
-xmixer rf_out vdd 0 mixer_input
+xmixer rf_out bench 0 mixer_input
 rload rf_out 0 50
 
 .csparam supply_volts = {vdd}
@@ -25,10 +25,11 @@ save i(vsupply) i(viref)
 tran 0.1n 200n
 meas tran supply_avg avg i(vsupply) from=150n to=200n
 meas tran iref_avg avg i(viref) from=150n to=200n
-let on_current = -supply_avg + iref_avg
-let power = supply_volts * on_current * 1e3
+let power = supply_volts * (iref_avg - supply_avg) * 1e3
+let supply_current = -supply_avg * 1e3
+let iref_current = iref_avg * 1e6
 echo "power_mw = $&power"
-echo "supply_ma = $&(-supply_avg*1e3)"
-echo "iref_ua = $&(iref_avg*1e6)"
+echo "supply_ma = $&supply_current"
+echo "iref_ua = $&iref_current"
 .endc
 .end

@@ -12,12 +12,11 @@ rpd pd_source pd 1k
 
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 xdut rf_in rf_out vdd 0 iref pd lna
-xmixer rf_out vdd 0 mixer_input
+xmixer rf_out supply 0 mixer_input
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
-save none
 sp lin 1991 0.1e9 20e9
 let Rbase = 50
 wrs2p lna.s2p

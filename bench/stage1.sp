@@ -1,0 +1,41 @@
+lna stage-1 input resistance from 0.1 to 20 GHz
+.include ../ip/lna_core.sp
+.include ../ip/lna_core_wires.sp
+.include ../ip/coil.sp
+.include ../ip/rf_pad.sp
+.include supply.sp
+.include iref_source.sp
+.include mixer_input.sp
+
+vsupply supply 0 {vdd}
+xfeed supply vdd supply_feed
+xreference iref supply 0 iref_source
+vpd pd_source 0 0
+rpd pd_source pd 1k
+
+* the lna without its input pad and lg1, probed at the core's lg1 port
+* cin alone, with 55 mohm of series resistance, stands between lg1 and the gate of m1
+xls1 s1 0 0 coil l=0.53n
+xld1 vdd1 d1 0 coil l=1.26n
+xlg2 lg2a lg2b 0 coil l=2.28n
+xld2 vdd d2 0 coil l=1.37n
+xcore lg1 s1 d1 lg2a lg2b d2 rf_out vdd vdd1 0 iref pd lna_core
+xwires lg1 s1 d1 lg2a lg2b d2 rf_out 0 lna_core_wires
+xpad_out rf_out vdd 0 rf_pad
+xmixer rf_out supply 0 mixer_input
+rload rf_out 0 50
+
+iprobe 0 lg1 dc 0 ac 1
+rdc lg1 0 1g
+
+.control
+set num_threads=1
+save lg1
+ac dec 200 0.1e9 20e9
+let resistance = real(v(lg1))
+meas ac input_resistance_min_ohm min resistance
+let lowest = resistance le input_resistance_min_ohm + abs(input_resistance_min_ohm) * 1e-6 + 1e-9
+let ghz = mean(real(frequency) * lowest) / mean(lowest) / 1e9
+echo "input_resistance_min_ghz = $&ghz"
+.endc
+.end
