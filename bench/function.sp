@@ -37,6 +37,7 @@ let threshold = 0.98 * supply_on
 meas tran settled when i(vsupply)=$&threshold cross=last
 let wake = (settled - trelease) * 1e9
 echo "wake_ns = $&wake"
+echo "supply_on_ma = $&supply_current"
 
 * tone amplitude by a dft over the window
 linearize v(rf_out)
@@ -47,6 +48,5 @@ let quadrature = 2 * mean(v(rf_out) * sin(phase) * inside) / mean(inside)
 let amplitude = sqrt(in_phase^2 + quadrature^2)
 let gain = 20 * log10(2 * amplitude / vtone)
 echo "gain_db = $&gain"
-echo "supply_on_ma = $&supply_current"
 .endc
 .end
