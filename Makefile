@@ -17,7 +17,10 @@ signoff:
 
 sim:
 	for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	done
+	for bench in $(BENCHES); do \
+	  echo; echo "$$bench"; cat build/signoff/lna.sim.$$bench/spec/table.md || exit 1; \
 	done
 
 stage1:

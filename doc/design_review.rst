@@ -53,9 +53,11 @@ and the test or run that covers it in this project. A row that names a later par
      - At a fixed current gm/ID follows temperature and the wcs capacitors are 10% high, so S21 loses 4
        to 5 dB at slow_hot, and P1dB at fast_cold sits inside the fit's error of its limit.
      - high
-     - Typical S21 target of 17 dB. P1dB budgeted at fast_cold. M2 moved toward gm/ID 8 to 10 S/A.
-     - sp at slow_hot and fast_cold during the first cut (design notes). The model's P1dB at
-       fast_cold comes with the Verilog-A model.
+     - Typical S21 target of 17 dB. P1dB budgeted at fast_cold. The plan moved M2 toward gm/ID 8 to
+       10 S/A, but the first cut runs M2 at 6.5 S/A, because stage 2 needs the higher gm/Cgd to be
+       stable (design notes).
+     - sp at slow_hot and fast_cold during the first cut, recorded in the design notes (S21 of 16.0
+       and 19.5 dB). The model's P1dB at fast_cold comes with the Verilog-A model.
    * - R6
      - The diodes sit at Vds near 0.45 V and the stages near 1.2 V, so channel-length modulation raises
        the stage currents 20 to 30% over the finger ratio, and per-instance length mismatch gives a
@@ -63,8 +65,8 @@ and the test or run that covers it in this project. A row that names a later par
      - high
      - The ratio is set from one finger's current at Vds = vdd. Each reference diode has at least four
        separate instances. Power is budgeted as the mean plus 2 sigma of 30 samples.
-     - The bias bench prints one finger's current at Vds = Vgs and at vdd. The power and
-       power_mismatch rows.
+     - ``make gmid`` prints one finger's current at Vds = Vgs and at vdd. The bias bench prints the
+       stage currents it sets. The power and power_mismatch rows.
    * - R7
      - A reciprocal, flat attenuator gives the same K and Delta with its ports swapped, every point is
        the worst, and a file cut at a line boundary still loads with fewer points.
