@@ -2,7 +2,7 @@ CONFIG := signoff/lna.toml
 BENCHES := sp noise power pd function
 CORNER ?= typical
 
-.PHONY: check test signoff sim stage1 gmid cases fingers clean
+.PHONY: check test signoff sim stage1 decoupling gmid cases fingers clean
 
 check: test signoff
 
@@ -27,6 +27,9 @@ stage1:
 	for corner in fast_cold slow_cold; do \
 	  signoff sim $(CONFIG) stage1 --corner $$corner || exit 1; \
 	done
+
+decoupling:
+	signoff sim $(CONFIG) decoupling --corner $(CORNER)
 
 gmid:
 	python3 design/gmid.py

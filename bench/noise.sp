@@ -37,11 +37,13 @@ let probe_ohm = v(probe) / 1u
 alter rreference = $&probe_ohm
 noise v(probe) iprobe lin 2 1e6 2e6
 setplot noise3
-let probe_noise = onoise_spectrum[0]
+let probe_noise = onoise_spectrum
 noise v(reference) ireference lin 2 1e6 2e6
 setplot noise5
-let ratio = (noise3.probe_noise / onoise_spectrum[0])^2
-echo "rppd_noise_ratio = $&ratio"
+let ratio = (noise3.probe_noise / onoise_spectrum)^2
+wrdata rppd_noise.txt ratio
+let first = ratio[0]
+echo "rppd_noise_ratio = $&first"
 echo "rppd_ohm = $&op2.probe_ohm"
 .endc
 .end

@@ -117,6 +117,14 @@ S21 falls 1.9 dB from typical to slow_hot and rises 1.6 dB at fast_cold. abs(Del
 0.1 GHz, where the DC blocks make both ports reflect almost fully, and stays below 0.99 at every
 corner.
 
+Supply decoupling
+-----------------
+
+The core holds 40 pF of cap_cmim in two groups, each in series with 2.3 ohm of rsil, so that the
+bench's supply feed of 1 ohm and 0.5 nH resonates damped. The supply impedance at the chip peaks
+at 4.7 ohm at 1.05 GHz with a Q of 1.25 from its half-power bandwidth (decoupling bench, typical).
+The vdd1 filter's 10 pF sits behind 12 ohm and does not change the peak.
+
 Simulator traps met
 -------------------
 

@@ -76,3 +76,24 @@ def test_missing_file_fails(tmp_path):
     result = run_script("noise_figure.py", "--file", str(tmp_path / "absent.txt"))
     assert result.returncode != 0
     assert "no such file" in result.stderr
+
+
+def resistor_check(name):
+    table = os.path.join(CASES, "noise_worst_first.txt")
+    return run_script("noise_figure.py", "--file", table, "--resistor-file", os.path.join(CASES, name))
+
+
+def test_resistor_noise_present():
+    result = resistor_check("rppd_noise_thermal.txt")
+    assert result.returncode == 0, result.stderr
+
+
+def test_silent_resistor_fails():
+    result = resistor_check("rppd_noise_silent.txt")
+    assert result.returncode != 0
+    assert "misses resistor noise" in result.stderr
+
+
+def test_missing_resistor_table_fails():
+    result = resistor_check("no_such_table.txt")
+    assert result.returncode != 0

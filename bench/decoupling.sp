@@ -1,0 +1,36 @@
+lna supply impedance at the chip with the supply feed
+.include ../ip/lna.sp
+.include supply.sp
+.include iref_source.sp
+.include mixer_input.sp
+
+vsupply supply 0 {vdd}
+xfeed supply vdd supply_feed
+xreference iref supply 0 iref_source
+vpd pd_source 0 0
+rpd pd_source pd 1k
+
+rsource rf_in 0 50
+xdut rf_in rf_out vdd 0 iref pd lna
+xmixer rf_out supply 0 mixer_input
+rload rf_out 0 50
+
+iprobe 0 vdd dc 0 ac 1
+
+.control
+set num_threads=1
+save vdd
+ac dec 400 0.1e9 10e9
+let impedance = mag(v(vdd))
+meas ac supply_peak_ohm max impedance
+let half_power = supply_peak_ohm / sqrt(2)
+meas ac lower when impedance=$&half_power rise=1
+meas ac upper when impedance=$&half_power fall=1
+let peak = impedance ge supply_peak_ohm - 1e-9
+let centre = mean(real(frequency) * peak) / mean(peak)
+let q = centre / (upper - lower)
+let ghz = centre / 1e9
+echo "supply_peak_ghz = $&ghz"
+echo "supply_q = $&q"
+.endc
+.end
