@@ -42,8 +42,9 @@ Cause: the RF current of stage 2 flows in the supply feed and in the damped deco
 interstage.
 
 Fix: Ld1 returns to its own node vdd1, fed from vdd through 12 ohm of rsil and held by 10 pF of
-cap_cmim. The core gains the port vdd1. K came back to 1.39, and the filter drops 75 mV at the
-stage-1 current.
+cap_cmim. The core gains the port vdd1. On the same values the filter brought K to 1.77 in a design
+run, and on the final values K is 1.39 at typical (sp, typical). The filter drops about 70 mV at
+the stage-1 current of 5.6 mA.
 
 Real part at the gate of M1 below the band
 ------------------------------------------
@@ -123,7 +124,6 @@ Supply decoupling
 The core holds 40 pF of cap_cmim in two groups, each in series with 2.3 ohm of rsil, so that the
 bench's supply feed of 1 ohm and 0.5 nH resonates damped. The supply impedance at the chip peaks
 at 4.7 ohm at 1.05 GHz with a Q of 1.25 from its half-power bandwidth (decoupling bench, typical).
-The vdd1 filter's 10 pF sits behind 12 ohm and does not change the peak.
 
 Simulator traps met
 -------------------

@@ -22,7 +22,7 @@ xdamp_2 decouple_2 vss vss rsil w=10u l=2u
 
 * stage-1 supply filter
 * ld1 returns to vdd1, so that stage 2's rf current in the shared supply impedance does not reach d1.
-* without it rollett k fell to 0.90 at 4.7 GHz. 12 ohm drops 75 mV at 6 mA
+* without it rollett k fell to 0.90 at 4.7 GHz. 12 ohm drops about 70 mV at 5.6 mA
 xfilter vdd vdd1 vss rsil w=10u l=16u
 xfilter_cap vdd1 vss cap_cmim w=81.65u l=81.65u
 .ends lna_core
