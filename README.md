@@ -95,8 +95,9 @@ to 20 GHz at fast_cold and slow_cold, and `make decoupling` the peak and Q of th
 at the chip with the bench's supply feed of 1 ohm and 0.5 nH.
 
 The test command is `.ci/run`. It installs the Python packages of requirements.txt, checks for
-ngspice, signoff and make, prints signoff/pending and runs `make check`. On 8 cores the whole
-`signoff run` took 3 min 40 s and the pytest suite 7 s.
+ngspice, signoff and make, prints signoff/pending and runs `make check`. On a clean clone with an empty HOME and 8 cores
+the whole of `.ci/run` took 4 min 1 s, of which the pytest suite took 7.5 s. The function bench
+is the longest single run, about 200 s a corner.
 
 ## Tools
 
