@@ -1,8 +1,5 @@
 lna stage-1 input resistance from 0.1 to 20 GHz
-.include ../ip/lna_core.sp
-.include ../ip/lna_core_wires.sp
-.include ../ip/coil.sp
-.include ../ip/rf_pad.sp
+.include ../ip/lna.sp
 .include supply.sp
 .include iref_source.sp
 .include mixer_input.sp
@@ -15,10 +12,10 @@ rpd pd_source pd 1k
 
 * the lna without its input pad and lg1, probed at the core's lg1 port
 * cin alone, with 55 mohm of series resistance, stands between lg1 and the gate of m1
-xls1 s1 0 0 coil l=0.53n
-xld1 vdd1 d1 0 coil l=1.26n
-xlg2 lg2a lg2b 0 coil l=2.28n
-xld2 vdd d2 0 coil l=1.37n
+xls1 s1 0 0 coil l={ls1_inductance}
+xld1 vdd1 d1 0 coil l={ld1_inductance}
+xlg2 lg2a lg2b 0 coil l={lg2_inductance}
+xld2 vdd d2 0 coil l={ld2_inductance}
 xcore lg1 s1 d1 lg2a lg2b d2 rf_out vdd vdd1 0 iref pd lna_core
 xwires lg1 s1 d1 lg2a lg2b d2 rf_out 0 lna_core_wires
 xpad_out rf_out vdd 0 rf_pad

@@ -58,6 +58,14 @@ with 1.8 pF). The lowest real part at the stage-1 input is 5.78 ohm at 4.08 GHz 
 stage1``). The real part stays positive from 0.1 to 20 GHz, but the 10 ohm target at fast_cold is
 not reached. Rollett K holds above 1 at every corner.
 
+Narrower fingers
+----------------
+
+To halve the diode currents, M1 was tried as 134 fingers of 2 um and M2 as 60 fingers of 1 um at
+the same currents. S21 fell from 16.3 to 14.1 dB at typical in a design run, because the narrower
+fingers carry more overlap and fringe capacitance per micron, so Cgd rises. The 4 um and 2 um
+fingers were kept.
+
 Mirror ratio and bias current
 -----------------------------
 
@@ -128,7 +136,8 @@ at 4.7 ohm at 1.05 GHz with a Q of 1.25 from its half-power bandwidth (decouplin
 Simulator traps met
 -------------------
 
-``meas`` after an ``sp`` analysis crashed ngspice 45 with a segmentation fault in a design run, so
+``echo "name = $&(expression)"`` is rejected by ngspice 45 as an unknown variable, so each
+bench computes a vector with ``let`` and echoes that. ``meas`` after an ``sp`` analysis crashed ngspice 45 with a segmentation fault in a design run, so
 the sp figures are reduced only by the post script from the Touchstone file. ``save none`` in the
 sp bench leaves no S-parameter data at all. In ``.control``, a vector made before ``linearize`` or a
 second analysis must be printed before that step, because the current plot changes.
