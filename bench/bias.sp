@@ -9,12 +9,14 @@ lna bias block driving the stage devices through power-down and wake-up
 
 vsupply supply 0 pwl(0 0 5n {vdd})
 xfeed supply vdd supply_feed
+xground_in vss_in 0 ground_feed
+xground_supply vss_supply 0 ground_feed
 vbench bench 0 pwl(0 0 5n {vdd})
 xreference reference bench 0 iref_source
 viref reference iref 0
 vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease+100p} 0)
 rpd pd_source pd 1k
-xdut iref pd vb1 vb2 vdd 0 lna_bias
+xdut iref pd vb1 vb2 vdd vss_supply vss_in lna_bias
 
 * stage 1 load
 xbias1 vb1 gate1 0 rppd w=1u l=28.5u

@@ -14,6 +14,9 @@ lna wakes from power-down and amplifies a -30 dBm tone at 5.5 GHz
 
 vsupply supply 0 pwl(0 0 2n {vdd})
 xfeed supply vdd supply_feed
+xground_in vss_in 0 ground_feed
+xground vss 0 ground_feed
+xground_supply vss_supply 0 ground_feed
 vbench bench 0 pwl(0 0 2n {vdd})
 xreference reference bench 0 iref_source
 viref reference iref 0
@@ -22,7 +25,7 @@ rpd pd_source pd 1k
 
 vsource source 0 sin(0 {vtone} {ftone})
 rsource source rf_in 50
-xdut rf_in rf_out vdd 0 iref pd lna
+xdut rf_in rf_out vdd vss_in vss vss_supply iref pd lna
 xmixer rf_out bench 0 mixer_input
 rload rf_out 0 50
 

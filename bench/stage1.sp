@@ -6,19 +6,21 @@ lna stage-1 input resistance from 0.1 to 20 GHz
 
 vsupply supply 0 {vdd}
 xfeed supply vdd supply_feed
+xground_in vss_in 0 ground_feed
+xground vss 0 ground_feed
+xground_supply vss_supply 0 ground_feed
 xreference iref supply 0 iref_source
 vpd pd_source 0 0
 rpd pd_source pd 1k
 
 * the lna without its input pad and lg1, probed at the core's lg1 port
 * cin alone, with 55 mohm of series resistance, stands between lg1 and the gate of m1
-xls1 s1 0 0 coil l={ls1_inductance}
-xld1 vdd1 d1 0 coil l={ld1_inductance}
-xlg2 lg2a lg2b 0 coil l={lg2_inductance}
-xld2 vdd d2 0 coil l={ld2_inductance}
-xcore lg1 s1 d1 lg2a lg2b d2 rf_out vdd vdd1 0 iref pd lna_core
-xwires lg1 s1 d1 lg2a lg2b d2 rf_out 0 lna_core_wires
-xpad_out rf_out vdd 0 rf_pad
+xls1 s1 vss_in vss_in coil l={ls1_inductance}
+xld1 vdd1 d1 vss_in coil l={ld1_inductance}
+xlg2 lg2a lg2b vss coil l={lg2_inductance}
+xld2 vdd d2 vss coil l={ld2_inductance}
+xcore lg1 s1 d1 lg2a lg2b d2 rf_out vdd vdd1 vss_in vss vss_supply iref pd lna_core
+xpad_out rf_out vdd vss rf_pad
 xmixer rf_out supply 0 mixer_input
 rload rf_out 0 50
 

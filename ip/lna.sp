@@ -1,19 +1,17 @@
 .include lna_core.sp
-.include lna_core_wires.sp
 .include coil.sp
 .include rf_pad.sp
 
 * coil values, shared with the stage-1 bench
 .param lg1_inductance=1.70n ls1_inductance=0.53n ld1_inductance=1.26n lg2_inductance=2.28n ld2_inductance=1.37n
 
-.subckt lna rf_in rf_out vdd vss iref pd
-xpad_in rf_in vdd vss rf_pad
-xlg1 rf_in lg1 vss coil l={lg1_inductance}
-xls1 s1 vss vss coil l={ls1_inductance}
-xld1 vdd1 d1 vss coil l={ld1_inductance}
+.subckt lna rf_in rf_out vdd vss_in vss vss_supply iref pd
+xpad_in rf_in vdd vss_in rf_pad
+xlg1 rf_in lg1 vss_in coil l={lg1_inductance}
+xls1 s1 vss_in vss_in coil l={ls1_inductance}
+xld1 vdd1 d1 vss_in coil l={ld1_inductance}
 xlg2 lg2a lg2b vss coil l={lg2_inductance}
 xld2 vdd d2 vss coil l={ld2_inductance}
-xcore lg1 s1 d1 lg2a lg2b d2 rf_out vdd vdd1 vss iref pd lna_core
-xwires lg1 s1 d1 lg2a lg2b d2 rf_out vss lna_core_wires
+xcore lg1 s1 d1 lg2a lg2b d2 rf_out vdd vdd1 vss_in vss vss_supply iref pd lna_core
 xpad_out rf_out vdd vss rf_pad
 .ends lna

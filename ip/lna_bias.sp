@@ -1,32 +1,32 @@
-.subckt lna_bias iref pd vb1 vb2 vdd vss
+.subckt lna_bias iref pd vb1 vb2 vdd vss vss_in
 * instance lines between the fingers markers are typed out by ip/fingers.py
 
 * power-down buffer
 * minimum length, because the lv nmos leaks more off current when drawn longer
-xinverter_n on pd vss vss sg13_lv_nmos w=1u l=0.13u
+xinverter_n on pd vss vss_in sg13_lv_nmos w=1u l=0.13u
 xinverter_p on pd vdd vdd sg13_lv_pmos w=2u l=0.13u
-xbuffer_n off on vss vss sg13_lv_nmos w=1u l=0.13u
+xbuffer_n off on vss vss_in sg13_lv_nmos w=1u l=0.13u
 xbuffer_p off on vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * series switch
 * both halves sit near threshold at mid-rail at slow_cold, and 16 um keeps the drop near 40 mV there
 * the pmos well is tied to iref to avoid its body effect
-xswitch_n iref on reference vss sg13_lv_nmos w=16u l=0.13u
+xswitch_n iref on reference vss_in sg13_lv_nmos w=16u l=0.13u
 xswitch_p iref off reference iref sg13_lv_pmos w=16u l=0.13u
 
 * reference diode
 * 2 um for output resistance, and wide enough to keep iref under 0.5 V at slow_cold
-* fingers reference d=reference g=reference s=vss b=vss w=8u l=2u count=5 rfmode=0
-xreference_1 reference reference vss vss sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
-xreference_2 reference reference vss vss sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
-xreference_3 reference reference vss vss sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
-xreference_4 reference reference vss vss sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
-xreference_5 reference reference vss vss sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
+* fingers reference d=reference g=reference s=vss b=vss_in w=8u l=2u count=5 rfmode=0
+xreference_1 reference reference vss vss_in sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
+xreference_2 reference reference vss vss_in sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
+xreference_3 reference reference vss vss_in sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
+xreference_4 reference reference vss vss_in sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
+xreference_5 reference reference vss vss_in sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
 * end fingers
 
 * sink, one fifth of iref
-* fingers sink d=mirror g=reference s=vss b=vss w=8u l=2u count=1 rfmode=0
-xsink_1 mirror reference vss vss sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
+* fingers sink d=mirror g=reference s=vss b=vss_in w=8u l=2u count=1 rfmode=0
+xsink_1 mirror reference vss vss_in sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
 * end fingers
 
 * pmos diode
@@ -129,23 +129,23 @@ xsource2_50 vb2 mirror vdd vdd sg13_lv_pmos w=1.83u l=0.5u ng=1 rfmode=0
 * stage diodes
 * at typical one finger at vds = vdd carries 1.31 (m1) and 1.14 (m2) times its current at vds = vgs,
 * so the diodes take 330 uA and 490 uA for 15 and 7.5 times fewer fingers than the stages
-* fingers diode1 d=vb1 g=vb1 s=vss b=vss w=4u l=0.13u count=4
-xdiode1_1 vb1 vb1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-xdiode1_2 vb1 vb1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-xdiode1_3 vb1 vb1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-xdiode1_4 vb1 vb1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+* fingers diode1 d=vb1 g=vb1 s=vss b=vss_in w=4u l=0.13u count=4
+xdiode1_1 vb1 vb1 vss vss_in sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xdiode1_2 vb1 vb1 vss vss_in sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xdiode1_3 vb1 vb1 vss vss_in sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xdiode1_4 vb1 vb1 vss vss_in sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 * end fingers
-* fingers diode2 d=vb2 g=vb2 s=vss b=vss w=2u l=0.13u count=4
-xdiode2_1 vb2 vb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-xdiode2_2 vb2 vb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-xdiode2_3 vb2 vb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-xdiode2_4 vb2 vb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+* fingers diode2 d=vb2 g=vb2 s=vss b=vss_in w=2u l=0.13u count=4
+xdiode2_1 vb2 vb2 vss vss_in sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+xdiode2_2 vb2 vb2 vss vss_in sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+xdiode2_3 vb2 vb2 vss vss_in sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+xdiode2_4 vb2 vb2 vss vss_in sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 * end fingers
 
 * clamps
-xclamp_reference reference off vss vss sg13_lv_nmos w=1u l=0.13u
-xclamp_vb1 vb1 off vss vss sg13_lv_nmos w=1u l=0.13u
-xclamp_vb2 vb2 off vss vss sg13_lv_nmos w=1u l=0.13u
+xclamp_reference reference off vss vss_in sg13_lv_nmos w=1u l=0.13u
+xclamp_vb1 vb1 off vss vss_in sg13_lv_nmos w=1u l=0.13u
+xclamp_vb2 vb2 off vss vss_in sg13_lv_nmos w=1u l=0.13u
 xclamp_mirror mirror on vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * decoupling

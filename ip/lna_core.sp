@@ -2,10 +2,15 @@
 .include lna_stage2.sp
 .include lna_bias.sp
 
-.subckt lna_core lg1 s1 d1 lg2a lg2b d2 out vdd vdd1 vss iref pd
-xstage1 lg1 s1 d1 vb1 pd vss lna_stage1
-xstage2 d1 lg2a lg2b d2 out vb2 pd vss lna_stage2
-xbias iref pd vb1 vb2 vdd vss lna_bias
+.include lna_core_wires.sp
+
+.subckt lna_core lg1 s1 d1 lg2a lg2b d2 out vdd vdd1 vss_in vss vss_supply iref pd
+xstage1 lg1 s1 d1 gate1 vb1 pd vss_in lna_stage1
+xstage2 d1 lg2a lg2b d2 out gate2 vb2 pd vss_in vss lna_stage2
+xbias iref pd vb1 vb2 vdd vss_supply vss_in lna_bias
+
+* wiring estimate, removed once the core is drawn
+xwires lg1 s1 d1 gate1 lg2a lg2b d2 out gate2 vss_in lna_core_wires
 
 * damped supply decoupling
 * 40 pF in series with about 1.2 ohm of rsil holds the 0.5 nH and 1 ohm feed to a q below 2
@@ -17,12 +22,13 @@ xdecouple_5 vdd decouple_2 cap_cmim w=58u l=58u
 xdecouple_6 vdd decouple_2 cap_cmim w=58u l=58u
 xdecouple_7 vdd decouple_2 cap_cmim w=58u l=58u
 xdecouple_8 vdd decouple_2 cap_cmim w=58u l=58u
-xdamp_1 decouple_1 vss vss rsil w=10u l=2u
-xdamp_2 decouple_2 vss vss rsil w=10u l=2u
+xdamp_1 decouple_1 vss_supply vss_in rsil w=10u l=2u
+xdamp_2 decouple_2 vss_supply vss_in rsil w=10u l=2u
 
 * stage-1 supply filter
 * ld1 returns to vdd1, so that stage 2's rf current in the shared supply impedance does not reach d1.
 * without it rollett k fell to 0.90 at 4.7 GHz. 12 ohm drops about 70 mV at 5.6 mA
-xfilter vdd vdd1 vss rsil w=10u l=16u
-xfilter_cap vdd1 vss cap_cmim w=81.65u l=81.65u
+xfilter vdd vdd1 vss_in rsil w=10u l=16u
+xfilter_cap_1 vdd1 vss_in cap_cmim w=57.75u l=57.75u
+xfilter_cap_2 vdd1 vss_in cap_cmim w=57.75u l=57.75u
 .ends lna_core

@@ -1,0 +1,118 @@
+"""Plain ngspice runs of the project's benches on a copy of ip/, for design sweeps."""
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+JOBS = 4
+
+SPICEINIT = f"""set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {OSDI}/mosvar.osdi
+osdi {OSDI}/psp103.osdi
+osdi {OSDI}/psp103_nqs.osdi
+osdi {OSDI}/r3_cmc.osdi
+"""
+
+POST = {
+    "sp": ["measure/sparams.py", "--file", "lna.s2p"],
+    "noise": ["measure/noise_figure.py", "--file", "noise.txt", "--resistor-file", "rppd_noise.txt"],
+}
+
+
+def corners(path="signoff/lna.limits.toml"):
+    with open(os.path.join(ROOT, path), "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(corner, options="reltol=1e-4 method=gear"):
+    process = corner["process"]
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    hbt = corner.get("hbt", "typ")
+    return "\n".join([
+        f"* {corner['name']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/cornerDIO.lib dio_{'tt' if process in ('sf', 'fs') else process}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        f".option seed=1 {options}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]) + "\n"
+
+
+class Variant:
+    """A copy of ip/ and bench/ under build/design/NAME with text edits applied."""
+
+    def __init__(self, name, edits=()):
+        self.folder = os.path.join(ROOT, "build", "design", name)
+        if os.path.isdir(self.folder):
+            shutil.rmtree(self.folder)
+        for part in ("ip", "bench"):
+            shutil.copytree(os.path.join(ROOT, part), os.path.join(self.folder, part))
+        for path, old, new in edits:
+            full = os.path.join(self.folder, path)
+            with open(full) as handle:
+                text = handle.read()
+            changed, count = re.subn(old, new, text, flags=re.M)
+            if count == 0:
+                raise SystemExit(f"{name}: '{old}' not found in {path}")
+            with open(full, "w") as handle:
+                handle.write(changed)
+
+    def deck(self, bench, corner):
+        path = os.path.join(self.folder, "bench", bench + ".sp")
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+        out = [lines[0], header(corner)]
+        for line in lines[1:]:
+            match = re.match(r"^\.include\s+(\S+)", line)
+            if match:
+                line = ".include " + os.path.normpath(os.path.join(os.path.dirname(path), match.group(1)))
+            out.append(line)
+        return "\n".join(out) + "\n"
+
+    def run(self, bench, corner, tag=""):
+        folder = os.path.join(self.folder, "run", f"{bench}{tag}.{corner['name']}")
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+        with open(os.path.join(folder, "run.sp"), "w") as handle:
+            handle.write(self.deck(bench, corner))
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        text = result.stdout
+        if bench in POST and result.returncode == 0:
+            script, *arguments = POST[bench]
+            post = subprocess.run([sys.executable, os.path.join(ROOT, script), *arguments],
+                                  cwd=folder, capture_output=True, text=True)
+            text += post.stdout + post.stderr
+        values = {}
+        for line in text.splitlines():
+            match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
+            if match:
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+        if result.returncode != 0:
+            values["error"] = 1.0
+        return values
+
+
+def run_all(jobs):
+    """jobs: list of (variant, bench, corner, tag); results in the same order."""
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(lambda job: job[0].run(*job[1:]), jobs))
