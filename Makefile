@@ -1,8 +1,10 @@
 CONFIG := signoff/lna.toml
 BENCHES := sp noise power pd function
 CORNER ?= typical
+CROSSINGS := slow_cold_high fast_hot_low slow_bcs fast_wcs
+CROSSING_BENCHES := stage1 bias sp noise power pd
 
-.PHONY: check test signoff sim stage1 decoupling gmid cases fingers clean
+.PHONY: check test signoff sim stage1 decoupling gmid recentre trials ground crossings cases fingers clean
 
 check: test signoff
 
@@ -33,6 +35,28 @@ decoupling:
 
 gmid:
 	python3 design/gmid.py
+
+recentre:
+	python3 design/recentre.py --write
+
+trials:
+	python3 design/trials.py
+
+ground:
+	python3 design/ground_sweep.py
+
+# every run is recorded, failures too, and the target fails if any run did
+crossings:
+	mkdir -p build
+	: > build/crossings.txt
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim design/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings.$$bench.$$corner.log 2>&1 || status=1; \
+	    grep -E "^$$bench $$corner:|^row " build/crossings.$$bench.$$corner.log | tee -a build/crossings.txt; \
+	  done; \
+	done; \
+	exit $$status
 
 cases:
 	python3 tests/cases/make_cases.py

@@ -19,8 +19,8 @@ rpd pd_source pd 1k
 xdut iref pd vb1 vb2 vdd vss_supply vss_in lna_bias
 
 * stage 1 load
-xbias1 vb1 gate1 0 rppd w=1u l=28.5u
-cgate1 gate1 0 2.3p
+xbias1 vb1 gate1 0 rppd w=0.5u l=7.2u
+cgate1 gate1 0 3.6p
 vstage1 drain1 0 {vdd}
 * fingers m1 d=drain1 g=gate1 s=0 b=0 w=4u l=0.13u count=60
 xm1_1 drain1 gate1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
@@ -87,7 +87,7 @@ xm1_60 drain1 gate1 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 
 * stage 2 load
 xbias2 vb2 gate2 0 rppd w=1u l=7.6u
-cgate2 gate2 0 4p
+cgate2 gate2 0 5.5p
 vstage2 drain2 0 {vdd}
 * fingers m2 d=drain2 g=gate2 s=0 b=0 w=2u l=0.13u count=30
 xm2_1 drain2 gate2 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1

@@ -38,7 +38,7 @@ xpdiode_2 mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 rfmode=0
 
 * sources into the stage diodes
 * about 10 uA a finger, counts set for the stage currents at typical
-* fingers source1 d=vb1 g=mirror s=vdd b=vdd w=1.835u l=0.5u count=33 rfmode=0 model=sg13_lv_pmos
+* fingers source1 d=vb1 g=mirror s=vdd b=vdd w=1.835u l=0.5u count=38 rfmode=0 model=sg13_lv_pmos
 xsource1_1 vb1 mirror vdd vdd sg13_lv_pmos w=1.835u l=0.5u ng=1 rfmode=0
 xsource1_2 vb1 mirror vdd vdd sg13_lv_pmos w=1.835u l=0.5u ng=1 rfmode=0
 xsource1_3 vb1 mirror vdd vdd sg13_lv_pmos w=1.835u l=0.5u ng=1 rfmode=0
@@ -72,6 +72,11 @@ xsource1_30 vb1 mirror vdd vdd sg13_lv_pmos w=1.835u l=0.5u ng=1 rfmode=0
 xsource1_31 vb1 mirror vdd vdd sg13_lv_pmos w=1.835u l=0.5u ng=1 rfmode=0
 xsource1_32 vb1 mirror vdd vdd sg13_lv_pmos w=1.835u l=0.5u ng=1 rfmode=0
 xsource1_33 vb1 mirror vdd vdd sg13_lv_pmos w=1.835u l=0.5u ng=1 rfmode=0
+xsource1_34 vb1 mirror vdd vdd sg13_lv_pmos w=1.835u l=0.5u ng=1 rfmode=0
+xsource1_35 vb1 mirror vdd vdd sg13_lv_pmos w=1.835u l=0.5u ng=1 rfmode=0
+xsource1_36 vb1 mirror vdd vdd sg13_lv_pmos w=1.835u l=0.5u ng=1 rfmode=0
+xsource1_37 vb1 mirror vdd vdd sg13_lv_pmos w=1.835u l=0.5u ng=1 rfmode=0
+xsource1_38 vb1 mirror vdd vdd sg13_lv_pmos w=1.835u l=0.5u ng=1 rfmode=0
 * end fingers
 * fingers source2 d=vb2 g=mirror s=vdd b=vdd w=1.83u l=0.5u count=50 rfmode=0 model=sg13_lv_pmos
 xsource2_1 vb2 mirror vdd vdd sg13_lv_pmos w=1.83u l=0.5u ng=1 rfmode=0

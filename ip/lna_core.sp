@@ -12,7 +12,8 @@ xbias iref pd vb1 vb2 vdd vss_supply vss_in lna_bias
 * wiring estimate, removed once the core is drawn
 xwires lg1 s1 d1 gate1 lg2a lg2b d2 out gate2 vss_in lna_core_wires
 
-* damped supply decoupling
+* damped supply decoupling, returned on vss_supply
+* on vss it shared the output stage's ground feed with stage 2, and k fell to 0.9
 * 40 pF in series with about 1.2 ohm of rsil holds the 0.5 nH and 1 ohm feed to a q below 2
 xdecouple_1 vdd decouple_1 cap_cmim w=58u l=58u
 xdecouple_2 vdd decouple_1 cap_cmim w=58u l=58u
@@ -26,9 +27,9 @@ xdamp_1 decouple_1 vss_supply vss_in rsil w=10u l=2u
 xdamp_2 decouple_2 vss_supply vss_in rsil w=10u l=2u
 
 * stage-1 supply filter
-* ld1 returns to vdd1, so that stage 2's rf current in the shared supply impedance does not reach d1.
-* without it rollett k fell to 0.90 at 4.7 GHz. 12 ohm drops about 70 mV at 5.6 mA
-xfilter vdd vdd1 vss_in rsil w=10u l=16u
+* ld1 returns to vdd1, so that stage 2's rf current in the shared supply impedance does not reach d1
+* 12 ohm drops about 80 mV at the stage-1 current
+xfilter vdd vdd1 vss_in rppd w=40u l=1.575u
 xfilter_cap_1 vdd1 vss_in cap_cmim w=57.75u l=57.75u
 xfilter_cap_2 vdd1 vss_in cap_cmim w=57.75u l=57.75u
 .ends lna_core

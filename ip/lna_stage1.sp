@@ -2,24 +2,24 @@
 * instance lines between the fingers markers are typed out by ip/fingers.py
 
 * input dc block
-* 2.5 pF, small enough that the gate bias settles within the wake-up time
-xcin lg1 gate cap_cmim w=41.04u l=41.04u
+xcin lg1 gate cap_cmim w=47.195u l=47.195u
 
 * gate bias feed
-xrb1 vb1 gate vss_in rppd w=0.5u l=14.423u
+* 3.8 kohm sets the wake-up with cin, and costs about 0.05 dB of noise against 7.5 kohm
+xrb1 vb1 gate vss_in rppd w=0.5u l=7.2u
 
 * source damping
-* 100 ohm and 1.8 pF load s1 above the band, where ls1 turns capacitive and
+* 145 ohm and 1.8 pF load s1 above the band, where ls1 turns capacitive and
 * the resistance reflected to the gate would go negative
-xdamp s1 damp vss_in rppd w=4u l=1.306u
+xdamp s1 damp vss_in rppd w=4u l=1.96u
 xdamp_cap damp vss_in cap_cmim w=34.89u l=34.89u
 
 * power-down clamp
 xclamp gate pd vss_in vss_in sg13_lv_nmos w=1u l=0.13u
 
 * m1
-* gm/id of 9.7 S/A and 93 uA a finger at typical, 60 fingers for 5.6 mA
-* the lower gm/id than a noise optimum keeps cgd, and the miller feedback through it, small
+* about 100 uA a finger at typical, 60 fingers for 6.0 mA
+* a gm/id below the noise optimum keeps cgd, and the miller feedback through it, small
 * one ng = 1 instance a finger puts 1.2 ohm of gate resistance in series with the gate
 * fingers m1 d=d1 g=gate s=s1 b=vss_in w=4u l=0.13u count=60
 xm1_1 d1 gate s1 vss_in sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1

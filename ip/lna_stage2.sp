@@ -2,26 +2,28 @@
 * instance lines between the fingers markers are typed out by ip/fingers.py
 
 * interstage match with ld1 and lg2
-* the shunt capacitance at d1 is m1's own drain capacitance and the wire, so no c1 is added
-xcc d1 lg2a cap_cmim w=51.64u l=51.64u
+* c1 fixes part of the d1 capacitance, which m1's drain junction alone would move with bias and process
+xc1 d1 vss_in cap_cmim w=12u l=12u
+xcc d1 lg2a cap_cmim w=59.385u l=59.385u
 
 * interstage damping
-* 260 ohm across ld1 lowers the q of the d1 tank, which keeps the real part at m1's gate
-* positive below the band and rollett k above 1.2
-xdamp1 d1 damp1 vss_in rppd w=4u l=3.782u
+* 300 ohm across ld1 lowers the q of the d1 tank, which keeps the real part at m1's gate
+* positive below the band
+xdamp1 d1 damp1 vss_in rppd w=4u l=4.35u
 xdamp1_cap damp1 vss_in cap_cmim w=36.51u l=36.51u
 
 * gate bias feed
 * low value, because cc holds the gate to d1 and sets the wake-up time with it
-xrb2 vb2 lg2b vss_in rppd w=0.5u l=3.846u
+xrb2 vb2 lg2b vss_in rppd w=0.5u l=3.845u
 
 * gate stabilizing resistor
-* m2's cgd feeds the series-resonant gate back from d2, and 11 ohm holds rollett k above 1.2
-xrg2 lg2b gate vss_in rsil w=2u l=2u
+* m2's cgd feeds d2 back into the series-resonant gate, and 13 ohm damps that loop
+* rppd, because rsil drifts 3100 ppm/K and would be lowest at fast_cold where k is
+xrg2 lg2b gate vss_in rppd w=20u l=0.705u
 
 * drain damping
-* 2.4 kohm across ld2 lowers the q of the output tank for the same reason
-xdamp2 d2 damp2 vss_in rppd w=4u l=37.511u
+* 2.1 kohm across ld2 lowers the q of the output tank for the same reason
+xdamp2 d2 damp2 vss_in rppd w=4u l=32.62u
 xdamp2_cap damp2 vss cap_cmim w=36.51u l=36.51u
 
 * output series capacitor with ld2

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""S21, S11, Rollett K and |Delta| from the Touchstone file of the sp bench."""
+"""S21, S11, S12, Rollett K and |Delta| from the Touchstone file of the sp bench."""
 import argparse
 import sys
 
@@ -14,11 +14,13 @@ def figures(network, band_low, band_high):
     s = network.s
     s11_db = 20 * np.log10(np.abs(s[:, 0, 0]))
     s21_db = 20 * np.log10(np.abs(s[:, 1, 0]))
+    s12_db = 20 * np.log10(np.abs(s[:, 0, 1]))
     stability = network.stability
     delta = np.abs(np.linalg.det(s))
     return {
         "s21_min_db": float(np.min(s21_db[inside])),
         "s11_max_db": float(np.max(s11_db[inside])),
+        "s12_max_db": float(np.max(s12_db[inside])),
         "k_min": float(np.min(stability)),
         "k_min_ghz": float(freq[np.argmin(stability)] / 1e9),
         "delta_max": float(np.max(delta)),

@@ -45,6 +45,7 @@ def test_asymmetric_two_port():
     result = measure(os.path.join(CASES, "asymmetric.s2p"))
     assert result["s21_min_db"] == pytest.approx(20 * math.log10(4), abs=0.005)
     assert result["s11_max_db"] == pytest.approx(20 * math.log10(0.3), abs=0.005)
+    assert result["s12_max_db"] == pytest.approx(20 * math.log10(0.02), abs=0.005)
     assert result["k_min"] == pytest.approx(3.5, abs=0.005)
     assert result["delta_max"] == pytest.approx(0.10, abs=0.001)
 
@@ -57,6 +58,7 @@ def test_swapped_ports_are_seen(tmp_path):
     result = measure(str(swapped))
     assert result["s21_min_db"] == pytest.approx(20 * math.log10(0.02), abs=0.005)
     assert result["s11_max_db"] == pytest.approx(20 * math.log10(0.6), abs=0.005)
+    assert result["s12_max_db"] == pytest.approx(20 * math.log10(4), abs=0.005)
 
 
 @pytest.mark.parametrize("name", ["asymmetric_worst_first.s2p", "asymmetric_worst_last.s2p"])
