@@ -1,67 +1,74 @@
 #!/usr/bin/env python3
-"""Largest ground inductance of each pin for which Rollett K stays above 1, by bisection.
+"""Rollett K against the ground inductance of each pin, on a fixed list of values.
 
-The other pins keep the bench feed of 0.05 ohm and 0.1 nH.
+The other pins keep the bench feed of 0.05 ohm and 0.1 nH. For each pin the range of inductance
+around the bench value over which K stays above 1 is printed.
 """
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from runs import Variant, corners  # noqa: E402
+from runs import Variant, corners, run_all  # noqa: E402
 
 PINS = {"vss_in": "xground_in", "vss": "xground", "vss_supply": "xground_supply"}
+BENCH_NH = 0.1
 
 
-def k_min(pin, henry, corner, step):
-    instance = PINS[pin]
-    feed = f"rsweep {pin} sweep_bond 0.05\nlsweep sweep_bond 0 {henry:.4e}"
-    variant = Variant(f"ground/{pin}_{step}", [("bench/sp.sp", rf"^{instance} {pin} 0 ground_feed$", feed)])
-    values = variant.run("sp", corner)
-    if "error" in values or "k_min" not in values:
-        raise SystemExit(f"ground sweep: sp failed for {pin} at {henry:.3g} H")
-    return values["k_min"]
+def variant(pin, nanohenry):
+    feed = f"rsweep {pin} sweep_bond 0.05\nlsweep sweep_bond 0 {nanohenry:.4f}n"
+    return Variant(f"ground/{pin}_{nanohenry:.4f}",
+                   [("bench/sp.sp", rf"^{PINS[pin]} {pin} 0 ground_feed$", feed)])
 
 
-def bisect(pin, corner, low, high, steps):
-    k_low = k_min(pin, low, corner, "low")
-    k_high = k_min(pin, high, corner, "high")
-    if k_low <= 1:
-        return pin, None, k_low, k_high
-    if k_high > 1:
-        return pin, high, k_low, k_high
-    for step in range(steps):
-        middle = 0.5 * (low + high)
-        if k_min(pin, middle, corner, step) > 1:
-            low = middle
-        else:
-            high = middle
-    return pin, low, k_low, k_high
+def span(values):
+    """Lowest and highest inductance of the run of K above 1 that holds the bench value."""
+    ordered = sorted(values)
+    start = min(range(len(ordered)), key=lambda index: abs(ordered[index][0] - BENCH_NH))
+    if ordered[start][1] <= 1:
+        return None, None
+    low = high = start
+    while low > 0 and ordered[low - 1][1] > 1:
+        low -= 1
+    while high < len(ordered) - 1 and ordered[high + 1][1] > 1:
+        high += 1
+    return ordered[low][0], ordered[high][0], low == 0, high == len(ordered) - 1
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="fast_cold")
-    parser.add_argument("--low", type=float, default=0.0)
-    parser.add_argument("--high", type=float, default=2e-9)
-    parser.add_argument("--steps", type=int, default=8)
+    parser.add_argument("--step", type=float, default=0.025, help="nH")
+    parser.add_argument("--count", type=int, default=41)
     args = parser.parse_args()
     corner = corners()[args.corner]
-    with ThreadPoolExecutor(max_workers=len(PINS)) as pool:
-        found = list(pool.map(lambda pin: bisect(pin, corner, args.low, args.high, args.steps), PINS))
-    resolution = (args.high - args.low) / 2 ** args.steps
-    print(f"ground inductance a pin tolerates with K above 1, {args.corner}, "
-          f"others at 0.1 nH, to within {resolution * 1e9:.3f} nH")
-    print(f"{'pin':12s} {'largest_nh':>10s} {'k_at_low':>9s} {'k_at_high':>9s}")
-    for pin, largest, k_low, k_high in found:
-        if largest is None:
-            text = "none"
-        elif largest == args.high:
-            text = f">{args.high * 1e9:.2f}"
-        else:
-            text = f"{largest * 1e9:.3f}"
-        print(f"{pin:12s} {text:>10s} {k_low:9.3f} {k_high:9.3f}")
+    grid = [round(index * args.step, 4) for index in range(args.count)]
+    jobs = [(variant(pin, value), "sp", corner, "") for pin in PINS for value in grid]
+    results = run_all(jobs)
+    table = {pin: [] for pin in PINS}
+    for (job, values), (pin, value) in zip(zip(jobs, results), [(p, v) for p in PINS for v in grid]):
+        if "error" in values or "k_min" not in values:
+            raise SystemExit(f"ground sweep: sp failed for {pin} at {value} nH")
+        table[pin].append((value, values["k_min"], values["k_min_ghz"]))
+
+    print(f"Rollett K at {args.corner}, other pins at {BENCH_NH} nH, {grid[0]} to {grid[-1]} nH "
+          f"in steps of {args.step} nH")
+    print(f"{'pin':12s} {'lowest_nh':>9s} {'largest_nh':>10s} {'k_at_0':>7s} {'k_at_bench':>10s}")
+    for pin, values in table.items():
+        found = span([(value, k) for value, k, _ in values])
+        k_zero = values[0][1]
+        k_bench = min(values, key=lambda item: abs(item[0] - BENCH_NH))[1]
+        if found[0] is None:
+            print(f"{pin:12s} {'none':>9s} {'none':>10s} {k_zero:7.3f} {k_bench:10.3f}")
+            continue
+        low, high, at_start, at_end = found
+        low_text = f"{low:.3f}" if not at_start else f"{low:.3f}"
+        high_text = f">{high:.3f}" if at_end else f"{high:.3f}"
+        print(f"{pin:12s} {low_text:>9s} {high_text:>10s} {k_zero:7.3f} {k_bench:10.3f}")
+    print()
+    print(f"{'pin':12s} " + " ".join(f"{value:6.3f}" for value, _, _ in table['vss'][::4]))
+    for pin, values in table.items():
+        print(f"{pin:12s} " + " ".join(f"{k:6.3f}" for _, k, _ in values[::4]))
 
 
 if __name__ == "__main__":
