@@ -103,61 +103,60 @@ Single changes from these values (``make trials``, worst corner of each figure):
      - K min
      - nf max (dB)
      - S21 min (dB)
-   * - none (the values above, Rg2 of 13 ohm and d2 damping of 2.1 kohm)
-     - 1.316
-     - 3.215
-     - 14.28
-   * - C1 left out, Ld1 of 1.55 nH
-     - 1.253
-     - 3.081
-     - 14.59
-   * - C1 of 16 um square, Ld1 of 1.2 nH
-     - 1.345
-     - 3.395
-     - 13.97
-   * - 150 fF from gate to s1, Lg1 of 1.45 nH
-     - 1.361
-     - 3.778
-     - 13.27
-   * - 150 fF from gate to s1, Lg1 of 1.25 nH
-     - 1.340
-     - 3.765
-     - 13.18
-   * - Rb1 doubled to 7.5 kohm
-     - 1.305
-     - 3.164
-     - 14.35
-   * - Rb2 doubled
-     - 1.216
-     - 3.154
-     - 14.50
-   * - d1 damping raised to 440 ohm
-     - 1.216
-     - 3.109
-     - 14.45
-   * - 33 source fingers for stage 1
-     - 1.307
+   * - none
+     - 1.413
      - 3.287
-     - 14.10
-   * - Rg2 as the first cut's rsil
-     - 1.268
-     - 3.233
-     - 14.25
+     - 13.92
+   * - C1 left out, Ld1 of 1.55 nH
+     - 1.342
+     - 3.143
+     - 14.23
+   * - C1 of 16 um square, Ld1 of 1.2 nH
+     - 1.448
+     - 3.482
+     - 13.59
+   * - 150 fF from gate to s1, Lg1 of 1.45 nH
+     - 1.472
+     - 3.848
+     - 12.92
+   * - 150 fF from gate to s1, Lg1 of 1.25 nH
+     - 1.445
+     - 3.832
+     - 12.84
+   * - Rb1 doubled to 7.5 kohm
+     - 1.398
+     - 3.237
+     - 13.98
+   * - Rb2 doubled
+     - 1.309
+     - 3.225
+     - 14.13
+   * - d1 damping raised to 440 ohm
+     - 1.304
+     - 3.177
+     - 14.09
+   * - 33 source fingers for stage 1
+     - 1.403
+     - 3.360
+     - 13.74
+   * - Rg2 as the first cut's rsil (11 ohm)
+     - 1.311
+     - 3.236
+     - 14.14
 
 The gate-source capacitor of the MEMS-inductor paper (section 4.2 of "Design of Integrated CMOS
 LNA using Suspended MEMS Inductor for Wireless Applications") lets Lg1 shrink, but it lowers the
-real part that Ls1 reflects and moves M1 from its noise match. Here it cost 0.5 dB at slow_hot, so
+real part that Ls1 reflects and moves M1 from its noise match. Here it cost 0.56 dB at slow_hot, so
 it was left out. The noise at slow_hot is then split between the source (about half), M1, the loss
 of Lg1 and stage 2 seen through the gain of stage 1 (about a fifth), so more stage-1 current (38 in
-place of 33 source fingers) and less d1 damping paid best. The trials above were run before Rg2 was
-raised to 17 ohm and the d2 damping lowered to 1.5 kohm (next section), which cost 0.07 dB.
+place of 33 source fingers) and less d1 damping paid best.
 
 Interstage shunt capacitor
 --------------------------
 
 C1 is drawn as a cap_cmim of 0.22 pF from d1 to vss_in, in parallel with the drain capacitance of M1
-and the d1 wire. Leaving it out would save 0.13 dB of noise at slow_hot, and K at fast_cold would
-fall from 1.32 to 1.25 (table above). C1 was kept, so that a fixed part of the d1 capacitance does
+and the d1 wire. Leaving it out would save 0.14 dB of noise at slow_hot, and K at fast_cold would
+fall from 1.41 to 1.34 (table above). C1 was kept, so that a fixed part of the d1 capacitance does
 not move with bias and process.
 
 Ground inductance
@@ -437,8 +436,8 @@ Wake-up
 The gate of M1 charges through Rb1 with Cin and the gate capacitance. With 7.5 kohm and 3.3 pF the
 supply current came within 1% of its settled value only about 190 ns after pd was released at
 typical, and 240 ns at slow_cold. Rb1 was therefore halved to 3.8 kohm, which costs 0.05 dB of noise
-figure at slow_hot (3.215 against 3.164 dB in ``make trials``, before Rg2 was raised). Rb2 is 2 kohm, because Cc holds the gate
-of M2 to d1 and sets the time constant there.
+figure at slow_hot (3.29 against 3.24 dB, ``make trials``). Rb2 is 2 kohm, because Cc holds the
+gate of M2 to d1 and sets the time constant there.
 
 The function bench takes the settled current from an operating point with pd low, and times the
 wake-up as the last moment the supply current leaves 1% of it. The tone starts at 178 ns and is
