@@ -198,10 +198,13 @@ def amplifier_row(drawing, x0, y0, finger_w, fingers, drain_bus_top):
     sources = [0, total] + list(range(1, total, 2))
     for k in sources:
         strip_vias(drawing, x0, y0, finger_w, k, "Metal3")
+    # drains leave on metal1 below the fingers, which keeps metal2 beside the source strips short
     for k in range(2, total, 2):
         x = strip(x0, k)
-        strip_vias(drawing, x0, y0, finger_w, k, "Metal2")
-        drawing.box("Metal2", x - STRIP_HALF, drain_bus_top - 0.5, x + STRIP_HALF, y0 + finger_w)
+        drawing.box("Metal1", x - STRIP_HALF, y0 - 1.0, x + STRIP_HALF, y0)
+        for y in (y0 - 0.95, y0 - 0.47):
+            drawing.box("Via1", x - 0.095, y, x + 0.095, y + 0.19)
+        drawing.box("Metal2", x - STRIP_HALF, drain_bus_top - 0.5, x + STRIP_HALF, y0 - 0.2)
     plate = (x0, y0, strip(x0, total) + STRIP_HALF, y0 + finger_w)
     drawing.box("Metal3", *plate)
     drawing.stack("Metal3", "Metal4", *plate)
