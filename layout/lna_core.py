@@ -39,6 +39,9 @@ DAMP_D2_CAP = "36.51u"
 C2_SIDE = "16.28u"
 
 # floorplan of the core
+# stage 1 holds its parts below y = 64, so its top edge can come down to there
+STAGE1_SIZE = (100.0, 100.0)
+STAGE2_SIZE = (110.0, 100.0)
 STAGE1_ORIGIN = (0.0, 0.0)
 STAGE2_ORIGIN = (105.0, 0.0)
 BIAS_ORIGIN = (0.0, 105.0)
@@ -74,6 +77,7 @@ class Drawing:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.index = {key: layout.layer(*value) for key, value in LAYERS.items()}
+        self.ports = {}
 
     def box(self, layer, x1, y1, x2, y2):
         dbu = self.layout.dbu
@@ -128,6 +132,7 @@ class Drawing:
                 self.contacts(a, b + 0.15, c, d - 0.15)
 
     def label(self, layer, x, y, text):
+        self.ports.setdefault(text, (layer, x, y))
         number = LAYERS[layer][0]
         dbu = self.layout.dbu
         self.cell.shapes(self.layout.layer(number, 25)).insert(
@@ -265,6 +270,7 @@ def lna_stage1(layout):
     d = Drawing(layout, "lna_stage1")
     row_x, row_y, w = 52.0, 9.0, M1_FINGER_W
     gate_y = row_y + w + GATE_BAR
+    right, top = STAGE1_SIZE
 
     # m1 and the stage-1 diode
     plate = amplifier_row(d, row_x, row_y, w, M1_FINGERS, 4.0)
@@ -274,8 +280,8 @@ def lna_stage1(layout):
     d.box("Metal1", bar[0], 5.5, bar[2], bar[1])
 
     # drain bus to the bottom and right edges
-    d.stack("Metal2", "Metal4", row_x, 0.0, 100.0, 4.0)
-    d.label("Metal4", 96.0, 2.0, D1)
+    d.stack("Metal2", "Metal4", row_x, 0.0, right, 4.0)
+    d.label("Metal4", right - 4.0, 2.0, D1)
 
     # source plate to the bottom edge
     d.stack("Metal3", "Metal4", 44.0, row_y, row_x, row_y + w)
@@ -296,8 +302,8 @@ def lna_stage1(layout):
     d.box("Metal2", drain - STRIP_HALF, gate_y + 0.5, drain + STRIP_HALF, gate_y + 2.2)
     d.stack("Metal2", "Metal3", *gate_pad)
     pd_x = (gate_pad[0] + gate_pad[2]) / 2
-    d.box("Metal3", pd_x - 0.4, gate_pad[1], pd_x + 0.4, 100.0)
-    d.label("Metal3", pd_x, 99.5, PD)
+    d.box("Metal3", pd_x - 0.4, gate_pad[1], pd_x + 0.4, top)
+    d.label("Metal3", pd_x, top - 0.5, PD)
 
     # rb1 from the gate hub to vb1
     low, high = resistor(d, "rppd", RB1, 44.2, 20.0)
@@ -309,8 +315,8 @@ def lna_stage1(layout):
     # vb1 from the diode to the top edge
     vb1_x = diode_gate[2] + 0.5
     d.box("Metal2", diode_gate[0], diode_gate[1], vb1_x + 1.5, diode_gate[3])
-    d.stack("Metal2", "Metal4", vb1_x, diode_gate[1], vb1_x + 1.5, 100.0)
-    d.label("Metal4", vb1_x + 0.75, 99.5, VB1)
+    d.stack("Metal2", "Metal4", vb1_x, diode_gate[1], vb1_x + 1.5, top)
+    d.label("Metal4", vb1_x + 0.75, top - 0.5, VB1)
 
     # source damping above the row
     low, high = resistor(d, "rppd", DAMP_S1, 60.0, 21.0)
@@ -319,23 +325,24 @@ def lna_stage1(layout):
     d.stack("Metal1", "Metal4", *high)
     d.box("Metal4", 60.0, high[1], 64.0, 26.0)
     top_plate_tap(d, 60.0, 23.5, 64.0, 26.0, "Metal4")
-    damp_cap = d.mim(DAMP_S1_CAP, 52.0, 40.0)
+    damp_cap = d.mim(DAMP_S1_CAP, 52.0, 27.5)
     d.box("TopMetal1", 60.0, 23.5, 64.0, damp_cap[1] + 2.0)
 
     # ground strap from the ring to the top edge
     d.stack("Metal1", "Metal4", 93.0, 6.0, 97.0, 8.0)
     d.box("Metal1", 91.0, 6.0, 97.0, 8.0)
-    d.stack("Metal2", "Metal4", 93.0, 8.0, 97.0, 100.0)
-    d.box("Metal5", damp_cap[2], 50.0, 97.0, 55.0)
-    d.stack("Metal4", "Metal5", 93.0, 50.0, 97.0, 55.0)
-    d.label("Metal4", 95.0, 99.5, VSS)
-    return d.cell
+    d.stack("Metal2", "Metal4", 93.0, 8.0, 97.0, top)
+    d.box("Metal5", damp_cap[2], 40.0, 97.0, 45.0)
+    d.stack("Metal4", "Metal5", 93.0, 40.0, 97.0, 45.0)
+    d.label("Metal4", 95.0, top - 0.5, VSS)
+    return d
 
 
 def lna_stage2(layout):
     d = Drawing(layout, "lna_stage2")
     row_x, row_y, w = 64.0, 9.0, M2_FINGER_W
     gate_y = row_y + w + GATE_BAR
+    right, top = STAGE2_SIZE
 
     # m2 and the stage-2 diode
     plate = amplifier_row(d, row_x, row_y, w, M2_FINGERS, 4.0)
@@ -350,8 +357,8 @@ def lna_stage2(layout):
     c2 = d.mim(C2_SIDE, 90.0, 6.0)
     top_plate_tap(d, 91.0, 0.0, 96.0, 3.5, "Metal4")
     d.box("TopMetal1", 91.0, 0.0, 96.0, 8.0)
-    d.box("Metal5", c2[2], 10.0, 110.0, 14.0)
-    d.label("Metal5", 109.5, 12.0, OUT)
+    d.box("Metal5", c2[2], 10.0, right, 14.0)
+    d.label("Metal5", right - 0.5, 12.0, OUT)
 
     # d1 from the left edge to the top plate of cc
     d.stack("Metal2", "Metal4", 0.0, 0.0, 14.0, 4.0)
@@ -388,22 +395,22 @@ def lna_stage2(layout):
     pd_x = (gate_pad[0] + gate_pad[2]) / 2
     d.box("Metal2", pd_x - 0.3, gate_pad[1], pd_x + 0.3, 19.7)
     d.box("Metal2", pd_x - 0.3, 19.0, 95.5, 19.7)
-    d.box("Metal2", 94.0, 19.0, 95.5, 100.0)
-    d.label("Metal2", 94.75, 99.5, PD)
+    d.box("Metal2", 94.0, 19.0, 95.5, top)
+    d.label("Metal2", 94.75, top - 0.5, PD)
 
     # vb2 from the diode to rb2 and the top edge
     d.box("Metal2", diode_gate[0], diode_gate[1], 92.5, diode_gate[3])
     d.stack("Metal2", "Metal3", 91.0, diode_gate[1], 92.5, diode_gate[3])
-    d.box("Metal3", 91.0, diode_gate[1], 92.5, 100.0)
+    d.box("Metal3", 91.0, diode_gate[1], 92.5, top)
     d.stack("Metal2", "Metal3", 91.0, 27.0, 92.5, 28.0)
     d.box("Metal2", high[0], 27.0, 92.5, 28.0)
-    d.label("Metal3", 91.75, 99.5, VB2)
+    d.label("Metal3", 91.75, top - 0.5, VB2)
 
     # source plate to the ground strap and the top edge
     d.stack("Metal3", "Metal4", plate[2], row_y, 89.0, row_y + w)
-    d.stack("Metal3", "Metal4", 85.0, row_y, 89.0, 100.0)
+    d.stack("Metal3", "Metal4", 85.0, row_y, 89.0, top)
     d.stack("Metal1", "Metal3", 85.0, 16.4, 88.5, 17.0)
-    d.label("Metal4", 87.0, 99.5, VSS)
+    d.label("Metal4", 87.0, top - 0.5, VSS)
 
     # drain damping
     low, high = resistor(d, "rppd", DAMP_D2, 100.0, 29.0)
@@ -433,29 +440,41 @@ def lna_stage2(layout):
     d.box("Metal5", damp1_cap[2], 85.0, damp2_cap[0], 90.0)
     d.box("Metal5", damp2_cap[2], 85.0, 89.0, 90.0)
     d.stack("Metal3", "Metal5", 85.0, 85.0, 89.0, 90.0)
-    return d.cell
+    return d
 
 
 def main():
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    core = layout.create_cell("lna_core")
-    stage1 = lna_stage1(layout)
-    stage2 = lna_stage2(layout)
-    for cell, origin in ((stage1, STAGE1_ORIGIN), (stage2, STAGE2_ORIGIN)):
-        core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(*origin)))
+    core = Drawing(layout, "lna_core")
+    stages = ((lna_stage1(layout), STAGE1_ORIGIN), (lna_stage2(layout), STAGE2_ORIGIN))
+    for stage, origin in stages:
+        core.cell.insert(db.DCellInstArray(stage.cell.cell_index(), db.DTrans(*origin)))
 
-    # bias block, decoupling and the vdd1 filter are placed here at BIAS_ORIGIN
+    # d1 between the stages
+    left = STAGE1_ORIGIN[0] + STAGE1_SIZE[0]
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        core.box(metal, left - 1.0, 0.0, STAGE2_ORIGIN[0] + 1.0, 4.0)
+
+    # ports of the core that the stages bring to their edges
+    for stage, origin in stages:
+        for name in (LG1, S1, D1, LG2A, LG2B, D2, OUT):
+            if name in stage.ports and name not in core.ports:
+                layer, x, y = stage.ports[name]
+                core.label(layer, origin[0] + x, origin[1] + y, name)
+
+    # lna_bias without its stage diodes, the supply decoupling and the vdd1 filter go
+    # above the stages from BIAS_ORIGIN, with vb1, vb2, pd and vss joined at the stage tops
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
-    for cell in (stage1, stage2):
+    for stage, origin in stages:
         single = db.Layout()
         single.technology_name = "sg13g2"
         single.dbu = layout.dbu
-        single.create_cell(cell.name).copy_tree(cell)
-        single.write(os.path.join(os.path.dirname(OUTPUT), cell.name + ".gds"))
+        single.create_cell(stage.cell.name).copy_tree(stage.cell)
+        single.write(os.path.join(os.path.dirname(OUTPUT), stage.cell.name + ".gds"))
 
 
 main()
