@@ -15,7 +15,6 @@ OUT = "out"
 VB2 = "vb2"
 PD = "pd"
 VSS = "vss"
-SUBSTRATE = VSS
 
 # devices, as in ip/lna_stage1.sp, ip/lna_stage2.sp and ip/lna_bias.sp
 M1_FINGERS = 60
@@ -26,15 +25,15 @@ DIODE_FINGERS = 4
 GATE_L = "0.13u"
 CLAMP_W = "1u"
 CIN_SIDE = "41.04u"
-RB1 = ("0.5u", "14.423u")
-DAMP_S1 = ("4u", "1.306u")
+RB1 = ("rppd", "0.5u", "14.423u")
+DAMP_S1 = ("rppd", "4u", "1.306u")
 DAMP_S1_CAP = "34.89u"
 CC_SIDE = "51.64u"
-DAMP_D1 = ("4u", "3.782u")
+DAMP_D1 = ("rppd", "4u", "3.782u")
 DAMP_D1_CAP = "36.51u"
-RB2 = ("0.5u", "3.846u")
-RG2 = ("2u", "2u")
-DAMP_D2 = ("4u", "37.511u")
+RB2 = ("rppd", "0.5u", "3.846u")
+RG2 = ("rsil", "2u", "2u")
+DAMP_D2 = ("rppd", "4u", "37.511u")
 DAMP_D2_CAP = "36.51u"
 C2_SIDE = "16.28u"
 
@@ -44,7 +43,6 @@ STAGE1_SIZE = (100.0, 100.0)
 STAGE2_SIZE = (110.0, 100.0)
 STAGE1_ORIGIN = (0.0, 0.0)
 STAGE2_ORIGIN = (105.0, 0.0)
-BIAS_ORIGIN = (0.0, 105.0)
 
 OUTPUT = "build/gds/lna_core.gds"
 
@@ -244,9 +242,9 @@ def clamp(drawing, x0, y0):
     return strip(x0, 0), strip(x0, 1), gate_pad
 
 
-def resistor(drawing, pcell, size, x, y):
+def resistor(drawing, size, x, y):
     # the kit's grid is 5 nm, so the length is rounded to it
-    w, l = size
+    pcell, w, l = size
     length = round(float(l.rstrip("u")) / 0.005) * 0.005
     l = f"{length:.3f}u"
     drawing.place(pcell, {"w": w, "l": l}, x, y)
@@ -306,7 +304,7 @@ def lna_stage1(layout):
     d.label("Metal3", pd_x, top - 0.5, PD)
 
     # rb1 from the gate hub to vb1
-    low, high = resistor(d, "rppd", RB1, 44.2, 20.0)
+    low, high = resistor(d, RB1, 44.2, 20.0)
     d.stack("Metal1", "Metal2", *low)
     d.box("Metal2", low[0], gate_y + 3.0, low[2], low[3])
     d.stack("Metal1", "Metal4", *high)
@@ -319,7 +317,7 @@ def lna_stage1(layout):
     d.label("Metal4", vb1_x + 0.75, top - 0.5, VB1)
 
     # source damping above the row
-    low, high = resistor(d, "rppd", DAMP_S1, 60.0, 21.0)
+    low, high = resistor(d, DAMP_S1, 60.0, 21.0)
     d.stack("Metal1", "Metal4", *low)
     d.box("Metal4", 60.0, row_y, 64.0, low[3])
     d.stack("Metal1", "Metal4", *high)
@@ -376,13 +374,13 @@ def lna_stage2(layout):
     d.stack("Metal2", "Metal3", 55.5, 0.0, 58.0, 3.0)
     d.box("Metal3", 55.5, 0.0, 58.0, 21.5)
     d.label("Metal3", 56.75, 0.5, LG2B)
-    low, high = resistor(d, "rsil", RG2, 59.5, 20.0)
+    low, high = resistor(d, RG2, 59.5, 20.0)
     d.stack("Metal1", "Metal3", *high)
     d.box("Metal3", 55.5, high[1], high[2], high[3])
     d.stack("Metal1", "Metal2", *low)
     d.box("Metal2", 59.5, gate_y, 61.5, low[3])
     d.box("Metal2", 59.5, gate_y, row_x + 1.0, gate_y + 1.0)
-    low, high = resistor(d, "rppd", RB2, 56.5, 23.2)
+    low, high = resistor(d, RB2, 56.5, 23.2)
     d.stack("Metal1", "Metal3", *low)
     d.box("Metal3", 55.5, 21.0, 58.0, low[3])
     d.stack("Metal1", "Metal2", *high)
@@ -407,13 +405,13 @@ def lna_stage2(layout):
     d.label("Metal3", 91.75, top - 0.5, VB2)
 
     # source plate to the ground strap and the top edge
-    d.stack("Metal3", "Metal4", plate[2], row_y, 89.0, row_y + w)
+    d.stack("Metal3", "Metal4", row_x, row_y, 89.0, row_y + w + 1.6)
     d.stack("Metal3", "Metal4", 85.0, row_y, 89.0, top)
     d.stack("Metal1", "Metal3", 85.0, 16.4, 88.5, 17.0)
     d.label("Metal4", 87.0, top - 0.5, VSS)
 
     # drain damping
-    low, high = resistor(d, "rppd", DAMP_D2, 100.0, 29.0)
+    low, high = resistor(d, DAMP_D2, 100.0, 29.0)
     d.stack("Metal1", "Metal4", *low)
     d.box("Metal4", 100.0, 26.5, 104.0, low[3])
     top_plate_tap(d, 100.0, 26.5, 104.0, 29.0, "Metal4")
@@ -425,7 +423,7 @@ def lna_stage2(layout):
     d.box("TopMetal1", damp2_cap[2] - 1.0, 67.5, 104.0, 70.0)
 
     # interstage damping
-    low, high = resistor(d, "rppd", DAMP_D1, 40.5, 61.4)
+    low, high = resistor(d, DAMP_D1, 40.5, 61.4)
     d.stack("Metal1", "Metal4", *low)
     d.box("Metal4", 40.5, 60.0, 44.5, low[3])
     top_plate_tap(d, 40.5, 60.0, 44.5, 62.3, "Metal4")
@@ -465,7 +463,7 @@ def main():
                 core.label(layer, origin[0] + x, origin[1] + y, name)
 
     # lna_bias without its stage diodes, the supply decoupling and the vdd1 filter go
-    # above the stages from BIAS_ORIGIN, with vb1, vb2, pd and vss joined at the stage tops
+    # above the stages, from y = 105, and join vb1, vb2, pd and vss at the stage tops
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
