@@ -67,7 +67,7 @@ STRIP_OFFSET = 0.15
 FINGER_PITCH = 0.51
 POLY_OFFSET = 0.34
 STRIP_HALF = 0.105
-GATE_BAR = 0.25
+GATE_GAP = 0.25
 
 
 class Drawing:
@@ -173,12 +173,12 @@ def finger_row(drawing, x0, y0, finger_w, fingers):
     left = poly(x0, 1)
     right = poly(x0, fingers) + 0.13
     for k in range(1, fingers + 1):
-        drawing.box("GatPoly", poly(x0, k), top, poly(x0, k) + 0.13, top + GATE_BAR + 0.3)
-    drawing.box("GatPoly", left, top + GATE_BAR, right, top + GATE_BAR + 0.3)
-    drawing.contacts(left, top + GATE_BAR, right, top + GATE_BAR + 0.3)
-    drawing.box("Metal1", left, top + GATE_BAR, right, top + GATE_BAR + 1.0)
-    drawing.stack("Metal1", "Metal2", left, top + GATE_BAR + 0.4, right, top + GATE_BAR + 1.0)
-    drawing.box("Metal2", left, top + GATE_BAR, right, top + GATE_BAR + 1.0)
+        drawing.box("GatPoly", poly(x0, k), top, poly(x0, k) + 0.13, top + GATE_GAP + 0.3)
+    drawing.box("GatPoly", left, top + GATE_GAP, right, top + GATE_GAP + 0.3)
+    drawing.contacts(left, top + GATE_GAP, right, top + GATE_GAP + 0.3)
+    drawing.box("Metal1", left, top + GATE_GAP, right, top + GATE_GAP + 1.0)
+    drawing.stack("Metal1", "Metal2", left, top + GATE_GAP + 0.4, right, top + GATE_GAP + 1.0)
+    drawing.box("Metal2", left, top + GATE_GAP, right, top + GATE_GAP + 1.0)
 
     # widened strips for via1
     for k in range(total + 1):
@@ -219,12 +219,12 @@ def diode_row(drawing, x0, y0, finger_w, fingers):
     top = y0 + finger_w
     for k in range(2, total, 2):
         drawing.box("Metal1", strip(x0, k) - STRIP_HALF, top, strip(x0, k) + STRIP_HALF,
-                    top + GATE_BAR + 0.1)
+                    top + GATE_GAP + 0.1)
     for k in range(1, total, 2):
         drawing.box("Metal1", strip(x0, k) - STRIP_HALF, y0 - 1.2, strip(x0, k) + STRIP_HALF, y0)
     bar = (strip(x0, 0) - STRIP_HALF, y0 - 1.2, strip(x0, total) + STRIP_HALF, y0 - 0.6)
     drawing.box("Metal1", *bar)
-    gate = (poly(x0, 1), top + GATE_BAR, poly(x0, fingers) + 0.13, top + GATE_BAR + 1.0)
+    gate = (poly(x0, 1), top + GATE_GAP, poly(x0, fingers) + 0.13, top + GATE_GAP + 1.0)
     return bar, gate
 
 
@@ -260,22 +260,22 @@ def resistor(drawing, size, x, y):
     return low, high
 
 
-def top_plate_tap(drawing, x1, y1, x2, y2, lower="Metal1"):
-    drawing.stack(lower, "TopMetal1", x1, y1, x2, y2)
-
-
 def lna_stage1(layout):
     d = Drawing(layout, "lna_stage1")
     row_x, row_y, w = 52.0, 9.0, M1_FINGER_W
-    gate_y = row_y + w + GATE_BAR
+    gate_y = row_y + w + GATE_GAP
     right, top = STAGE1_SIZE
 
     # m1 and the stage-1 diode
-    plate = amplifier_row(d, row_x, row_y, w, M1_FINGERS, 4.0)
+    amplifier_row(d, row_x, row_y, w, M1_FINGERS, 4.0)
     diode_x = strip(row_x, M1_FINGERS + 2) + 1.6
     bar, diode_gate = diode_row(d, diode_x, row_y, w, DIODE_FINGERS)
     d.tie_ring(47.0, 5.5, 91.5, 18.5)
     d.box("Metal1", bar[0], 5.5, bar[2], bar[1])
+
+    # gate strap over the bar, fed from the cin end
+    d.box("Metal2", 43.0, gate_y, poly(row_x, M1_FINGERS) + 0.13, gate_y + 2.0)
+    d.stack("Metal2", "Metal3", 43.0, gate_y + 0.6, poly(row_x, M1_FINGERS) + 0.13, gate_y + 2.0)
 
     # drain bus to the bottom and right edges
     d.stack("Metal2", "Metal4", row_x, 0.0, right, 4.0)
@@ -322,7 +322,7 @@ def lna_stage1(layout):
     d.box("Metal4", 60.0, row_y, 64.0, low[3])
     d.stack("Metal1", "Metal4", *high)
     d.box("Metal4", 60.0, high[1], 64.0, 26.0)
-    top_plate_tap(d, 60.0, 23.5, 64.0, 26.0, "Metal4")
+    d.stack("Metal4", "TopMetal1", 60.0, 23.5, 64.0, 26.0)
     damp_cap = d.mim(DAMP_S1_CAP, 52.0, 27.5)
     d.box("TopMetal1", 60.0, 23.5, 64.0, damp_cap[1] + 2.0)
 
@@ -339,11 +339,11 @@ def lna_stage1(layout):
 def lna_stage2(layout):
     d = Drawing(layout, "lna_stage2")
     row_x, row_y, w = 64.0, 9.0, M2_FINGER_W
-    gate_y = row_y + w + GATE_BAR
+    gate_y = row_y + w + GATE_GAP
     right, top = STAGE2_SIZE
 
     # m2 and the stage-2 diode
-    plate = amplifier_row(d, row_x, row_y, w, M2_FINGERS, 4.0)
+    amplifier_row(d, row_x, row_y, w, M2_FINGERS, 4.0)
     diode_x = strip(row_x, M2_FINGERS + 2) + 1.6
     bar, diode_gate = diode_row(d, diode_x, row_y, w, DIODE_FINGERS)
     d.tie_ring(58.5, 5.5, 88.5, 17.0)
@@ -353,14 +353,14 @@ def lna_stage2(layout):
     d.stack("Metal2", "Metal4", row_x, 0.0, 97.0, 4.0)
     d.label("Metal4", 70.0, 0.5, D2)
     c2 = d.mim(C2_SIDE, 90.0, 6.0)
-    top_plate_tap(d, 91.0, 0.0, 96.0, 3.5, "Metal4")
+    d.stack("Metal4", "TopMetal1", 91.0, 0.0, 96.0, 3.5)
     d.box("TopMetal1", 91.0, 0.0, 96.0, 8.0)
     d.box("Metal5", c2[2], 10.0, right, 14.0)
     d.label("Metal5", right - 0.5, 12.0, OUT)
 
     # d1 from the left edge to the top plate of cc
     d.stack("Metal2", "Metal4", 0.0, 0.0, 14.0, 4.0)
-    top_plate_tap(d, 4.0, 0.0, 12.0, 3.5, "Metal4")
+    d.stack("Metal4", "TopMetal1", 4.0, 0.0, 12.0, 3.5)
     d.box("TopMetal1", 4.0, 0.0, 12.0, 9.0)
     d.label("Metal4", 0.5, 2.0, D1)
     cc = d.mim(CC_SIDE, 2.0, 7.0)
@@ -414,11 +414,11 @@ def lna_stage2(layout):
     low, high = resistor(d, DAMP_D2, 100.0, 29.0)
     d.stack("Metal1", "Metal4", *low)
     d.box("Metal4", 100.0, 26.5, 104.0, low[3])
-    top_plate_tap(d, 100.0, 26.5, 104.0, 29.0, "Metal4")
+    d.stack("Metal4", "TopMetal1", 100.0, 26.5, 104.0, 29.0)
     d.box("TopMetal1", 100.0, c2[3] - 1.0, 104.0, 29.0)
     d.stack("Metal1", "Metal4", *high)
     d.box("Metal4", 100.0, high[1], 104.0, 70.0)
-    top_plate_tap(d, 100.0, 67.5, 104.0, 70.0, "Metal4")
+    d.stack("Metal4", "TopMetal1", 100.0, 67.5, 104.0, 70.0)
     damp2_cap = d.mim(DAMP_D2_CAP, 47.0, 62.5)
     d.box("TopMetal1", damp2_cap[2] - 1.0, 67.5, 104.0, 70.0)
 
@@ -426,11 +426,11 @@ def lna_stage2(layout):
     low, high = resistor(d, DAMP_D1, 40.5, 61.4)
     d.stack("Metal1", "Metal4", *low)
     d.box("Metal4", 40.5, 60.0, 44.5, low[3])
-    top_plate_tap(d, 40.5, 60.0, 44.5, 62.3, "Metal4")
+    d.stack("Metal4", "TopMetal1", 40.5, 60.0, 44.5, 62.3)
     d.box("TopMetal1", 40.5, cc[3] - 1.0, 44.5, 62.3)
     d.stack("Metal1", "Metal4", *high)
     d.box("Metal4", 40.5, high[1], 44.5, 68.0)
-    top_plate_tap(d, 40.5, 65.5, 44.5, 68.0, "Metal4")
+    d.stack("Metal4", "TopMetal1", 40.5, 65.5, 44.5, 68.0)
     damp1_cap = d.mim(DAMP_D1_CAP, 2.0, 62.5)
     d.box("TopMetal1", damp1_cap[2] - 1.0, 65.5, 44.5, 68.0)
 
