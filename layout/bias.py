@@ -67,10 +67,10 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 # cut size, cut space, enclosure below, enclosure above, pad
 CUT_RULES = {
-    "Via1": (0.19, 0.22, 0.05, 0.05, 0.40),
-    "Via2": (0.19, 0.22, 0.05, 0.05, 0.40),
-    "Via3": (0.19, 0.22, 0.05, 0.05, 0.40),
-    "Via4": (0.19, 0.22, 0.05, 0.05, 0.40),
+    "Via1": (0.19, 0.29, 0.05, 0.05, 0.40),
+    "Via2": (0.19, 0.29, 0.05, 0.05, 0.40),
+    "Via3": (0.19, 0.29, 0.05, 0.05, 0.40),
+    "Via4": (0.19, 0.29, 0.05, 0.05, 0.40),
     "TopVia1": (0.42, 0.42, 0.10, 0.42, 1.70),
     "TopVia2": (0.90, 1.06, 0.50, 0.50, 2.00),
 }
@@ -406,10 +406,10 @@ def mim(cell, x, y, w, l):
     cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
-# room left of a MIM for its top plate tap: TopMetal1 keeps 1.64 um from the plate,
-# which sits 0.36 um inside the MIM edge
-CAP_GAP = 3.6
-TAP_OFFSET = 2.3
+# room left of a MIM for its top plate tap: the TopMetal1 island keeps 1.64 um from the
+# plates on both sides, and a large cmim draws its plate only 0.02 um inside the MIM edge
+CAP_GAP = 4.0
+TAP_OFFSET = 2.7
 
 
 def plate_tap(cell, cap_x, y, low_metal):
@@ -447,3 +447,144 @@ def decoupling(cell, spine_x, cap_x, bottom):
         via(cell, vss, cap_y - 0.3, "Metal3", "Metal4")
         taps.append((VSS, cap_y - 0.3))
     return taps
+
+
+# supply decoupling and the vdd1 filter
+DECOUPLE = "decouple"
+VDD1 = "vdd1"
+SUPPLY_CAP = 58.0
+DAMP_W = 10.0
+DAMP_L = 2.0
+FILTER_W = 10.0
+FILTER_L = 16.0
+# the filter capacitor in two pieces under the MIM.g limit, one in the grid and one beside it
+FILTER_CAPS = [(58.0, 57.47), (36.0, 92.6)]
+MIM_PITCH = SUPPLY_CAP + 1.8
+# grid tiles (column, row): the two damped groups, then the first filter piece
+GROUPS = {
+    DECOUPLE + "_1": [(0, 0), (1, 0), (2, 0), (0, 1)],
+    DECOUPLE + "_2": [(1, 1), (2, 1), (0, 2), (1, 2)],
+}
+FILTER_TILE = (2, 2)
+# left edge of the side column, clear of the grid for the plate taps between them
+SIDE_X = 3 * MIM_PITCH + 4.2
+# bottom of the second filter piece, above the bias decoupling
+FILTER_SIDE_Y = 0.6 + 2 * (DECOUPLE_L + 1.8)
+WIRE = 6.0
+VDD1_X = 100.0
+
+
+def tile_origin(column, row):
+    return 0.6 + column * MIM_PITCH, 0.6 + row * MIM_PITCH
+
+
+def rsil(cell, x, y, w, l):
+    layout = cell.layout()
+    pcell = layout.create_cell("rsil", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l})
+    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def resistor(cell, x, y, w, l):
+    """An rsil in its own substrate ring, with pads beyond each head for via arrays.
+    Returns the centres of the lower and upper pads and the ring box."""
+    rsil(cell, x, y, w, l)
+    rect(cell, "Metal1", x + 0.02, y - 1.33, x + w - 0.02, y - 0.07)
+    rect(cell, "Metal1", x + 0.02, y + l + 0.07, x + w - 0.02, y + l + 1.33)
+    margin = 1.5 + RING_WIDTH
+    ring = db.DBox(snap(x - 0.18 - margin), snap(y - 0.53 - margin),
+                   snap(x + w + 0.18 + margin), snap(y + l + 0.53 + margin))
+    tie_ring(cell, ring, "ptap")
+    return (x + w / 2, y - 0.7), (x + w / 2, y + l + 0.7), ring
+
+
+def plate_vias(cell, x, y, w, l, columns=8, rows=8):
+    via(cell, x + w / 2, y + l / 2, "TopMetal1", "TopMetal2", columns=columns, rows=rows)
+
+
+def lna_supply(layout, name="lna_supply"):
+    cell = layout.create_cell(name)
+
+    # decoupling tiles, bottom plates joined within each group
+    for net, tiles in GROUPS.items():
+        for column, row in tiles:
+            x, y = tile_origin(column, row)
+            mim(cell, x, y, SUPPLY_CAP, SUPPLY_CAP)
+            plate_vias(cell, x, y, SUPPLY_CAP, SUPPLY_CAP)
+            for other in tiles:
+                if other in ((column + 1, row), (column, row + 1)):
+                    ox, oy = tile_origin(*other)
+                    rect(cell, "Metal5", x - 0.6, y - 0.6, ox + SUPPLY_CAP + 0.6, oy + SUPPLY_CAP + 0.6)
+
+    # filter pieces, bottom plates joined across the tap gap
+    grid_x, grid_y = tile_origin(*FILTER_TILE)
+    grid_w, grid_l = FILTER_CAPS[0]
+    side_w, side_l = FILTER_CAPS[1]
+    mim(cell, grid_x, grid_y, grid_w, grid_l)
+    mim(cell, SIDE_X, FILTER_SIDE_Y, side_w, side_l)
+    plate_vias(cell, grid_x, grid_y, grid_w, grid_l)
+    plate_vias(cell, SIDE_X, FILTER_SIDE_Y, side_w, side_l, columns=6, rows=16)
+    overlap_low = max(grid_y, FILTER_SIDE_Y) + 2.0
+    overlap_high = min(grid_y + grid_l, FILTER_SIDE_Y + side_l) - 2.0
+    rect(cell, "Metal5", grid_x + grid_w, overlap_low, SIDE_X, overlap_high)
+
+    # vdd on TopMetal2: a strap down each column and one across the bottom row
+    for column in range(3):
+        x, _ = tile_origin(column, 0)
+        rows = 3 if column != FILTER_TILE[0] else FILTER_TILE[1]
+        top = tile_origin(column, rows - 1)[1] + SUPPLY_CAP
+        rect(cell, "TopMetal2", x + 19.0, 0.6, x + 39.0, top)
+    rect(cell, "TopMetal2", 0.6, 19.6, tile_origin(2, 0)[0] + 39.0, 39.6)
+
+    # vdd1 on TopMetal2 over both filter pieces
+    rect(cell, "TopMetal2", grid_x + 19.0, grid_y + 1.0, grid_x + 39.0, grid_y + grid_l)
+    rect(cell, "TopMetal2", SIDE_X + 8.0, FILTER_SIDE_Y, SIDE_X + 28.0, FILTER_SIDE_Y + side_l)
+    bridge_y = (overlap_low + overlap_high) / 2
+    rect(cell, "TopMetal2", grid_x + 19.0, bridge_y - 8.0, SIDE_X + 28.0, bridge_y + 8.0)
+
+    # damping resistors under their group's first plate in column 0
+    vss_x = 8.0
+    vss_y = tile_origin(0, 2)[1] + 30.0
+    for net, tiles in GROUPS.items():
+        column, row = [tile for tile in tiles if tile[0] == 0][0]
+        x, y = tile_origin(column, row)
+        low, high, ring = resistor(cell, x + 20.0, y + 20.0, DAMP_W, DAMP_L)
+        via(cell, high[0], high[1], "Metal1", "Metal5", columns=10, rows=2)
+        via(cell, low[0], low[1], "Metal1", "Metal3", columns=10, rows=2)
+        rect(cell, "Metal3", vss_x - 1.0, low[1] - 0.5, low[0] + 2.0, low[1] + 0.5)
+        via(cell, vss_x, ring.bottom + RING_WIDTH / 2, "Metal1", "Metal3")
+        rect(cell, "Metal1", vss_x - 0.3, ring.bottom, ring.left + RING_WIDTH, ring.bottom + RING_WIDTH)
+        strap(cell, "Metal3", vss_x, ring.bottom, vss_x, vss_y, 2.0)
+
+    # vss along row 2 on Metal4, onto the grid filter plate
+    strap(cell, "Metal4", 1.0, vss_y, grid_x + grid_w - 4.0, vss_y, 2.0)
+    via(cell, vss_x, vss_y, "Metal3", "Metal4", columns=3, rows=3)
+    via(cell, grid_x + grid_w - 6.0, vss_y, "Metal4", "Metal5", columns=3, rows=3)
+    label(cell, "Metal4", 1.0, vss_y, VSS)
+
+    # vdd1 filter under the plate taps, beside the bias cell's top
+    filter_x = tile_origin(2, 1)[0] + 30.0
+    filter_y = 92.0
+    low, high, ring = resistor(cell, filter_x, filter_y, FILTER_W, FILTER_L)
+    via(cell, low[0], low[1], "Metal1", "Metal4", columns=10, rows=2)
+    via(cell, high[0], high[1], "Metal1", "Metal4", columns=10, rows=2)
+    ring_x = ring.left + RING_WIDTH / 2
+    via(cell, ring_x, ring.top - RING_WIDTH / 2, "Metal1", "Metal3")
+    strap(cell, "Metal3", ring_x, ring.top - RING_WIDTH / 2, ring_x, vss_y, 1.0)
+    via(cell, ring_x, vss_y, "Metal3", "Metal4")
+
+    # plate taps in the gap left of the side column
+    tap_x = SIDE_X - TAP_OFFSET
+    vdd_y = 100.0
+    via(cell, tap_x, vdd_y, "Metal4", "TopMetal2")
+    rect(cell, "TopMetal2", tile_origin(2, 1)[0] + 19.0, vdd_y - 1.0, tap_x + 1.0, vdd_y + 1.0)
+    rect(cell, "Metal4", tap_x - WIRE / 2, low[1] - WIRE / 2, tap_x + 0.5, vdd_y + 0.5)
+    rect(cell, "Metal4", low[0] - 5.0, low[1] - WIRE / 2, tap_x + 0.5, low[1] + 0.8)
+    plate_tap(cell, SIDE_X, high[1], "Metal4")
+
+    # vdd1 across on Metal4 and down to the bottom edge on Metal3
+    rect(cell, "Metal4", VDD1_X - WIRE / 2, high[1] - WIRE / 2, tap_x + 0.5, high[1] + WIRE / 2)
+    rect(cell, "Metal3", VDD1_X - WIRE / 2, 0.0, VDD1_X + WIRE / 2, high[1] + WIRE / 2)
+    via(cell, VDD1_X, high[1], "Metal3", "Metal4", columns=8, rows=8)
+    label(cell, "Metal3", VDD1_X, 0.5, VDD1)
+    label(cell, "TopMetal2", tile_origin(0, 2)[0] + 29.0, tile_origin(0, 2)[1] + SUPPLY_CAP - 2.0, VDD)
+    return cell
