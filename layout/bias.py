@@ -47,8 +47,9 @@ GRID = 0.005
 DEVICE_GAP = 0.5
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
-SPINE_PITCH = 1.2
+TRACK_SPACE = 0.3
 SPINE_WIDTH = 0.6
+SPINE_SPACE = 0.6
 RING_WIDTH = 0.6
 RING_CLEARANCE = 0.6
 ROW_GAP = 2.6
@@ -178,6 +179,10 @@ def tie_ring(cell, box, kind, net=None):
         rect(cell, "NWell", x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
 
 
+def track_width(net):
+    return TRACK_WIDTHS.get(net, TRACK_WIDTH)
+
+
 def mos(layout, kind, finger_w, l, fingers):
     return layout.create_cell(kind, "SG13_dev", {
         "w": "%gu" % round(finger_w * fingers, 4), "l": "%gu" % l, "ng": fingers,
@@ -202,13 +207,18 @@ def mos_row(cell, devices, x, y, kind, sd_order, gate_order, ring_net):
     """Draws a row of devices, each net on its own Metal2 track, inside a tie ring.
 
     S/D tracks lie below the row and gate tracks above. Returns the ring box and
-    the track of each net as (y, x_left, x_right)."""
+    the tracks of each net as (y, width)."""
     layout = cell.layout()
     height = max(device.finger_w for device in devices)
     sd_nets = [net for net in sd_order
                if net == ring_net or any(net in device.stripes for device in devices)]
     gate_nets = [net for net in gate_order if any(net in device.gates for device in devices)]
-    sd_track = {net: y - 0.45 - index * TRACK_PITCH for index, net in enumerate(sd_nets)}
+    sd_track = {}
+    level = y - 0.15
+    for net in sd_nets:
+        level -= TRACK_SPACE + track_width(net) / 2
+        sd_track[net] = level
+        level -= track_width(net) / 2
     gate_track = {net: y + height + 0.45 + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
 
     cursor = x
@@ -236,7 +246,7 @@ def mos_row(cell, devices, x, y, kind, sd_order, gate_order, ring_net):
         rect(cell, "pSD", x - 0.18, y - 0.3, right + 0.18, y + height + 0.3)
 
     margin = RING_CLEARANCE + RING_WIDTH
-    bottom = min(sd_track.values()) - 0.15 - margin
+    bottom = level - margin
     top = max(gate_track.values()) + 0.15 + margin
     ring = db.DBox(snap(x - 0.31 - margin), snap(bottom), snap(right + 0.31 + margin), snap(top))
     tie_ring(cell, ring, kind)
@@ -244,8 +254,10 @@ def mos_row(cell, devices, x, y, kind, sd_order, gate_order, ring_net):
         rect(cell, "NWell", ring.left, ring.bottom, ring.right, ring.top)
 
     tracks = {}
-    for net, track in list(sd_track.items()) + list(gate_track.items()):
-        tracks.setdefault(net, []).append(track)
+    for net, track in sd_track.items():
+        tracks.setdefault(net, []).append((track, track_width(net)))
+    for net, track in gate_track.items():
+        tracks.setdefault(net, []).append((track, TRACK_WIDTH))
     return ring, tracks
 
 
@@ -312,12 +324,15 @@ def clamp_devices(kind):
     return [Device("pmos", CLAMP_W, LOGIC_L, [VDD, MIRROR], ON)]
 
 
+# wider Metal2 for the mirror outputs and their supply
+TRACK_WIDTHS = {VDD: 1.0, VB1: 0.8, VB2: 0.8}
+
 # spines: net, channel (left or right), width
 SPINES = [
-    (VB1, "left", SPINE_WIDTH), (IREF, "left", SPINE_WIDTH), (PD, "left", SPINE_WIDTH),
+    (VB1, "left", 1.2), (IREF, "left", SPINE_WIDTH), (PD, "left", SPINE_WIDTH),
     (ON, "left", SPINE_WIDTH), (OFF, "left", SPINE_WIDTH), (REFERENCE, "left", SPINE_WIDTH),
-    (VSS, "left", 2 * SPINE_WIDTH),
-    (MIRROR, "right", SPINE_WIDTH), (VB2, "right", SPINE_WIDTH), (VDD, "right", 2 * SPINE_WIDTH),
+    (VSS, "left", 1.2),
+    (MIRROR, "right", SPINE_WIDTH), (VB2, "right", 1.2), (VDD, "right", 1.6),
 ]
 SD_ORDER = [VSS, VDD, IREF, REFERENCE, MIRROR, VB1, VB2, ON, OFF]
 GATE_ORDER = [REFERENCE, MIRROR, ON, OFF, PD, VSS, VDD]
@@ -341,7 +356,7 @@ def lna_bias(layout, name="lna_bias"):
     # rows
     left_channel = [spine for spine in SPINES if spine[1] == "left"]
     right_channel = [spine for spine in SPINES if spine[1] == "right"]
-    row_x = len(left_channel) * SPINE_PITCH + 2.0
+    row_x = sum(width + SPINE_SPACE for _, _, width in left_channel) + 2.0
     cursor = 0.0
     placed = []
     for row_name, devices, kind, ring_net in ROWS:
@@ -357,10 +372,14 @@ def lna_bias(layout, name="lna_bias"):
 
     # spines
     spine_x = {}
-    for index, (net, _, width) in enumerate(left_channel):
-        spine_x[net] = (row_x - 2.0 - (index + 0.5) * SPINE_PITCH, width)
-    for index, (net, _, width) in enumerate(right_channel):
-        spine_x[net] = (rows_right + 2.0 + (index + 0.5) * SPINE_PITCH, width)
+    edge = row_x - 2.0
+    for net, _, width in left_channel:
+        spine_x[net] = (edge - width / 2, width)
+        edge -= width + SPINE_SPACE
+    edge = rows_right + 2.0
+    for net, _, width in right_channel:
+        spine_x[net] = (edge + width / 2, width)
+        edge += width + SPINE_SPACE
     x_right = max(x + width / 2 for x, width in spine_x.values())
 
     # tracks out to the spines, and rings onto their tracks
@@ -368,13 +387,13 @@ def lna_bias(layout, name="lna_bias"):
     for row_name, ring, kind, ring_net, tracks in placed:
         for net, levels in tracks.items():
             x, _ = spine_x[net]
-            for level in levels:
+            for level, width in levels:
                 low = min(x, ring.left + 0.3)
                 high = max(x, ring.right - 0.3)
-                strap(cell, "Metal2", low, level, high, level, TRACK_WIDTH)
-                via(cell, x, level, "Metal2", "Metal3")
+                strap(cell, "Metal2", low, level, high, level, width)
+                via(cell, x, level, "Metal2", "Metal3", rows=max(1, int((width + 0.19) / 0.48)))
                 reach.setdefault(net, []).append(level)
-        level = tracks[ring_net][0]
+        level = tracks[ring_net][0][0]
         via(cell, ring.left + RING_WIDTH / 2, level, "Metal1", "Metal2")
         via(cell, ring.right - RING_WIDTH / 2, level, "Metal1", "Metal2")
 
@@ -497,6 +516,16 @@ def resistor(cell, x, y, w, l):
     return (x + w / 2, y - 0.7), (x + w / 2, y + l + 0.7), ring
 
 
+ISLAND = 8.0
+
+
+def island(cell, x, y, length):
+    """A Metal4 to TopMetal2 stack, one cut wide and length um tall, for a tap between plates."""
+    via(cell, x, y, "Metal4", "Metal5", columns=2, rows=int((length + 0.19) / 0.48))
+    via(cell, x, y, "Metal5", "TopMetal1", rows=int((length - 0.42) / 0.84))
+    via(cell, x, y, "TopMetal1", "TopMetal2", rows=int((length + 0.06) / 1.96))
+
+
 def plate_vias(cell, x, y, w, l, columns=8, rows=8):
     via(cell, x + w / 2, y + l / 2, "TopMetal1", "TopMetal2", columns=columns, rows=rows)
 
@@ -572,14 +601,16 @@ def lna_supply(layout, name="lna_supply"):
     strap(cell, "Metal3", ring_x, ring.top - RING_WIDTH / 2, ring_x, vss_y, 1.0)
     via(cell, ring_x, vss_y, "Metal3", "Metal4")
 
-    # plate taps in the gap left of the side column
+    # plate taps in the gap left of the side column, tall enough for the stage-1 current
     tap_x = SIDE_X - TAP_OFFSET
-    vdd_y = 100.0
-    via(cell, tap_x, vdd_y, "Metal4", "TopMetal2")
-    rect(cell, "TopMetal2", tile_origin(2, 1)[0] + 19.0, vdd_y - 1.0, tap_x + 1.0, vdd_y + 1.0)
-    rect(cell, "Metal4", tap_x - WIRE / 2, low[1] - WIRE / 2, tap_x + 0.5, vdd_y + 0.5)
+    vdd_y = high[1] - ISLAND - 8.0
+    vdd1_y = high[1] + 2.0
+    island(cell, tap_x, vdd_y, ISLAND)
+    island(cell, tap_x, vdd1_y, ISLAND)
+    rect(cell, "TopMetal2", tile_origin(2, 1)[0] + 19.0, vdd_y - ISLAND / 2, tap_x + 1.0, vdd_y + ISLAND / 2)
+    rect(cell, "TopMetal2", tap_x - 1.0, vdd1_y - ISLAND / 2, SIDE_X + 10.0, vdd1_y + ISLAND / 2)
+    rect(cell, "Metal4", tap_x - WIRE / 2, low[1] - WIRE / 2, tap_x + 0.5, vdd_y + ISLAND / 2)
     rect(cell, "Metal4", low[0] - 5.0, low[1] - WIRE / 2, tap_x + 0.5, low[1] + 0.8)
-    plate_tap(cell, SIDE_X, high[1], "Metal4")
 
     # vdd1 across on Metal4 and down to the bottom edge on Metal3
     rect(cell, "Metal4", VDD1_X - WIRE / 2, high[1] - WIRE / 2, tap_x + 0.5, high[1] + WIRE / 2)
