@@ -54,6 +54,54 @@ RING_WIDTH = 0.6
 RING_CLEARANCE = 0.6
 ROW_GAP = 2.6
 
+# wider Metal2 for the mirror outputs and their supply
+TRACK_WIDTHS = {VDD: 1.0, VB1: 0.8, VB2: 0.8}
+
+# spines: net, channel (left or right), width
+SPINES = [
+    (VB1, "left", 1.2), (IREF, "left", SPINE_WIDTH), (PD, "left", SPINE_WIDTH),
+    (ON, "left", SPINE_WIDTH), (OFF, "left", SPINE_WIDTH), (REFERENCE, "left", SPINE_WIDTH),
+    (VSS, "left", 1.2), (SUBSTRATE, "left", 1.2),
+    (MIRROR, "right", SPINE_WIDTH), (VB2, "right", 1.2), (VDD, "right", 1.6),
+]
+SPINES = list({net: (net, side, width) for net, side, width in SPINES}.values())
+SD_ORDER = list(dict.fromkeys([SUBSTRATE, VSS, VDD, IREF, REFERENCE, MIRROR, VB1, VB2, ON, OFF]))
+GATE_ORDER = [REFERENCE, MIRROR, ON, OFF, PD, VSS, VDD]
+
+# room left of a MIM for its top plate tap: the TopMetal1 island keeps 1.64 um from the
+# plates on both sides, and a large cmim draws its plate only 0.02 um inside the MIM edge
+CAP_GAP = 4.0
+TAP_OFFSET = 2.7
+
+
+# supply decoupling and the vdd1 filter
+DECOUPLE = "decouple"
+VDD1 = "vdd1"
+SUPPLY_CAP = 58.0
+DAMP_W = 10.0
+DAMP_L = 2.0
+FILTER_W = 10.0
+FILTER_L = 16.0
+# the filter capacitor in two pieces under the MIM.g limit, one in the grid and one beside it
+FILTER_CAPS = [(58.0, 57.47), (36.0, 92.6)]
+MIM_PITCH = SUPPLY_CAP + 1.8
+# grid tiles (column, row): the two damped groups, then the first filter piece
+GROUPS = {
+    DECOUPLE + "_1": [(0, 0), (1, 0), (2, 0), (0, 1)],
+    DECOUPLE + "_2": [(1, 1), (2, 1), (0, 2), (1, 2)],
+}
+FILTER_TILE = (2, 2)
+# left edge of the side column, clear of the grid for the plate taps between them
+SIDE_X = 3 * MIM_PITCH + 4.2
+# bottom of the second filter piece, above the bias decoupling
+FILTER_SIDE_Y = 0.6 + 2 * (DECOUPLE_L + 1.8)
+FILTER_Y = 92.0
+DAMP_OFFSET = 20.0
+WIRE = 6.0
+ISLAND = 8.0
+VDD1_X = 100.0
+
+
 # gds layers
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
@@ -140,15 +188,14 @@ def via(cell, x, y, bottom, top, columns=1, rows=1):
             rect(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
-def contact(cell, x, y, base):
-    # cont on poly or diffusion with a metal1 pad sized for a via1 on top
+def contact(cell, x, y):
+    # gate contact with a metal1 pad sized for a via1 on top
     rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    if base == "GatPoly":
-        rect(cell, "GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, "GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     rect(cell, "Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
 
 
-def tie_ring(cell, box, kind, net=None):
+def tie_ring(cell, box, kind):
     # kind "ptap" draws p+ in pSD on the substrate, "ntap" draws n+ in its own NWell
     x0, y0, x1, y1 = box.left, box.bottom, box.right, box.top
     width = RING_WIDTH
@@ -203,16 +250,26 @@ class Device:
         return 0.3 + self.fingers * (self.l + 0.38)
 
 
-def mos_row(cell, devices, x, y, kind, sd_order, gate_order, ring_net):
+def row_nets(devices, ring_net):
+    sd_nets = [net for net in SD_ORDER
+               if net == ring_net or any(net in device.stripes for device in devices)]
+    gate_nets = [net for net in GATE_ORDER if any(net in device.gates for device in devices)]
+    return sd_nets, gate_nets
+
+
+def row_floor(devices, ring_net):
+    sd_nets, _ = row_nets(devices, ring_net)
+    return -0.15 - sum(TRACK_SPACE + track_width(net) for net in sd_nets) - RING_CLEARANCE - RING_WIDTH
+
+
+def mos_row(cell, devices, x, y, kind, ring_net):
     """Draws a row of devices, each net on its own Metal2 track, inside a tie ring.
 
     S/D tracks lie below the row and gate tracks above. Returns the ring box and
     the tracks of each net as (y, width)."""
     layout = cell.layout()
     height = max(device.finger_w for device in devices)
-    sd_nets = [net for net in sd_order
-               if net == ring_net or any(net in device.stripes for device in devices)]
-    gate_nets = [net for net in gate_order if any(net in device.gates for device in devices)]
+    sd_nets, gate_nets = row_nets(devices, ring_net)
     sd_track = {}
     level = y - 0.15
     for net in sd_nets:
@@ -237,7 +294,7 @@ def mos_row(cell, devices, x, y, kind, sd_order, gate_order, ring_net):
             center = left + device.l / 2
             track = gate_track[net]
             rect(cell, "GatPoly", left, y + device.finger_w, left + device.l, track + 0.15)
-            contact(cell, center, track, "GatPoly")
+            contact(cell, center, track)
             rect(cell, "Via1", center - 0.095, track - 0.095, center + 0.095, track + 0.095)
         cursor += device.width + DEVICE_GAP
     right = cursor - DEVICE_GAP
@@ -246,7 +303,7 @@ def mos_row(cell, devices, x, y, kind, sd_order, gate_order, ring_net):
         rect(cell, "pSD", x - 0.18, y - 0.3, right + 0.18, y + height + 0.3)
 
     margin = RING_CLEARANCE + RING_WIDTH
-    bottom = level - margin
+    bottom = y + row_floor(devices, ring_net)
     top = max(gate_track.values()) + 0.15 + margin
     ring = db.DBox(snap(x - 0.31 - margin), snap(bottom), snap(right + 0.31 + margin), snap(top))
     tie_ring(cell, ring, kind)
@@ -324,19 +381,6 @@ def clamp_devices(kind):
     return [Device("pmos", CLAMP_W, LOGIC_L, [VDD, MIRROR], ON)]
 
 
-# wider Metal2 for the mirror outputs and their supply
-TRACK_WIDTHS = {VDD: 1.0, VB1: 0.8, VB2: 0.8}
-
-# spines: net, channel (left or right), width
-SPINES = [
-    (VB1, "left", 1.2), (IREF, "left", SPINE_WIDTH), (PD, "left", SPINE_WIDTH),
-    (ON, "left", SPINE_WIDTH), (OFF, "left", SPINE_WIDTH), (REFERENCE, "left", SPINE_WIDTH),
-    (VSS, "left", 1.2),
-    (MIRROR, "right", SPINE_WIDTH), (VB2, "right", 1.2), (VDD, "right", 1.6),
-]
-SD_ORDER = [VSS, VDD, IREF, REFERENCE, MIRROR, VB1, VB2, ON, OFF]
-GATE_ORDER = [REFERENCE, MIRROR, ON, OFF, PD, VSS, VDD]
-
 # rows from the bottom: devices, tie kind, ring net
 ROWS = [
     ("mirror", lambda: mirror_devices(), "ntap", VDD),
@@ -361,11 +405,8 @@ def lna_bias(layout, name="lna_bias"):
     placed = []
     for row_name, devices, kind, ring_net in ROWS:
         devices = devices()
-        scratch = layout.create_cell("scratch")
-        ring, _ = mos_row(scratch, devices, 0, 0, kind, SD_ORDER, GATE_ORDER, ring_net)
-        layout.delete_cell(scratch.cell_index())
-        ring, tracks = mos_row(cell, devices, row_x, cursor - ring.bottom, kind, SD_ORDER, GATE_ORDER,
-                              ring_net)
+        y = cursor - row_floor(devices, ring_net)
+        ring, tracks = mos_row(cell, devices, row_x, y, kind, ring_net)
         placed.append((row_name, ring, kind, ring_net, tracks))
         cursor = ring.top + ROW_GAP
     rows_right = max(row[1].right for row in placed)
@@ -405,16 +446,16 @@ def lna_bias(layout, name="lna_bias"):
     top = max(top, max(reach[VB1]) + 1.0, max(reach[VSS]) + 1.0)
     for net, (x, width) in spine_x.items():
         low, high = min(reach[net]), max(reach[net])
-        if net in (VB1, VB2, VDD, VSS):
+        if net in (VB1, VB2, PD, VDD, VSS):
             low = bottom
-        if net in (IREF, PD, VDD, VSS):
+        if net in (IREF, PD, VDD, VSS, SUBSTRATE):
             high = top
         rect(cell, "Metal3", x - width / 2, low - 0.2, x + width / 2, high + 0.2)
 
     # ports
     for net in (VB1, VB2):
         label(cell, "Metal3", spine_x[net][0], bottom, net)
-    for net in (IREF, PD, VDD, VSS):
+    for net in dict.fromkeys((IREF, PD, VDD, VSS, SUBSTRATE)):
         label(cell, "Metal3", spine_x[net][0], top, net)
     return cell
 
@@ -423,12 +464,6 @@ def mim(cell, x, y, w, l):
     layout = cell.layout()
     pcell = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l})
     cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
-
-
-# room left of a MIM for its top plate tap: the TopMetal1 island keeps 1.64 um from the
-# plates on both sides, and a large cmim draws its plate only 0.02 um inside the MIM edge
-CAP_GAP = 4.0
-TAP_OFFSET = 2.7
 
 
 def plate_tap(cell, cap_x, y, low_metal):
@@ -468,31 +503,6 @@ def decoupling(cell, spine_x, cap_x, bottom):
     return taps
 
 
-# supply decoupling and the vdd1 filter
-DECOUPLE = "decouple"
-VDD1 = "vdd1"
-SUPPLY_CAP = 58.0
-DAMP_W = 10.0
-DAMP_L = 2.0
-FILTER_W = 10.0
-FILTER_L = 16.0
-# the filter capacitor in two pieces under the MIM.g limit, one in the grid and one beside it
-FILTER_CAPS = [(58.0, 57.47), (36.0, 92.6)]
-MIM_PITCH = SUPPLY_CAP + 1.8
-# grid tiles (column, row): the two damped groups, then the first filter piece
-GROUPS = {
-    DECOUPLE + "_1": [(0, 0), (1, 0), (2, 0), (0, 1)],
-    DECOUPLE + "_2": [(1, 1), (2, 1), (0, 2), (1, 2)],
-}
-FILTER_TILE = (2, 2)
-# left edge of the side column, clear of the grid for the plate taps between them
-SIDE_X = 3 * MIM_PITCH + 4.2
-# bottom of the second filter piece, above the bias decoupling
-FILTER_SIDE_Y = 0.6 + 2 * (DECOUPLE_L + 1.8)
-WIRE = 6.0
-VDD1_X = 100.0
-
-
 def tile_origin(column, row):
     return 0.6 + column * MIM_PITCH, 0.6 + row * MIM_PITCH
 
@@ -514,9 +524,6 @@ def resistor(cell, x, y, w, l):
                    snap(x + w + 0.18 + margin), snap(y + l + 0.53 + margin))
     tie_ring(cell, ring, "ptap")
     return (x + w / 2, y - 0.7), (x + w / 2, y + l + 0.7), ring
-
-
-ISLAND = 8.0
 
 
 def island(cell, x, y, length):
@@ -576,7 +583,7 @@ def lna_supply(layout, name="lna_supply"):
     for net, tiles in GROUPS.items():
         column, row = [tile for tile in tiles if tile[0] == 0][0]
         x, y = tile_origin(column, row)
-        low, high, ring = resistor(cell, x + 20.0, y + 20.0, DAMP_W, DAMP_L)
+        low, high, ring = resistor(cell, x + DAMP_OFFSET, y + DAMP_OFFSET, DAMP_W, DAMP_L)
         via(cell, high[0], high[1], "Metal1", "Metal5", columns=10, rows=2)
         via(cell, low[0], low[1], "Metal1", "Metal3", columns=10, rows=2)
         rect(cell, "Metal3", vss_x - 1.0, low[1] - 0.5, low[0] + 2.0, low[1] + 0.5)
@@ -592,8 +599,7 @@ def lna_supply(layout, name="lna_supply"):
 
     # vdd1 filter under the plate taps, beside the bias cell's top
     filter_x = tile_origin(2, 1)[0] + 30.0
-    filter_y = 92.0
-    low, high, ring = resistor(cell, filter_x, filter_y, FILTER_W, FILTER_L)
+    low, high, ring = resistor(cell, filter_x, FILTER_Y, FILTER_W, FILTER_L)
     via(cell, low[0], low[1], "Metal1", "Metal4", columns=10, rows=2)
     via(cell, high[0], high[1], "Metal1", "Metal4", columns=10, rows=2)
     ring_x = ring.left + RING_WIDTH / 2
