@@ -580,6 +580,7 @@ def lna_supply(layout, name="lna_supply"):
     # damping resistors under their group's first plate in column 0
     vss_x = 8.0
     vss_y = tile_origin(0, 2)[1] + 30.0
+    ring_x, ring_y = (vss_x, vss_y) if SUBSTRATE == VSS else (vss_x - 4.0, vss_y + 4.0)
     for net, tiles in GROUPS.items():
         column, row = [tile for tile in tiles if tile[0] == 0][0]
         x, y = tile_origin(column, row)
@@ -587,25 +588,30 @@ def lna_supply(layout, name="lna_supply"):
         via(cell, high[0], high[1], "Metal1", "Metal5", columns=10, rows=2)
         via(cell, low[0], low[1], "Metal1", "Metal3", columns=10, rows=2)
         rect(cell, "Metal3", vss_x - 1.0, low[1] - 0.5, low[0] + 2.0, low[1] + 0.5)
-        via(cell, vss_x, ring.bottom + RING_WIDTH / 2, "Metal1", "Metal3")
-        rect(cell, "Metal1", vss_x - 0.3, ring.bottom, ring.left + RING_WIDTH, ring.bottom + RING_WIDTH)
-        strap(cell, "Metal3", vss_x, ring.bottom, vss_x, vss_y, 2.0)
+        via(cell, ring_x, ring.bottom + RING_WIDTH / 2, "Metal1", "Metal3")
+        rect(cell, "Metal1", ring_x - 0.3, ring.bottom, ring.left + RING_WIDTH, ring.bottom + RING_WIDTH)
+        strap(cell, "Metal3", ring_x, ring.bottom, ring_x, ring_y, 2.0)
+        strap(cell, "Metal3", vss_x, low[1], vss_x, vss_y, 2.0)
 
     # vss along row 2 on Metal4, onto the grid filter plate
     strap(cell, "Metal4", 1.0, vss_y, grid_x + grid_w - 4.0, vss_y, 2.0)
     via(cell, vss_x, vss_y, "Metal3", "Metal4", columns=3, rows=3)
     via(cell, grid_x + grid_w - 6.0, vss_y, "Metal4", "Metal5", columns=3, rows=3)
     label(cell, "Metal4", 1.0, vss_y, VSS)
+    if SUBSTRATE != VSS:
+        strap(cell, "Metal4", 1.0, ring_y, tile_origin(2, 1)[0] + 30.0, ring_y, 2.0)
+        via(cell, ring_x, ring_y, "Metal3", "Metal4", columns=3, rows=3)
+        label(cell, "Metal4", 1.0, ring_y, SUBSTRATE)
 
     # vdd1 filter under the plate taps, beside the bias cell's top
     filter_x = tile_origin(2, 1)[0] + 30.0
     low, high, ring = resistor(cell, filter_x, FILTER_Y, FILTER_W, FILTER_L)
     via(cell, low[0], low[1], "Metal1", "Metal4", columns=10, rows=2)
     via(cell, high[0], high[1], "Metal1", "Metal4", columns=10, rows=2)
-    ring_x = ring.left + RING_WIDTH / 2
-    via(cell, ring_x, ring.top - RING_WIDTH / 2, "Metal1", "Metal3")
-    strap(cell, "Metal3", ring_x, ring.top - RING_WIDTH / 2, ring_x, vss_y, 1.0)
-    via(cell, ring_x, vss_y, "Metal3", "Metal4")
+    tie_x = ring.left + RING_WIDTH / 2
+    via(cell, tie_x, ring.top - RING_WIDTH / 2, "Metal1", "Metal3")
+    strap(cell, "Metal3", tie_x, ring.top - RING_WIDTH / 2, tie_x, ring_y, 1.0)
+    via(cell, tie_x, ring_y, "Metal3", "Metal4")
 
     # plate taps in the gap left of the side column, tall enough for the stage-1 current
     tap_x = SIDE_X - TAP_OFFSET
