@@ -7,16 +7,31 @@ import klayout.db as db
 LG1 = "lg1"
 S1 = "s1"
 D1 = "d1"
-VB1 = "vb1"
 LG2A = "lg2a"
 LG2B = "lg2b"
 D2 = "d2"
 OUT = "out"
-VB2 = "vb2"
-PD = "pd"
+VDD = "vdd"
+VDD1 = "vdd1"
+VSS_IN = "vss_in"
 VSS = "vss"
+VSS_SUPPLY = "vss_supply"
+IREF = "iref"
+PD = "pd"
+VB1 = "vb1"
+VB2 = "vb2"
+ON = "on"
+OFF = "off"
+REFERENCE = "reference"
+MIRROR = "mirror"
+DECOUPLE = "decouple"
 
-# devices, as in ip/lna_stage1.sp, ip/lna_stage2.sp and ip/lna_bias.sp
+# the one ground that ties the p-substrate and every nmos body
+SUBSTRATE = VSS_IN
+# ground of the bias block and of the supply damping
+BIAS_GROUND = VSS_SUPPLY
+
+# stage devices, as in ip/lna_stage1.sp and ip/lna_stage2.sp
 M1_FINGERS = 60
 M1_FINGER_W = 4.0
 M2_FINGERS = 30
@@ -24,42 +39,140 @@ M2_FINGER_W = 2.0
 DIODE_FINGERS = 4
 GATE_L = "0.13u"
 CLAMP_W = "1u"
-CIN_SIDE = "41.04u"
-RB1 = ("rppd", "0.5u", "14.423u")
-DAMP_S1 = ("rppd", "4u", "1.306u")
-DAMP_S1_CAP = "34.89u"
-CC_SIDE = "51.64u"
-DAMP_D1 = ("rppd", "4u", "3.782u")
-DAMP_D1_CAP = "36.51u"
-RB2 = ("rppd", "0.5u", "3.846u")
-RG2 = ("rsil", "2u", "2u")
-DAMP_D2 = ("rppd", "4u", "37.511u")
-DAMP_D2_CAP = "36.51u"
-C2_SIDE = "16.28u"
+CIN_SIDE = 47.195
+RB1 = ("rppd", "0.5u", "7.2u")
+DAMP_S1 = ("rppd", "4u", "1.96u")
+DAMP_S1_CAP = 34.89
+CC_SIDE = 59.385
+C1_SIDE = 12.0
+DAMP_D1 = ("rppd", "4u", "4.35u")
+DAMP_D1_CAP = 36.51
+RB2 = ("rppd", "0.5u", "3.845u")
+RG2 = ("rppd", "20u", "0.705u")
+DAMP_D2 = ("rppd", "4u", "32.62u")
+DAMP_D2_CAP = 36.51
+C2_SIDE = 16.28
+
+# bias reference row
+REFERENCE_W = 8.0
+REFERENCE_L = 2.0
+REFERENCE_COUNT = 5
+SINK_COUNT = 1
+
+# bias mirror row
+PDIODE_W = 2.0
+PDIODE_COUNT = 2
+SOURCE_L = 0.5
+SOURCE1_W = 1.835
+SOURCE1_COUNT = 38
+SOURCE2_W = 1.83
+SOURCE2_COUNT = 50
+
+# bias switch, buffer and clamps
+SWITCH_W = 16.0
+SWITCH_FINGERS = 4
+LOGIC_L = 0.13
+INVERTER_N_W = 1.0
+INVERTER_P_W = 2.0
+BIAS_CLAMP_W = 1.0
+
+# bias decoupling
+DECOUPLE_W = 36.0
+DECOUPLE_L = 36.0
+
+# supply decoupling and the vdd1 filter, as in ip/lna_core.sp
+SUPPLY_CAP = 58.0
+DAMP_W = 10.0
+DAMP_L = 2.0
+FILTER = ("rppd", 40.0, 1.575)
+FILTER_CAP = 57.75
+
+# bias drawing pitches
+GRID = 0.005
+DEVICE_GAP = 0.5
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.3
+TRACK_SPACE = 0.3
+SPINE_WIDTH = 0.6
+SPINE_SPACE = 0.6
+RING_WIDTH = 0.6
+RING_CLEARANCE = 0.6
+ROW_GAP = 2.6
+
+# wider Metal2 for the mirror outputs and their supply
+TRACK_WIDTHS = {VDD: 1.0, VB1: 0.8, VB2: 0.8}
+
+# spines: net, channel (left or right), width
+SPINES = [
+    (VB1, "left", 1.2), (IREF, "left", SPINE_WIDTH), (PD, "left", SPINE_WIDTH),
+    (ON, "left", SPINE_WIDTH), (OFF, "left", SPINE_WIDTH), (REFERENCE, "left", SPINE_WIDTH),
+    (BIAS_GROUND, "left", 1.2), (SUBSTRATE, "left", 1.2),
+    (MIRROR, "right", SPINE_WIDTH), (VB2, "right", 1.2), (VDD, "right", 1.6),
+]
+SPINES = list({net: (net, side, width) for net, side, width in SPINES}.values())
+SD_ORDER = list(dict.fromkeys([SUBSTRATE, BIAS_GROUND, VDD, IREF, REFERENCE, MIRROR, VB1, VB2, ON, OFF]))
+GATE_ORDER = [REFERENCE, MIRROR, ON, OFF, PD, BIAS_GROUND, VDD]
+
+# room left of a MIM for its top plate tap: the TopMetal1 island keeps 1.64 um from the
+# plates on both sides, and a large cmim draws its plate only 0.02 um inside the MIM edge
+CAP_GAP = 4.0
+TAP_OFFSET = 2.7
+
+# supply grid tiles (column, row): the two damped groups, then the first filter capacitor
+MIM_PITCH = SUPPLY_CAP + 1.8
+GROUPS = {
+    DECOUPLE + "_1": [(0, 0), (1, 0), (2, 0), (0, 1)],
+    DECOUPLE + "_2": [(1, 1), (2, 1), (0, 2), (1, 2)],
+}
+FILTER_TILE = (2, 2)
+# the second filter capacitor is in the side column, level with the grid's top row and
+# clear of the grid for the plate taps between them; the bias capacitors sit below it
+SIDE_X = 3 * MIM_PITCH + 4.2
+FILTER_SIDE_Y = 2 * MIM_PITCH + 0.6
+FILTER_X = 136.0
+FILTER_Y = 95.0
+DAMP_OFFSET = 20.0
+WIRE = 6.0
+ISLAND = 8.0
+VDD1_X = 100.0
 
 # floorplan of the core
-# stage 1 holds its parts below y = 64, so its top edge can come down to there
-STAGE1_SIZE = (100.0, 100.0)
-STAGE2_SIZE = (110.0, 100.0)
+STAGE1_SIZE = (100.0, 106.5)
+STAGE2_SIZE = (118.0, 106.5)
 STAGE1_ORIGIN = (0.0, 0.0)
 STAGE2_ORIGIN = (105.0, 0.0)
+SUPPLY_ORIGIN = (0.0, 106.5)
+
+# channel above stage 1 and along the left edge
+VB1_LEVEL = 71.0
+VSS_IN_LEVEL = 78.0
+PD_LEVEL = 98.0
+VB2_LEVEL = 101.5
+VSS_EXIT_LEVEL = 76.0
+GAP_X = 102.5
 
 OUTPUT = "build/gds/lna_core.gds"
 
-# layers
+# gds layers
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "MIM": (36, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-# cut size, cut space, lower and upper enclosure
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+# cut size, cut space, enclosure below, enclosure above, pad
 CUT_RULES = {
-    "Via1": (0.19, 0.29, 0.05, 0.05), "Via2": (0.19, 0.29, 0.05, 0.05),
-    "Via3": (0.19, 0.29, 0.05, 0.05), "Via4": (0.19, 0.29, 0.05, 0.05),
-    "TopVia1": (0.42, 0.42, 0.1, 0.42),
+    "Via1": (0.19, 0.29, 0.05, 0.05, 0.40),
+    "Via2": (0.19, 0.29, 0.05, 0.05, 0.40),
+    "Via3": (0.19, 0.29, 0.05, 0.05, 0.40),
+    "Via4": (0.19, 0.29, 0.05, 0.05, 0.40),
+    "TopVia1": (0.42, 0.42, 0.10, 0.42, 1.70),
+    "TopVia2": (0.90, 1.06, 0.50, 0.50, 2.00),
 }
 
 # finger geometry of the kit's nmos
@@ -72,78 +185,181 @@ GATE_GAP = 0.25
 
 class Drawing:
     def __init__(self, layout, name):
-        self.layout = layout
         self.cell = layout.create_cell(name)
-        self.index = {key: layout.layer(*value) for key, value in LAYERS.items()}
         self.ports = {}
 
-    def box(self, layer, x1, y1, x2, y2):
-        dbu = self.layout.dbu
-        self.cell.shapes(self.index[layer]).insert(
-            db.Box(round(min(x1, x2) / dbu), round(min(y1, y2) / dbu),
-                   round(max(x1, x2) / dbu), round(max(y1, y2) / dbu)))
+    def port(self, layer_name, x, y, net):
+        self.ports[net] = (layer_name, x, y)
 
-    def cuts(self, layer, x1, y1, x2, y2, size, space, margin):
-        # cuts sit on one grid of the cell, so that stacks which overlap or abut share their cuts
-        pitch = size + space
-        places = []
-        for low, high in ((x1, x2), (y1, y2)):
-            first = math.ceil((low + margin) / pitch - 1e-6)
-            last = math.floor((high - margin - size) / pitch + 1e-6)
-            if last >= first:
-                places.append([n * pitch for n in range(first, last + 1)])
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def layer(layout, name, purpose=None):
+    number, datatype = LAYERS[name]
+    if purpose == "pin":
+        datatype = 2
+    elif purpose == "text":
+        datatype = 25
+    return layout.layer(number, datatype)
+
+
+def rect(cell, name, x0, y0, x1, y1):
+    box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    cell.shapes(layer(cell.layout(), name)).insert(box)
+    return box
+
+
+def strap(cell, name, x0, y0, x1, y1, width):
+    half = width / 2
+    if abs(y1 - y0) < abs(x1 - x0):
+        return rect(cell, name, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+    return rect(cell, name, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+
+
+def label(cell, name, x, y, text):
+    layout = cell.layout()
+    position = db.DTrans(db.DVector(snap(x), snap(y)))
+    cell.shapes(layer(layout, name, "pin")).insert(db.DBox(snap(x) - 0.1, snap(y) - 0.1, snap(x) + 0.1, snap(y) + 0.1))
+    cell.shapes(layer(layout, name, "pin")).insert(db.DText(text, position))
+    cell.shapes(layer(layout, name, "text")).insert(db.DText(text, position))
+
+
+def cut_array(cell, cut, x, y, columns, rows):
+    size, space, _, _, _ = CUT_RULES[cut]
+    pitch = size + space
+    width = columns * pitch - space
+    height = rows * pitch - space
+    for column in range(columns):
+        for row in range(rows):
+            left = x - width / 2 + column * pitch
+            bottom = y - height / 2 + row * pitch
+            rect(cell, cut, left, bottom, left + size, bottom + size)
+    return width, height
+
+
+def via(cell, x, y, bottom, top, columns=1, rows=1):
+    """A centred via array from bottom to top, with each metal padded to its minimum."""
+    for index in range(METALS.index(bottom), METALS.index(top)):
+        cut = CUTS[index]
+        _, _, below, above, pad = CUT_RULES[cut]
+        width, height = cut_array(cell, cut, x, y, columns, rows)
+        for metal, enclosure in ((METALS[index], below), (METALS[index + 1], above)):
+            half_x = max(width / 2 + enclosure, pad / 2)
+            half_y = max(height / 2 + enclosure, pad / 2)
+            if metal in ("TopMetal1", "TopMetal2"):
+                half_x = max(half_x, 0.82)
+                half_y = max(half_y, 0.82)
+            rect(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def grid_cuts(cell, cut, x1, y1, x2, y2, size, space, margin):
+    # cuts sit on one grid of the cell, so that stacks which overlap or abut share their cuts
+    pitch = size + space
+    places = []
+    for low, high in ((x1, x2), (y1, y2)):
+        first = math.ceil((low + margin) / pitch - 1e-6)
+        last = math.floor((high - margin - size) / pitch + 1e-6)
+        if last >= first:
+            places.append([n * pitch for n in range(first, last + 1)])
+        else:
+            places.append([round((low + high - size) / 2 / 0.005) * 0.005])
+    for x in places[0]:
+        for y in places[1]:
+            rect(cell, cut, x, y, x + size, y + size)
+
+
+def stack(cell, lower, upper, x1, y1, x2, y2):
+    """Fills a box with every metal from lower to upper and the cuts between them."""
+    first = METALS.index(lower)
+    last = METALS.index(upper)
+    for level in range(first, last + 1):
+        rect(cell, METALS[level], x1, y1, x2, y2)
+    for level in range(first, last):
+        size, space, below, above, _ = CUT_RULES[CUTS[level]]
+        grid_cuts(cell, CUTS[level], x1, y1, x2, y2, size, space, max(below, above))
+
+
+def contacts(cell, x1, y1, x2, y2):
+    grid_cuts(cell, "Cont", x1, y1, x2, y2, 0.16, 0.2, 0.07)
+
+
+def gate_contact(cell, x, y):
+    # gate contact with a metal1 pad sized for a via1 on top
+    rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    rect(cell, "GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, "Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+
+
+def place(cell, pcell, params, x, y):
+    device = cell.layout().create_cell(pcell, "SG13_dev", params)
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+    return device
+
+
+def mim(cell, x, y, w, l):
+    place(cell, "cmim", {"w": "%gu" % w, "l": "%gu" % l}, x, y)
+    return x, y, x + w, y + l
+
+
+def tie_ring(cell, box, kind):
+    # kind "ptap" draws p+ in pSD on the substrate, "ntap" draws n+ in its own NWell
+    x0, y0, x1, y1 = box.left, box.bottom, box.right, box.top
+    width = RING_WIDTH
+    sides = [
+        (x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+        (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width),
+    ]
+    for side in sides:
+        rect(cell, "Activ", *side)
+        rect(cell, "Metal1", *side)
+    pitch = 0.36
+    for horizontal, coordinate in ((True, y0 + width / 2), (True, y1 - width / 2),
+                                   (False, x0 + width / 2), (False, x1 - width / 2)):
+        start = (x0 if horizontal else y0) + width + 0.2
+        stop = (x1 if horizontal else y1) - width - 0.2
+        count = int((stop - start - 0.16) / pitch) + 1
+        offset = (stop - start - 0.16 - (count - 1) * pitch) / 2
+        for index in range(count):
+            low = start + offset + index * pitch
+            if horizontal:
+                rect(cell, "Cont", low, coordinate - 0.08, low + 0.16, coordinate + 0.08)
             else:
-                places.append([round((low + high - size) / 2 / 0.005) * 0.005])
-        for x in places[0]:
-            for y in places[1]:
-                self.box(layer, x, y, x + size, y + size)
+                rect(cell, "Cont", coordinate - 0.08, low, coordinate + 0.08, low + 0.16)
+    if kind == "ptap":
+        for side in sides:
+            rect(cell, "pSD", side[0] - 0.03, side[1] - 0.03, side[2] + 0.03, side[3] + 0.03)
+    else:
+        rect(cell, "NWell", x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
 
-    def stack(self, lower, upper, x1, y1, x2, y2):
-        first = METALS.index(lower)
-        last = METALS.index(upper)
-        for level in range(first, last + 1):
-            self.box(METALS[level], x1, y1, x2, y2)
-        for level in range(first, last):
-            cut = CUTS[level]
-            size, space, below, above = CUT_RULES[cut]
-            self.cuts(cut, x1, y1, x2, y2, size, space, max(below, above))
 
-    def contacts(self, x1, y1, x2, y2):
-        self.cuts("Cont", x1, y1, x2, y2, 0.16, 0.2, 0.07)
+def resistor(cell, size, x, y, pad=0.5):
+    """A poly resistor with a Metal1 pad over each head; returns the lower and upper pads."""
+    # the kit's grid is 5 nm, so the length is rounded to it
+    pcell, w, l = size
+    length = round(float(l.rstrip("u")) / 0.005) * 0.005
+    width = float(w.rstrip("u"))
+    place(cell, pcell, {"w": w, "l": f"{length:.3f}u"}, x, y)
+    inner = 0.07 if pcell == "rsil" else 0.13
+    low = (x + 0.02, y - inner - pad, x + width - 0.02, y - inner)
+    high = (x + 0.02, y + length + inner, x + width - 0.02, y + length + inner + pad)
+    rect(cell, "Metal1", *low)
+    rect(cell, "Metal1", *high)
+    return low, high
 
-    def place(self, pcell, params, x, y):
-        device = self.layout.create_cell(pcell, "SG13_dev", params)
-        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, y)))
-        return device
 
-    def tie_ring(self, x1, y1, x2, y2, width=0.6):
-        bars = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
-                (x1, y1 + width, x1 + width, y2 - width),
-                (x2 - width, y1 + width, x2, y2 - width)]
-        for number, (a, b, c, d) in enumerate(bars):
-            self.box("Activ", a, b, c, d)
-            self.box("pSD", a - 0.1, b - 0.1, c + 0.1, d + 0.1)
-            self.box("Metal1", a, b, c, d)
-            if number < 2:
-                self.contacts(a + 0.1, b, c - 0.1, d)
-            else:
-                self.contacts(a, b + 0.15, c, d - 0.15)
-
-    def label(self, layer, x, y, text):
-        self.ports.setdefault(text, (layer, x, y))
-        number = LAYERS[layer][0]
-        dbu = self.layout.dbu
-        self.cell.shapes(self.layout.layer(number, 25)).insert(
-            db.Text(text, db.Trans(round(x / dbu), round(y / dbu))))
-        pin = self.layout.layer(number, 2)
-        self.cell.shapes(pin).insert(
-            db.Box(round((x - 0.1) / dbu), round((y - 0.1) / dbu),
-                   round((x + 0.1) / dbu), round((y + 0.1) / dbu)))
-
-    def mim(self, side, x, y):
-        self.place("cmim", {"w": side, "l": side}, x, y)
-        size = float(side.rstrip("u"))
-        return x, y, x + size, y + size
+def ringed_resistor(cell, size, x, y):
+    """A resistor in its own substrate ring, with pads for via arrays.
+    Returns the centres of the lower and upper pads and the ring box."""
+    pcell, w, l = size
+    low, high = resistor(cell, (pcell, "%gu" % w, "%gu" % l), x, y, pad=1.26)
+    margin = 1.5 + RING_WIDTH
+    reach = (0.07 if pcell == "rsil" else 0.13) + 0.46
+    ring = db.DBox(snap(x - 0.18 - margin), snap(y - reach - margin),
+                   snap(x + w + 0.18 + margin), snap(high[1] + 0.46 + margin))
+    tie_ring(cell, ring, "ptap")
+    return (x + w / 2, (low[1] + low[3]) / 2), (x + w / 2, (high[1] + high[3]) / 2), ring
 
 
 def strip(x0, k):
@@ -154,290 +370,786 @@ def poly(x0, k):
     return x0 + POLY_OFFSET + FINGER_PITCH * k
 
 
-def finger_row(drawing, x0, y0, finger_w, fingers):
+def finger_row(cell, x0, y0, finger_w, fingers):
     # one pcell with a dummy finger at each end, whose gate and strips sit on the
     # outer source net, so that lvs drops them as shorted devices
     total = fingers + 2
-    drawing.place("nmos", {"w": f"{finger_w * total:g}u", "l": GATE_L, "ng": total}, x0, y0)
+    place(cell, "nmos", {"w": f"{finger_w * total:g}u", "l": GATE_L, "ng": total}, x0, y0)
     top = y0 + finger_w
 
     # dummy ends
     for gate, strips in ((0, (0, 1)), (total - 1, (total - 1, total))):
         centre = poly(x0, gate) + 0.065
-        drawing.box("GatPoly", centre - 0.15, y0 - 0.55, centre + 0.15, y0 - 0.18)
-        drawing.contacts(centre - 0.15, y0 - 0.55, centre + 0.15, y0 - 0.25)
-        drawing.box("Metal1", strip(x0, strips[0]) - STRIP_HALF, y0 - 0.6,
-                    strip(x0, strips[1]) + STRIP_HALF, top)
+        rect(cell, "GatPoly", centre - 0.15, y0 - 0.55, centre + 0.15, y0 - 0.18)
+        contacts(cell, centre - 0.15, y0 - 0.55, centre + 0.15, y0 - 0.25)
+        rect(cell, "Metal1", strip(x0, strips[0]) - STRIP_HALF, y0 - 0.6,
+             strip(x0, strips[1]) + STRIP_HALF, top)
 
     # gate bar
     left = poly(x0, 1)
     right = poly(x0, fingers) + 0.13
     for k in range(1, fingers + 1):
-        drawing.box("GatPoly", poly(x0, k), top, poly(x0, k) + 0.13, top + GATE_GAP + 0.3)
-    drawing.box("GatPoly", left, top + GATE_GAP, right, top + GATE_GAP + 0.3)
-    drawing.contacts(left, top + GATE_GAP, right, top + GATE_GAP + 0.3)
-    drawing.box("Metal1", left, top + GATE_GAP, right, top + GATE_GAP + 1.0)
-    drawing.stack("Metal1", "Metal2", left, top + GATE_GAP + 0.4, right, top + GATE_GAP + 1.0)
-    drawing.box("Metal2", left, top + GATE_GAP, right, top + GATE_GAP + 1.0)
+        rect(cell, "GatPoly", poly(x0, k), top, poly(x0, k) + 0.13, top + GATE_GAP + 0.3)
+    rect(cell, "GatPoly", left, top + GATE_GAP, right, top + GATE_GAP + 0.3)
+    contacts(cell, left, top + GATE_GAP, right, top + GATE_GAP + 0.3)
+    rect(cell, "Metal1", left, top + GATE_GAP, right, top + GATE_GAP + 1.0)
+    stack(cell, "Metal1", "Metal2", left, top + GATE_GAP + 0.4, right, top + GATE_GAP + 1.0)
+    rect(cell, "Metal2", left, top + GATE_GAP, right, top + GATE_GAP + 1.0)
 
     # widened strips for via1
     for k in range(total + 1):
-        drawing.box("Metal1", strip(x0, k) - STRIP_HALF, y0, strip(x0, k) + STRIP_HALF, top)
+        rect(cell, "Metal1", strip(x0, k) - STRIP_HALF, y0, strip(x0, k) + STRIP_HALF, top)
     return total
 
 
-def strip_vias(drawing, x0, y0, finger_w, k, upper):
+def strip_vias(cell, x0, y0, finger_w, k, upper):
     x = strip(x0, k)
     count = int((finger_w - 0.2 - 0.19) / 0.48 + 1e-6) + 1
     for level in range(METALS.index(upper)):
-        drawing.box(METALS[level + 1], x - STRIP_HALF, y0, x + STRIP_HALF, y0 + finger_w)
+        rect(cell, METALS[level + 1], x - STRIP_HALF, y0, x + STRIP_HALF, y0 + finger_w)
         for n in range(count):
             y = y0 + 0.1 + 0.48 * n
-            drawing.box(CUTS[level], x - 0.095, y, x + 0.095, y + 0.19)
+            rect(cell, CUTS[level], x - 0.095, y, x + 0.095, y + 0.19)
 
 
-def amplifier_row(drawing, x0, y0, finger_w, fingers, drain_bus_top):
-    total = finger_row(drawing, x0, y0, finger_w, fingers)
+def amplifier_row(cell, x0, y0, finger_w, fingers, drain_bus_top):
+    total = finger_row(cell, x0, y0, finger_w, fingers)
     sources = [0, total] + list(range(1, total, 2))
     for k in sources:
-        strip_vias(drawing, x0, y0, finger_w, k, "Metal3")
+        strip_vias(cell, x0, y0, finger_w, k, "Metal3")
     # drains leave on metal1 below the fingers, which keeps metal2 beside the source strips short
     for k in range(2, total, 2):
         x = strip(x0, k)
-        drawing.box("Metal1", x - STRIP_HALF, y0 - 1.0, x + STRIP_HALF, y0)
+        rect(cell, "Metal1", x - STRIP_HALF, y0 - 1.0, x + STRIP_HALF, y0)
         for y in (y0 - 0.95, y0 - 0.47):
-            drawing.box("Via1", x - 0.095, y, x + 0.095, y + 0.19)
-        drawing.box("Metal2", x - STRIP_HALF, drain_bus_top - 0.5, x + STRIP_HALF, y0 - 0.2)
+            rect(cell, "Via1", x - 0.095, y, x + 0.095, y + 0.19)
+        rect(cell, "Metal2", x - STRIP_HALF, drain_bus_top - 0.5, x + STRIP_HALF, y0 - 0.2)
     plate = (x0, y0, strip(x0, total) + STRIP_HALF, y0 + finger_w)
-    drawing.box("Metal3", *plate)
-    drawing.stack("Metal3", "Metal4", *plate)
+    rect(cell, "Metal3", *plate)
+    stack(cell, "Metal3", "Metal4", *plate)
     return plate
 
 
-def diode_row(drawing, x0, y0, finger_w, fingers):
-    total = finger_row(drawing, x0, y0, finger_w, fingers)
+def diode_row(cell, x0, y0, finger_w, fingers):
+    total = finger_row(cell, x0, y0, finger_w, fingers)
     top = y0 + finger_w
     for k in range(2, total, 2):
-        drawing.box("Metal1", strip(x0, k) - STRIP_HALF, top, strip(x0, k) + STRIP_HALF,
-                    top + GATE_GAP + 0.1)
+        rect(cell, "Metal1", strip(x0, k) - STRIP_HALF, top, strip(x0, k) + STRIP_HALF,
+             top + GATE_GAP + 0.1)
     for k in range(1, total, 2):
-        drawing.box("Metal1", strip(x0, k) - STRIP_HALF, y0 - 1.2, strip(x0, k) + STRIP_HALF, y0)
+        rect(cell, "Metal1", strip(x0, k) - STRIP_HALF, y0 - 1.2, strip(x0, k) + STRIP_HALF, y0)
     bar = (strip(x0, 0) - STRIP_HALF, y0 - 1.2, strip(x0, total) + STRIP_HALF, y0 - 0.6)
-    drawing.box("Metal1", *bar)
+    rect(cell, "Metal1", *bar)
     gate = (poly(x0, 1), top + GATE_GAP, poly(x0, fingers) + 0.13, top + GATE_GAP + 1.0)
     return bar, gate
 
 
-def clamp(drawing, x0, y0):
-    drawing.place("nmos", {"w": CLAMP_W, "l": GATE_L, "ng": 1}, x0, y0)
+def diode_return(cell, bar, x):
+    # the stage diodes return to the bias ground, so their sources leave the ring on
+    # Metal2 and rise on Metal3 at x
+    stack(cell, "Metal1", "Metal2", *bar)
+    rect(cell, "Metal2", bar[0], bar[1], x + 0.5, bar[3])
+    stack(cell, "Metal2", "Metal3", x - 0.5, bar[1], x + 0.5, bar[3])
+
+
+def clamp(cell, x0, y0, drain_metal="Metal2"):
+    place(cell, "nmos", {"w": CLAMP_W, "l": GATE_L, "ng": 1}, x0, y0)
     centre = poly(x0, 0) + 0.065
-    drawing.box("GatPoly", centre - 0.15, y0 + 1.18, centre + 0.15, y0 + 1.75)
-    drawing.contacts(centre - 0.15, y0 + 1.35, centre + 0.15, y0 + 1.65)
-    drawing.box("Metal1", centre - 0.2, y0 + 1.3, centre + 0.2, y0 + 1.7)
-    drawing.stack("Metal1", "Metal2", centre - 0.2, y0 + 1.3, centre + 0.2, y0 + 1.7)
+    rect(cell, "GatPoly", centre - 0.15, y0 + 1.18, centre + 0.15, y0 + 1.75)
+    contacts(cell, centre - 0.15, y0 + 1.35, centre + 0.15, y0 + 1.65)
+    rect(cell, "Metal1", centre - 0.2, y0 + 1.3, centre + 0.2, y0 + 1.7)
+    stack(cell, "Metal1", "Metal2", centre - 0.2, y0 + 1.3, centre + 0.2, y0 + 1.7)
     for k in (0, 1):
-        drawing.box("Metal1", strip(x0, k) - STRIP_HALF, y0, strip(x0, k) + STRIP_HALF, y0 + 1.0)
-    strip_vias(drawing, x0, y0, 1.0, 1, "Metal2")
+        rect(cell, "Metal1", strip(x0, k) - STRIP_HALF, y0, strip(x0, k) + STRIP_HALF, y0 + 1.0)
+    strip_vias(cell, x0, y0, 1.0, 1, drain_metal)
     gate_pad = (centre - 0.2, y0 + 1.3, centre + 0.2, y0 + 1.7)
     return strip(x0, 0), strip(x0, 1), gate_pad
 
 
-def resistor(drawing, size, x, y):
-    # the kit's grid is 5 nm, so the length is rounded to it
-    pcell, w, l = size
-    length = round(float(l.rstrip("u")) / 0.005) * 0.005
-    l = f"{length:.3f}u"
-    drawing.place(pcell, {"w": w, "l": l}, x, y)
-    width = float(w.rstrip("u"))
-    if pcell == "rsil":
-        low = (x + 0.02, y - 0.53, x + width - 0.02, y - 0.07)
-        high = (x + 0.02, y + length + 0.07, x + width - 0.02, y + length + 0.53)
-    else:
-        low = (x + 0.02, y - 0.63, x + width - 0.02, y - 0.13)
-        high = (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.63)
-    drawing.box("Metal1", *low)
-    drawing.box("Metal1", *high)
-    return low, high
-
-
 def lna_stage1(layout):
     d = Drawing(layout, "lna_stage1")
+    cell = d.cell
     row_x, row_y, w = 52.0, 9.0, M1_FINGER_W
     gate_y = row_y + w + GATE_GAP
     right, top = STAGE1_SIZE
 
     # m1 and the stage-1 diode
-    amplifier_row(d, row_x, row_y, w, M1_FINGERS, 4.0)
+    amplifier_row(cell, row_x, row_y, w, M1_FINGERS, 4.0)
     diode_x = strip(row_x, M1_FINGERS + 2) + 1.6
-    bar, diode_gate = diode_row(d, diode_x, row_y, w, DIODE_FINGERS)
-    d.tie_ring(47.0, 5.5, 91.5, 18.5)
-    d.box("Metal1", bar[0], 5.5, bar[2], bar[1])
+    bar, diode_gate = diode_row(cell, diode_x, row_y, w, DIODE_FINGERS)
+    tie_ring(cell, db.DBox(47.0, 5.5, 91.5, 18.5), "ptap")
+    diode_return(cell, bar, 91.7)
+    rect(cell, "Metal3", 91.2, bar[1], 92.2, top)
+    d.port("Metal3", 91.7, top, BIAS_GROUND)
 
     # gate strap over the bar, fed from the cin end
-    d.box("Metal2", 43.0, gate_y, poly(row_x, M1_FINGERS) + 0.13, gate_y + 2.0)
-    d.stack("Metal2", "Metal3", 43.0, gate_y + 0.6, poly(row_x, M1_FINGERS) + 0.13, gate_y + 2.0)
+    rect(cell, "Metal2", 43.0, gate_y, poly(row_x, M1_FINGERS) + 0.13, gate_y + 2.0)
+    stack(cell, "Metal2", "Metal3", 43.0, gate_y + 0.6, poly(row_x, M1_FINGERS) + 0.13, gate_y + 2.0)
 
     # drain bus to the bottom and right edges
-    d.stack("Metal2", "Metal4", row_x, 0.0, right, 4.0)
-    d.label("Metal4", right - 4.0, 2.0, D1)
+    stack(cell, "Metal2", "Metal4", row_x, 0.0, right, 4.0)
+    d.port("Metal4", right - 4.0, 2.0, D1)
 
     # source plate to the bottom edge
-    d.stack("Metal3", "Metal4", 44.0, row_y, row_x, row_y + w)
-    d.stack("Metal3", "Metal4", 44.0, 0.0, 48.0, row_y)
-    d.label("Metal4", 46.0, 0.5, S1)
+    stack(cell, "Metal3", "Metal4", 44.0, row_y, row_x, row_y + w)
+    stack(cell, "Metal3", "Metal4", 44.0, 0.0, 48.0, row_y)
+    d.port("Metal4", 46.0, 0.5, S1)
 
-    # cin, bottom plate to the gate hub, top plate to the left edge
-    cin = d.mim(CIN_SIDE, 1.0, 1.0)
-    d.box("Metal5", cin[2], gate_y + 0.3, 46.0, gate_y + 3.3)
-    d.stack("Metal2", "Metal5", 43.0, gate_y + 0.3, 46.0, gate_y + 3.3)
-    d.box("Metal2", 43.0, gate_y, row_x + 1.0, gate_y + 1.0)
-    d.box("TopMetal1", 0.0, 15.0, 3.0, 25.0)
-    d.label("TopMetal1", 0.8, 20.0, LG1)
+    # cin above the row, bottom plate down to the gate hub, top plate to the left edge
+    cin = mim(cell, 1.0, 17.0, CIN_SIDE, CIN_SIDE)
+    stack(cell, "Metal2", "Metal5", 43.0, gate_y + 0.3, 46.0, gate_y + 3.3)
+    rect(cell, "Metal5", 43.0, gate_y + 0.3, 46.0, cin[1] + 0.5)
+    rect(cell, "Metal2", 43.0, gate_y, row_x + 1.0, gate_y + 1.0)
+    rect(cell, "TopMetal1", 0.0, 19.0, 3.0, 29.0)
+    d.port("TopMetal1", 0.8, 24.0, LG1)
 
     # power-down clamp, inside the ring
-    source, drain, gate_pad = clamp(d, 49.0, gate_y + 1.2)
-    d.box("Metal1", 47.5, gate_y + 1.2, source + STRIP_HALF, gate_y + 2.2)
-    d.box("Metal2", drain - STRIP_HALF, gate_y + 0.5, drain + STRIP_HALF, gate_y + 2.2)
-    d.stack("Metal2", "Metal3", *gate_pad)
+    source, drain, gate_pad = clamp(cell, 49.0, gate_y + 1.2)
+    rect(cell, "Metal1", 47.5, gate_y + 1.2, source + STRIP_HALF, gate_y + 2.2)
+    rect(cell, "Metal2", drain - STRIP_HALF, gate_y + 0.5, drain + STRIP_HALF, gate_y + 2.2)
+    stack(cell, "Metal2", "Metal3", *gate_pad)
     pd_x = (gate_pad[0] + gate_pad[2]) / 2
-    d.box("Metal3", pd_x - 0.4, gate_pad[1], pd_x + 0.4, top)
-    d.label("Metal3", pd_x, top - 0.5, PD)
+    rect(cell, "Metal3", pd_x - 0.4, gate_pad[1], pd_x + 0.4, cin[3] + 2.5)
+    stack(cell, "Metal2", "Metal3", pd_x - 0.4, cin[3] + 1.5, pd_x + 0.4, cin[3] + 2.5)
+    rect(cell, "Metal2", pd_x - 0.4, cin[3] + 1.5, pd_x + 0.4, PD_LEVEL + 0.5)
+    d.port("Metal2", pd_x, PD_LEVEL, PD)
 
     # rb1 from the gate hub to vb1
-    low, high = resistor(d, RB1, 44.2, 20.0)
-    d.stack("Metal1", "Metal2", *low)
-    d.box("Metal2", low[0], gate_y + 3.0, low[2], low[3])
-    d.stack("Metal1", "Metal4", *high)
-    d.box("Metal4", low[0], high[1], 90.0, high[3] + 0.6)
+    low, high = resistor(cell, RB1, 44.2, 20.0)
+    stack(cell, "Metal1", "Metal2", *low)
+    rect(cell, "Metal2", low[0], gate_y + 3.0, low[2], low[3])
+    stack(cell, "Metal1", "Metal4", *high)
+    rect(cell, "Metal4", low[0], high[1], 90.0, high[3] + 0.6)
 
-    # vb1 from the diode to the top edge
+    # vb1 from the diode up to the channel above the stage
     vb1_x = diode_gate[2] + 0.5
-    d.box("Metal2", diode_gate[0], diode_gate[1], vb1_x + 1.5, diode_gate[3])
-    d.stack("Metal2", "Metal4", vb1_x, diode_gate[1], vb1_x + 1.5, top)
-    d.label("Metal4", vb1_x + 0.75, top - 0.5, VB1)
+    rect(cell, "Metal2", diode_gate[0], diode_gate[1], vb1_x + 1.5, diode_gate[3])
+    stack(cell, "Metal2", "Metal4", vb1_x, diode_gate[1], vb1_x + 1.5, VB1_LEVEL + 1.0)
+    d.port("Metal4", vb1_x + 0.75, VB1_LEVEL, VB1)
 
     # source damping above the row
-    low, high = resistor(d, DAMP_S1, 60.0, 21.0)
-    d.stack("Metal1", "Metal4", *low)
-    d.box("Metal4", 60.0, row_y, 64.0, low[3])
-    d.stack("Metal1", "Metal4", *high)
-    d.box("Metal4", 60.0, high[1], 64.0, 26.0)
-    d.stack("Metal4", "TopMetal1", 60.0, 23.5, 64.0, 26.0)
-    damp_cap = d.mim(DAMP_S1_CAP, 52.0, 27.5)
-    d.box("TopMetal1", 60.0, 23.5, 64.0, damp_cap[1] + 2.0)
+    low, high = resistor(cell, DAMP_S1, 60.0, 21.0)
+    stack(cell, "Metal1", "Metal4", *low)
+    rect(cell, "Metal4", 60.0, row_y, 64.0, low[3])
+    stack(cell, "Metal1", "Metal4", *high)
+    rect(cell, "Metal4", 60.0, high[1], 64.0, 26.0)
+    stack(cell, "Metal4", "TopMetal1", 60.0, 23.5, 64.0, 26.0)
+    damp_cap = mim(cell, 52.0, 27.5, DAMP_S1_CAP, DAMP_S1_CAP)
+    rect(cell, "TopMetal1", 60.0, 23.5, 64.0, damp_cap[1] + 2.0)
 
-    # ground strap from the ring to the top edge
-    d.stack("Metal1", "Metal4", 93.0, 6.0, 97.0, 8.0)
-    d.box("Metal1", 91.0, 6.0, 97.0, 8.0)
-    d.stack("Metal2", "Metal4", 93.0, 8.0, 97.0, top)
-    d.box("Metal5", damp_cap[2], 40.0, 97.0, 45.0)
-    d.stack("Metal4", "Metal5", 93.0, 40.0, 97.0, 45.0)
-    d.label("Metal4", 95.0, top - 0.5, VSS)
+    # ground strap from the ring up to the channel, and the ring's tie to stage 2
+    stack(cell, "Metal1", "Metal4", 93.0, 6.0, 97.0, 8.0)
+    rect(cell, "Metal1", 91.0, 6.0, 97.0, 8.0)
+    rect(cell, "Metal1", 93.0, 4.7, 97.0, 6.0)
+    stack(cell, "Metal2", "Metal4", 93.0, 8.0, 97.0, VSS_IN_LEVEL + 2.0)
+    rect(cell, "Metal5", damp_cap[2], 40.0, 97.0, 45.0)
+    stack(cell, "Metal4", "Metal5", 93.0, 40.0, 97.0, 45.0)
+    d.port("Metal4", 95.0, VSS_IN_LEVEL, SUBSTRATE)
     return d
 
 
 def lna_stage2(layout):
     d = Drawing(layout, "lna_stage2")
-    row_x, row_y, w = 64.0, 9.0, M2_FINGER_W
+    cell = d.cell
+    row_x, row_y, w = 72.0, 9.0, M2_FINGER_W
     gate_y = row_y + w + GATE_GAP
     right, top = STAGE2_SIZE
 
     # m2 and the stage-2 diode
-    amplifier_row(d, row_x, row_y, w, M2_FINGERS, 4.0)
+    amplifier_row(cell, row_x, row_y, w, M2_FINGERS, 4.0)
     diode_x = strip(row_x, M2_FINGERS + 2) + 1.6
-    bar, diode_gate = diode_row(d, diode_x, row_y, w, DIODE_FINGERS)
-    d.tie_ring(58.5, 5.5, 88.5, 17.0)
-    d.box("Metal1", bar[0], 5.5, bar[2], bar[1])
+    bar, diode_gate = diode_row(cell, diode_x, row_y, w, DIODE_FINGERS)
+    tie_ring(cell, db.DBox(66.5, 5.5, 96.5, 17.0), "ptap")
+    diode_return(cell, bar, 97.9)
+    rect(cell, "Metal3", 97.5, bar[1], 98.3, top)
+    d.port("Metal3", 97.9, top, BIAS_GROUND)
 
     # d2 bus to the bottom edge and c2
-    d.stack("Metal2", "Metal4", row_x, 0.0, 97.0, 4.0)
-    d.label("Metal4", 70.0, 0.5, D2)
-    c2 = d.mim(C2_SIDE, 90.0, 6.0)
-    d.stack("Metal4", "TopMetal1", 91.0, 0.0, 96.0, 3.5)
-    d.box("TopMetal1", 91.0, 0.0, 96.0, 8.0)
-    d.box("Metal5", c2[2], 10.0, right, 14.0)
-    d.label("Metal5", right - 0.5, 12.0, OUT)
+    stack(cell, "Metal2", "Metal4", row_x, 0.0, 105.0, 4.0)
+    d.port("Metal4", 78.0, 0.5, D2)
+    c2 = mim(cell, 98.0, 6.0, C2_SIDE, C2_SIDE)
+    stack(cell, "Metal4", "TopMetal1", 99.0, 0.0, 104.0, 3.5)
+    rect(cell, "TopMetal1", 99.0, 0.0, 104.0, 8.0)
+    rect(cell, "Metal5", c2[2], 10.0, right, 14.0)
+    d.port("Metal5", right - 0.5, 12.0, OUT)
 
     # d1 from the left edge to the top plate of cc
-    d.stack("Metal2", "Metal4", 0.0, 0.0, 14.0, 4.0)
-    d.stack("Metal4", "TopMetal1", 4.0, 0.0, 12.0, 3.5)
-    d.box("TopMetal1", 4.0, 0.0, 12.0, 9.0)
-    d.label("Metal4", 0.5, 2.0, D1)
-    cc = d.mim(CC_SIDE, 2.0, 7.0)
+    stack(cell, "Metal2", "Metal4", 0.0, 0.0, 14.0, 4.0)
+    stack(cell, "Metal4", "TopMetal1", 4.0, 0.0, 12.0, 3.5)
+    rect(cell, "TopMetal1", 4.0, 0.0, 12.0, 9.0)
+    d.port("Metal4", 0.5, 2.0, D1)
+    cc = mim(cell, 2.0, 7.0, CC_SIDE, CC_SIDE)
+
+    # c1 beside cc, top plate joined to cc's and bottom plate down to the ring
+    c1 = mim(cell, 63.5, 36.0, C1_SIDE, C1_SIDE)
+    rect(cell, "TopMetal1", cc[2] - 1.0, 38.0, c1[0] + 1.0, 46.0)
+    stack(cell, "Metal4", "Metal5", 74.0, 36.0, 75.5, 38.0)
+    rect(cell, "Metal4", 74.0, 16.4, 75.5, 38.0)
+    stack(cell, "Metal1", "Metal4", 74.0, 16.4, 75.5, 17.0)
 
     # lg2a from the bottom plate of cc
-    d.box("Metal5", 30.0, 0.0, 34.0, cc[1])
-    d.stack("Metal2", "Metal5", 30.0, 0.0, 34.0, 3.0)
-    d.label("Metal4", 32.0, 0.5, LG2A)
+    rect(cell, "Metal5", 30.0, 0.0, 34.0, cc[1])
+    stack(cell, "Metal2", "Metal5", 30.0, 0.0, 34.0, 3.0)
+    d.port("Metal4", 32.0, 0.5, LG2A)
 
     # lg2b, rg2 and rb2
-    d.stack("Metal2", "Metal3", 55.5, 0.0, 58.0, 3.0)
-    d.box("Metal3", 55.5, 0.0, 58.0, 21.5)
-    d.label("Metal3", 56.75, 0.5, LG2B)
-    low, high = resistor(d, RG2, 59.5, 20.0)
-    d.stack("Metal1", "Metal3", *high)
-    d.box("Metal3", 55.5, high[1], high[2], high[3])
-    d.stack("Metal1", "Metal2", *low)
-    d.box("Metal2", 59.5, gate_y, 61.5, low[3])
-    d.box("Metal2", 59.5, gate_y, row_x + 1.0, gate_y + 1.0)
-    low, high = resistor(d, RB2, 56.5, 23.2)
-    d.stack("Metal1", "Metal3", *low)
-    d.box("Metal3", 55.5, 21.0, 58.0, low[3])
-    d.stack("Metal1", "Metal2", *high)
-    d.box("Metal2", high[0], high[1], high[2], 28.0)
+    stack(cell, "Metal2", "Metal3", 63.5, 0.0, 66.0, 3.0)
+    d.port("Metal3", 64.75, 0.5, LG2B)
+    low, high = resistor(cell, RG2, 67.5, 22.0)
+    stack(cell, "Metal1", "Metal3", high[0], high[1], 69.5, high[3])
+    rect(cell, "Metal3", 63.5, high[1], 69.5, high[3])
+    stack(cell, "Metal1", "Metal2", low[0], low[1], 69.5, low[3])
+    rect(cell, "Metal2", 67.5, gate_y, 69.5, low[3])
+    rect(cell, "Metal2", 67.5, gate_y, row_x + 1.0, gate_y + 1.0)
+    low, high = resistor(cell, RB2, 64.5, 23.2)
+    stack(cell, "Metal1", "Metal3", *low)
+    rect(cell, "Metal3", 63.5, 0.0, 66.0, low[3])
+    stack(cell, "Metal1", "Metal2", *high)
+    rect(cell, "Metal2", high[0], high[1], high[2], 28.0)
 
-    # power-down clamp
-    source, drain, gate_pad = clamp(d, 62.3, gate_y + 1.3)
-    d.box("Metal1", 59.0, gate_y + 1.3, source + STRIP_HALF, gate_y + 2.3)
-    d.box("Metal2", 61.0, gate_y + 1.3, drain + STRIP_HALF, gate_y + 2.0)
+    # power-down clamp, its source on the gate and its drain on the source plate
+    source, drain, gate_pad = clamp(cell, 70.3, gate_y + 1.3, "Metal3")
+    rect(cell, "Metal1", 67.4, gate_y + 1.3, source + STRIP_HALF, gate_y + 2.3)
+    stack(cell, "Metal1", "Metal2", 67.5, gate_y + 1.3, 69.5, gate_y + 2.3)
+    rect(cell, "Metal3", drain - STRIP_HALF, row_y + w + 1.0, row_x + 1.5, gate_y + 2.3)
     pd_x = (gate_pad[0] + gate_pad[2]) / 2
-    d.box("Metal2", pd_x - 0.3, gate_pad[1], pd_x + 0.3, 19.7)
-    d.box("Metal2", pd_x - 0.3, 19.0, 95.5, 19.7)
-    d.box("Metal2", 94.0, 19.0, 95.5, top)
-    d.label("Metal2", 94.75, top - 0.5, PD)
+    rect(cell, "Metal2", pd_x - 0.3, gate_pad[1], pd_x + 0.3, 19.7)
+    rect(cell, "Metal2", pd_x - 0.3, 19.0, 103.5, 19.7)
+    rect(cell, "Metal2", 102.0, 19.0, 103.5, PD_LEVEL + 0.5)
+    d.port("Metal2", 102.75, PD_LEVEL, PD)
 
-    # vb2 from the diode to rb2 and the top edge
-    d.box("Metal2", diode_gate[0], diode_gate[1], 92.5, diode_gate[3])
-    d.stack("Metal2", "Metal3", 91.0, diode_gate[1], 92.5, diode_gate[3])
-    d.box("Metal3", 91.0, diode_gate[1], 92.5, top)
-    d.stack("Metal2", "Metal3", 91.0, 27.0, 92.5, 28.0)
-    d.box("Metal2", high[0], 27.0, 92.5, 28.0)
-    d.label("Metal3", 91.75, top - 0.5, VB2)
+    # vb2 from the diode to rb2 and up past the damping capacitors
+    rect(cell, "Metal2", diode_gate[0], diode_gate[1], 100.5, diode_gate[3])
+    stack(cell, "Metal2", "Metal3", 99.0, diode_gate[1], 100.5, diode_gate[3])
+    rect(cell, "Metal3", 99.0, diode_gate[1], 100.5, VB2_LEVEL + 0.5)
+    stack(cell, "Metal2", "Metal3", 99.0, 27.0, 100.5, 28.0)
+    rect(cell, "Metal2", high[0], 27.0, 100.5, 28.0)
+    d.port("Metal3", 99.75, VB2_LEVEL, VB2)
 
-    # source plate to the ground strap and the top edge
-    d.stack("Metal3", "Metal4", row_x, row_y, 89.0, row_y + w + 1.6)
-    d.stack("Metal3", "Metal4", 85.0, row_y, 89.0, top)
-    d.stack("Metal1", "Metal3", 85.0, 16.4, 88.5, 17.0)
-    d.label("Metal4", 87.0, top - 0.5, VSS)
+    # source plate and its ground strap, with the exit to the right edge
+    stack(cell, "Metal3", "Metal4", row_x, row_y, 97.0, row_y + w + 1.6)
+    stack(cell, "Metal3", "Metal4", 93.0, row_y, 97.0, 90.0)
+    d.port("Metal4", 95.0, VSS_EXIT_LEVEL, VSS)
 
     # drain damping
-    low, high = resistor(d, DAMP_D2, 100.0, 29.0)
-    d.stack("Metal1", "Metal4", *low)
-    d.box("Metal4", 100.0, 26.5, 104.0, low[3])
-    d.stack("Metal4", "TopMetal1", 100.0, 26.5, 104.0, 29.0)
-    d.box("TopMetal1", 100.0, c2[3] - 1.0, 104.0, 29.0)
-    d.stack("Metal1", "Metal4", *high)
-    d.box("Metal4", 100.0, high[1], 104.0, 70.0)
-    d.stack("Metal4", "TopMetal1", 100.0, 67.5, 104.0, 70.0)
-    damp2_cap = d.mim(DAMP_D2_CAP, 47.0, 62.5)
-    d.box("TopMetal1", damp2_cap[2] - 1.0, 67.5, 104.0, 70.0)
+    low, high = resistor(cell, DAMP_D2, 108.0, 29.0)
+    stack(cell, "Metal1", "Metal4", *low)
+    rect(cell, "Metal4", 108.0, 26.5, 112.0, low[3])
+    stack(cell, "Metal4", "TopMetal1", 108.0, 26.5, 112.0, 29.0)
+    rect(cell, "TopMetal1", 108.0, c2[3] - 1.0, 112.0, 29.0)
+    stack(cell, "Metal1", "Metal4", *high)
+    rect(cell, "Metal4", 108.0, high[1], 112.0, 72.5)
+    stack(cell, "Metal4", "TopMetal1", 108.0, 70.0, 112.0, 72.5)
+    damp2_cap = mim(cell, 47.0, 68.5, DAMP_D2_CAP, DAMP_D2_CAP)
+    rect(cell, "TopMetal1", damp2_cap[2] - 1.0, 70.0, 112.0, 72.5)
 
-    # interstage damping
-    low, high = resistor(d, DAMP_D1, 40.5, 61.4)
-    d.stack("Metal1", "Metal4", *low)
-    d.box("Metal4", 40.5, 60.0, 44.5, low[3])
-    d.stack("Metal4", "TopMetal1", 40.5, 60.0, 44.5, 62.3)
-    d.box("TopMetal1", 40.5, cc[3] - 1.0, 44.5, 62.3)
-    d.stack("Metal1", "Metal4", *high)
-    d.box("Metal4", 40.5, high[1], 44.5, 68.0)
-    d.stack("Metal4", "TopMetal1", 40.5, 65.5, 44.5, 68.0)
-    damp1_cap = d.mim(DAMP_D1_CAP, 2.0, 62.5)
-    d.box("TopMetal1", damp1_cap[2] - 1.0, 65.5, 44.5, 68.0)
+    # interstage damping above cc
+    low, high = resistor(cell, DAMP_D1, 40.5, cc[3] + 4.0)
+    stack(cell, "Metal1", "Metal4", *low)
+    rect(cell, "Metal4", 40.5, cc[3] + 1.2, 44.5, low[3])
+    stack(cell, "Metal4", "TopMetal1", 40.5, cc[3] + 1.2, 44.5, cc[3] + 3.5)
+    rect(cell, "TopMetal1", 40.5, cc[3] - 1.0, 44.5, cc[3] + 3.5)
+    stack(cell, "Metal1", "Metal4", *high)
+    rect(cell, "Metal4", 40.5, high[1], 44.5, high[3] + 3.0)
+    stack(cell, "Metal4", "TopMetal1", 40.5, high[3] + 0.5, 44.5, high[3] + 3.0)
+    damp1_cap = mim(cell, 2.0, 68.5, DAMP_D1_CAP, DAMP_D1_CAP)
+    rect(cell, "TopMetal1", damp1_cap[2] - 1.0, high[3] + 0.5, 44.5, high[3] + 3.0)
 
-    # bottom plates of the damping capacitors to ground
-    d.box("Metal5", damp1_cap[2], 85.0, damp2_cap[0], 90.0)
-    d.box("Metal5", damp2_cap[2], 85.0, 89.0, 90.0)
-    d.stack("Metal3", "Metal5", 85.0, 85.0, 89.0, 90.0)
+    # bottom plates: damp1 to the ring through the left edge, damp2 to the ground strap
+    rect(cell, "Metal5", 0.4, damp1_cap[1] + 0.5, 2.5, damp1_cap[1] + 4.5)
+    stack(cell, "Metal4", "Metal5", 0.4, damp1_cap[1] + 0.5, 1.6, damp1_cap[1] + 4.5)
+    rect(cell, "Metal4", 0.4, 4.7, 1.6, damp1_cap[1] + 4.5)
+    stack(cell, "Metal1", "Metal4", 0.4, 4.7, 1.6, 5.6)
+    rect(cell, "Metal5", damp2_cap[2], 85.0, 97.0, 90.0)
+    stack(cell, "Metal3", "Metal5", 93.0, 85.0, 97.0, 90.0)
+    return d
+
+
+def track_width(net):
+    return TRACK_WIDTHS.get(net, TRACK_WIDTH)
+
+
+class Device:
+    def __init__(self, kind, finger_w, l, stripes, gates):
+        self.kind = kind
+        self.finger_w = finger_w
+        self.l = l
+        self.stripes = stripes
+        self.gates = gates if isinstance(gates, list) else [gates] * (len(stripes) - 1)
+        self.fingers = len(stripes) - 1
+
+    @property
+    def width(self):
+        return 0.3 + self.fingers * (self.l + 0.38)
+
+
+def row_nets(devices, ring_net):
+    sd_nets = [net for net in SD_ORDER
+               if net == ring_net or any(net in device.stripes for device in devices)]
+    gate_nets = [net for net in GATE_ORDER if any(net in device.gates for device in devices)]
+    return sd_nets, gate_nets
+
+
+def row_floor(devices, ring_net):
+    sd_nets, _ = row_nets(devices, ring_net)
+    return -0.15 - sum(TRACK_SPACE + track_width(net) for net in sd_nets) - RING_CLEARANCE - RING_WIDTH
+
+
+def mos_row(cell, devices, x, y, kind, ring_net):
+    """Draws a row of devices, each net on its own Metal2 track, inside a tie ring.
+
+    S/D tracks lie below the row and gate tracks above. Returns the ring box and
+    the tracks of each net as (y, width)."""
+    height = max(device.finger_w for device in devices)
+    sd_nets, gate_nets = row_nets(devices, ring_net)
+    sd_track = {}
+    level = y - 0.15
+    for net in sd_nets:
+        level -= TRACK_SPACE + track_width(net) / 2
+        sd_track[net] = level
+        level -= track_width(net) / 2
+    gate_track = {net: y + height + 0.45 + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
+
+    cursor = x
+    for device in devices:
+        place(cell, device.kind, {"w": "%gu" % round(device.finger_w * device.fingers, 4),
+                                  "l": "%gu" % device.l, "ng": device.fingers}, cursor, y)
+        pitch = device.l + 0.38
+        for index, net in enumerate(device.stripes):
+            center = cursor + 0.15 + index * pitch
+            track = sd_track[net]
+            rect(cell, "Metal1", center - 0.08, track, center + 0.08, y + 0.2)
+            rect(cell, "Metal1", center - 0.105, track - 0.145, center + 0.105, track + 0.145)
+            rect(cell, "Via1", center - 0.095, track - 0.095, center + 0.095, track + 0.095)
+        for index, net in enumerate(device.gates):
+            left = cursor + 0.34 + index * pitch
+            center = left + device.l / 2
+            track = gate_track[net]
+            rect(cell, "GatPoly", left, y + device.finger_w, left + device.l, track + 0.15)
+            gate_contact(cell, center, track)
+            rect(cell, "Via1", center - 0.095, track - 0.095, center + 0.095, track + 0.095)
+        cursor += device.width + DEVICE_GAP
+    right = cursor - DEVICE_GAP
+    if kind == "ntap":
+        # one implant over the row, or the gaps between devices are pSD notches
+        rect(cell, "pSD", x - 0.18, y - 0.3, right + 0.18, y + height + 0.3)
+
+    margin = RING_CLEARANCE + RING_WIDTH
+    bottom = y + row_floor(devices, ring_net)
+    top = max(gate_track.values()) + 0.15 + margin
+    ring = db.DBox(snap(x - 0.31 - margin), snap(bottom), snap(right + 0.31 + margin), snap(top))
+    tie_ring(cell, ring, kind)
+    if kind == "ntap":
+        rect(cell, "NWell", ring.left, ring.bottom, ring.right, ring.top)
+
+    tracks = {}
+    for net, track in sd_track.items():
+        tracks.setdefault(net, []).append((track, track_width(net)))
+    for net, track in gate_track.items():
+        tracks.setdefault(net, []).append((track, TRACK_WIDTH))
+    return ring, tracks
+
+
+def interleave(first, second):
+    """Spreads the items of the shorter list evenly through the longer one."""
+    if len(first) < len(second):
+        first, second = second, first
+    result = []
+    taken = 0
+    for index, item in enumerate(first):
+        result.append(item)
+        while taken < len(second) and (taken + 0.5) * len(first) <= (index + 1) * len(second):
+            result.append(second[taken])
+            taken += 1
+    result.extend(second[taken:])
+    return result
+
+
+def reference_devices():
+    dummy = Device("nmos", REFERENCE_W, REFERENCE_L, [BIAS_GROUND, BIAS_GROUND], BIAS_GROUND)
+    reference = Device("nmos", REFERENCE_W, REFERENCE_L, [BIAS_GROUND, REFERENCE], REFERENCE)
+    sink = Device("nmos", REFERENCE_W, REFERENCE_L, [BIAS_GROUND, MIRROR], REFERENCE)
+    half = REFERENCE_COUNT // 2
+    middle = [reference] * half + [sink] * SINK_COUNT + [reference] * (REFERENCE_COUNT - half)
+    return [dummy] + middle + [dummy]
+
+
+def mirror_devices():
+    # pairs share their drain, so an odd bank keeps one single finger next to the diode
+    def pair(net, finger_w):
+        return Device("pmos", finger_w, SOURCE_L, [VDD, net, VDD], MIRROR)
+
+    def single(net, finger_w):
+        return Device("pmos", finger_w, SOURCE_L, [VDD, net], MIRROR)
+
+    dummy = Device("pmos", SOURCE1_W, SOURCE_L, [VDD, VDD, VDD], VDD)
+    source1 = [pair(VB1, SOURCE1_W)] * (SOURCE1_COUNT // 2)
+    source2 = [pair(VB2, SOURCE2_W)] * (SOURCE2_COUNT // 2)
+    odd1 = [single(VB1, SOURCE1_W)] * (SOURCE1_COUNT % 2)
+    odd2 = [single(VB2, SOURCE2_W)] * (SOURCE2_COUNT % 2)
+    diode = [pair(MIRROR, PDIODE_W)] * (PDIODE_COUNT // 2) + [single(MIRROR, PDIODE_W)] * (PDIODE_COUNT % 2)
+    left = interleave(source1[:len(source1) // 2], source2[:len(source2) // 2])
+    right = interleave(source1[len(source1) // 2:], source2[len(source2) // 2:])
+    return [dummy] + left + odd1 + diode + odd2 + right[::-1] + [dummy]
+
+
+def switch_devices(kind):
+    gate = ON if kind == "nmos" else OFF
+    stripes = [REFERENCE if index % 2 == 0 else IREF for index in range(SWITCH_FINGERS + 1)]
+    return [Device(kind, SWITCH_W / SWITCH_FINGERS, LOGIC_L, stripes, gate)]
+
+
+def logic_devices(kind):
+    if kind == "nmos":
+        return [Device("nmos", INVERTER_N_W, LOGIC_L, [BIAS_GROUND, ON], PD),
+                Device("nmos", INVERTER_N_W, LOGIC_L, [BIAS_GROUND, OFF], ON)]
+    return [Device("pmos", INVERTER_P_W, LOGIC_L, [VDD, ON], PD),
+            Device("pmos", INVERTER_P_W, LOGIC_L, [VDD, OFF], ON)]
+
+
+def clamp_devices(kind):
+    if kind == "nmos":
+        return [Device("nmos", BIAS_CLAMP_W, LOGIC_L, [BIAS_GROUND, net], OFF) for net in (REFERENCE, VB1, VB2)]
+    return [Device("pmos", BIAS_CLAMP_W, LOGIC_L, [VDD, MIRROR], ON)]
+
+
+# rows from the bottom: devices, tie kind, ring net
+ROWS = [
+    ("mirror", lambda: mirror_devices(), "ntap", VDD),
+    ("reference", lambda: reference_devices(), "ptap", SUBSTRATE),
+    ("switch_n", lambda: switch_devices("nmos"), "ptap", SUBSTRATE),
+    ("switch_p", lambda: switch_devices("pmos"), "ntap", IREF),
+    ("clamp_n", lambda: clamp_devices("nmos"), "ptap", SUBSTRATE),
+    ("clamp_p", lambda: clamp_devices("pmos"), "ntap", VDD),
+    ("logic_n", lambda: logic_devices("nmos"), "ptap", SUBSTRATE),
+    ("logic_p", lambda: logic_devices("pmos"), "ntap", VDD),
+]
+
+
+def lna_bias(layout):
+    d = Drawing(layout, "lna_bias")
+    cell = d.cell
+
+    # rows
+    left_channel = [spine for spine in SPINES if spine[1] == "left"]
+    right_channel = [spine for spine in SPINES if spine[1] == "right"]
+    row_x = sum(width + SPINE_SPACE for _, _, width in left_channel) + 2.0
+    cursor = 0.0
+    placed = []
+    for row_name, devices, kind, ring_net in ROWS:
+        devices = devices()
+        y = cursor - row_floor(devices, ring_net)
+        ring, tracks = mos_row(cell, devices, row_x, y, kind, ring_net)
+        placed.append((row_name, ring, kind, ring_net, tracks))
+        cursor = ring.top + ROW_GAP
+    rows_right = max(row[1].right for row in placed)
+
+    # spines
+    spine_x = {}
+    edge = row_x - 2.0
+    for net, _, width in left_channel:
+        spine_x[net] = (edge - width / 2, width)
+        edge -= width + SPINE_SPACE
+    edge = rows_right + 2.0
+    for net, _, width in right_channel:
+        spine_x[net] = (edge + width / 2, width)
+        edge += width + SPINE_SPACE
+    x_right = max(x + width / 2 for x, width in spine_x.values())
+
+    # tracks out to the spines, and rings onto their tracks
+    reach = {}
+    for row_name, ring, kind, ring_net, tracks in placed:
+        for net, levels in tracks.items():
+            x, _ = spine_x[net]
+            for level, width in levels:
+                low = min(x, ring.left + 0.3)
+                high = max(x, ring.right - 0.3)
+                strap(cell, "Metal2", low, level, high, level, width)
+                via(cell, x, level, "Metal2", "Metal3", rows=max(1, int((width + 0.19) / 0.48)))
+                reach.setdefault(net, []).append(level)
+        level = tracks[ring_net][0][0]
+        via(cell, ring.left + RING_WIDTH / 2, level, "Metal1", "Metal2")
+        via(cell, ring.right - RING_WIDTH / 2, level, "Metal1", "Metal2")
+
+    bottom = min(ring.bottom for _, ring, _, _, _ in placed) - 1.0
+    top = max(ring.top for _, ring, _, _, _ in placed) + 1.0
+    taps = decoupling(cell, spine_x, x_right + CAP_GAP, bottom)
+    for net, level in taps:
+        reach[net].append(level)
+    top = max(top, max(reach[VB1]) + 1.0, max(reach[BIAS_GROUND]) + 1.0)
+    for net, (x, width) in spine_x.items():
+        low, high = min(reach[net]), max(reach[net])
+        if net in (VB1, VB2, PD, VDD, BIAS_GROUND):
+            low = bottom
+        if net in (IREF, PD, VDD, BIAS_GROUND, SUBSTRATE):
+            high = top
+        rect(cell, "Metal3", x - width / 2, low - 0.2, x + width / 2, high + 0.2)
+
+    # ports
+    for net in (VB1, VB2):
+        d.port("Metal3", spine_x[net][0], bottom, net)
+    for net in dict.fromkeys((IREF, PD, VDD, BIAS_GROUND, SUBSTRATE)):
+        d.port("Metal3", spine_x[net][0], top, net)
+    d.bottom = bottom
+    return d
+
+
+def plate_tap(cell, cap_x, y, low_metal):
+    """Brings a net from low_metal up to the top plate of the MIM whose left edge is cap_x."""
+    tap_x = cap_x - TAP_OFFSET
+    via(cell, tap_x, y, low_metal, "TopMetal2")
+    rect(cell, "TopMetal2", tap_x - 1.0, y - 1.0, cap_x + 5.0, y + 1.0)
+    via(cell, cap_x + 4.0, y, "TopMetal1", "TopMetal2")
+    return tap_x
+
+
+def plate_drops(cell, cap_x, y, w, metal="Metal4"):
+    """Via4 along the bottom plate margin below the MIM at (cap_x, y)."""
+    count = max(1, int(w // 8))
+    for index in range(count):
+        via(cell, cap_x + 2.0 + index * (w - 4.0) / max(1, count - 1), y - 0.3, metal, "Metal5")
+
+
+def decoupling(cell, spine_x, cap_x, bottom):
+    # vb2 below vb1, with their bottom plates 0.6 um apart
+    taps = []
+    for index, net in enumerate((VB2, VB1)):
+        cap_y = bottom + 0.6 + index * (DECOUPLE_L + 1.8)
+        mim(cell, cap_x, cap_y, DECOUPLE_W, DECOUPLE_L)
+        level = cap_y + DECOUPLE_L / 2
+        tap_x = plate_tap(cell, cap_x, level, "Metal4")
+        spine = spine_x[net][0]
+        strap(cell, "Metal4", spine, level, tap_x, level, 0.6)
+        via(cell, spine, level, "Metal3", "Metal4")
+        taps.append((net, level))
+
+        plate_drops(cell, cap_x, cap_y, DECOUPLE_W)
+        vss = spine_x[BIAS_GROUND][0]
+        strap(cell, "Metal4", vss, cap_y - 0.3, cap_x + DECOUPLE_W - 2.0, cap_y - 0.3, 0.4)
+        via(cell, vss, cap_y - 0.3, "Metal3", "Metal4")
+        taps.append((BIAS_GROUND, cap_y - 0.3))
+    return taps
+
+
+def tile_origin(column, row):
+    return 0.6 + column * MIM_PITCH, 0.6 + row * MIM_PITCH
+
+
+def island(cell, x, y, length):
+    """A Metal4 to TopMetal2 stack, one cut wide and length um tall, for a tap between plates."""
+    via(cell, x, y, "Metal4", "Metal5", columns=2, rows=int((length + 0.19) / 0.48))
+    via(cell, x, y, "Metal5", "TopMetal1", rows=int((length - 0.42) / 0.84))
+    via(cell, x, y, "TopMetal1", "TopMetal2", rows=int((length + 0.06) / 1.96))
+
+
+def plate_vias(cell, x, y, w, l, columns=8, rows=8):
+    via(cell, x + w / 2, y + l / 2, "TopMetal1", "TopMetal2", columns=columns, rows=rows)
+
+
+def lna_supply(layout):
+    d = Drawing(layout, "lna_supply")
+    cell = d.cell
+
+    # decoupling tiles, bottom plates joined within each group
+    for net, tiles in GROUPS.items():
+        for column, row in tiles:
+            x, y = tile_origin(column, row)
+            mim(cell, x, y, SUPPLY_CAP, SUPPLY_CAP)
+            plate_vias(cell, x, y, SUPPLY_CAP, SUPPLY_CAP)
+            for other in tiles:
+                if other in ((column + 1, row), (column, row + 1)):
+                    ox, oy = tile_origin(*other)
+                    rect(cell, "Metal5", x - 0.6, y - 0.6, ox + SUPPLY_CAP + 0.6, oy + SUPPLY_CAP + 0.6)
+
+    # filter capacitors, bottom plates joined across the tap gap
+    grid_x, grid_y = tile_origin(*FILTER_TILE)
+    mim(cell, grid_x, grid_y, FILTER_CAP, FILTER_CAP)
+    mim(cell, SIDE_X, FILTER_SIDE_Y, FILTER_CAP, FILTER_CAP)
+    plate_vias(cell, grid_x, grid_y, FILTER_CAP, FILTER_CAP)
+    plate_vias(cell, SIDE_X, FILTER_SIDE_Y, FILTER_CAP, FILTER_CAP)
+    rect(cell, "Metal5", grid_x + FILTER_CAP, grid_y + 2.0, SIDE_X, grid_y + FILTER_CAP - 2.0)
+
+    # vdd on TopMetal2: a strap down each column and one across the bottom row
+    for column in range(3):
+        x, _ = tile_origin(column, 0)
+        rows = 3 if column != FILTER_TILE[0] else FILTER_TILE[1]
+        top = tile_origin(column, rows - 1)[1] + SUPPLY_CAP
+        rect(cell, "TopMetal2", x + 19.0, 0.6, x + 39.0, top)
+    rect(cell, "TopMetal2", 0.6, 19.6, tile_origin(2, 0)[0] + 39.0, 39.6)
+    d.port("TopMetal2", tile_origin(0, 2)[0] + 29.0, tile_origin(0, 2)[1] + SUPPLY_CAP - 2.0, VDD)
+
+    # vdd1 on TopMetal2 over both filter capacitors
+    rect(cell, "TopMetal2", grid_x + 19.0, grid_y + 1.0, grid_x + 39.0, grid_y + FILTER_CAP)
+    rect(cell, "TopMetal2", SIDE_X + 19.0, FILTER_SIDE_Y, SIDE_X + 39.0, FILTER_SIDE_Y + FILTER_CAP)
+    bridge_y = grid_y + FILTER_CAP / 2
+    rect(cell, "TopMetal2", grid_x + 19.0, bridge_y - 8.0, SIDE_X + 39.0, bridge_y + 8.0)
+
+    # damping resistors under their group's first plate in column 0, each in its own ring
+    vss_x = 8.0
+    vss_y = tile_origin(0, 2)[1] + 30.0
+    ring_x, ring_y = vss_x - 4.0, vss_y + 4.0
+    for net, tiles in GROUPS.items():
+        column, row = [tile for tile in tiles if tile[0] == 0][0]
+        x, y = tile_origin(column, row)
+        low, high, ring = ringed_resistor(cell, ("rsil", DAMP_W, DAMP_L), x + DAMP_OFFSET, y + DAMP_OFFSET)
+        via(cell, high[0], high[1], "Metal1", "Metal5", columns=10, rows=2)
+        via(cell, low[0], low[1], "Metal1", "Metal3", columns=10, rows=2)
+        rect(cell, "Metal3", vss_x - 1.0, low[1] - 0.5, low[0] + 2.0, low[1] + 0.5)
+        via(cell, ring_x, ring.bottom + RING_WIDTH / 2, "Metal1", "Metal3")
+        rect(cell, "Metal1", ring_x - 0.3, ring.bottom, ring.left + RING_WIDTH, ring.bottom + RING_WIDTH)
+        strap(cell, "Metal3", ring_x, ring.bottom, ring_x, ring_y, 2.0)
+        strap(cell, "Metal3", vss_x, low[1], vss_x, vss_y, 2.0)
+
+    # vss_supply and the substrate along row 2 on Metal4, the substrate onto the filter plates
+    strap(cell, "Metal4", 1.0, vss_y, grid_x - 4.0, vss_y, 2.0)
+    via(cell, vss_x, vss_y, "Metal3", "Metal4", columns=3, rows=3)
+    d.port("Metal4", 1.0, vss_y, BIAS_GROUND)
+    strap(cell, "Metal4", 1.0, ring_y, grid_x + FILTER_CAP - 4.0, ring_y, 2.0)
+    via(cell, ring_x, ring_y, "Metal3", "Metal4", columns=3, rows=3)
+    via(cell, grid_x + FILTER_CAP - 6.0, ring_y, "Metal4", "Metal5", columns=3, rows=3)
+    d.port("Metal4", 1.0, ring_y, SUBSTRATE)
+
+    # vdd1 filter under the plate taps, beside the bias cell's top
+    low, high, ring = ringed_resistor(cell, FILTER, FILTER_X, FILTER_Y)
+    via(cell, low[0], low[1], "Metal1", "Metal4", columns=40, rows=2)
+    via(cell, high[0], high[1], "Metal1", "Metal4", columns=40, rows=2)
+    tie_x = ring.left + RING_WIDTH / 2
+    via(cell, tie_x, ring.top - RING_WIDTH / 2, "Metal1", "Metal3")
+    strap(cell, "Metal3", tie_x, ring.top - RING_WIDTH / 2, tie_x, ring_y, 1.0)
+    via(cell, tie_x, ring_y, "Metal3", "Metal4")
+
+    # plate taps in the gap left of the side column, tall enough for the stage-1 current
+    tap_x = SIDE_X - TAP_OFFSET
+    vdd_y = low[1] - ISLAND / 2 - 6.0
+    vdd1_y = high[1] + ISLAND / 2 + 2.0
+    island(cell, tap_x, vdd_y, ISLAND)
+    island(cell, tap_x, vdd1_y, ISLAND)
+    rect(cell, "TopMetal2", tile_origin(2, 1)[0] + 19.0, vdd_y - ISLAND / 2, tap_x + 1.0, vdd_y + ISLAND / 2)
+    rect(cell, "TopMetal2", tap_x - 1.0, vdd1_y - ISLAND / 2, SIDE_X + 39.0, vdd1_y + ISLAND / 2)
+    rect(cell, "TopMetal2", SIDE_X + 19.0, vdd1_y - ISLAND / 2, SIDE_X + 39.0, FILTER_SIDE_Y + 1.0)
+    rect(cell, "Metal4", tap_x - WIRE / 2, vdd_y - ISLAND / 2, tap_x + 0.5, low[1] + 0.8)
+    rect(cell, "Metal4", low[0] - 25.0, low[1] - WIRE / 2, tap_x + 0.5, low[1] + 0.8)
+    d.vdd_wire = (low[0] - 25.0, low[1] - WIRE / 2, tap_x + 0.5, low[1] + 0.8)
+
+    # vdd1 across on Metal4 and down to the bottom edge on Metal3
+    rect(cell, "Metal4", VDD1_X - WIRE / 2, high[1] - 0.8, tap_x + 0.5, high[1] + WIRE / 2)
+    rect(cell, "Metal4", tap_x - WIRE / 2, high[1] - 0.8, tap_x + 0.5, vdd1_y + ISLAND / 2)
+    rect(cell, "Metal3", VDD1_X - WIRE / 2, 0.0, VDD1_X + WIRE / 2, high[1] + WIRE / 2)
+    via(cell, VDD1_X, high[1] + 1.0, "Metal3", "Metal4", columns=8, rows=6)
+    d.port("Metal3", VDD1_X, 0.5, VDD1)
+    return d
+
+
+def shifted(ports, net, origin):
+    layer_name, x, y = ports[net]
+    return layer_name, x + origin[0], y + origin[1]
+
+
+def lna_core(layout):
+    d = Drawing(layout, "lna_core")
+    cell = d.cell
+    stage1 = lna_stage1(layout)
+    stage2 = lna_stage2(layout)
+    supply = lna_supply(layout)
+    bias = lna_bias(layout)
+    box = bias.cell.dbbox()
+    bias_origin = (SIDE_X - (box.right - 0.6 - DECOUPLE_W), SUPPLY_ORIGIN[1] - box.bottom)
+    for part, origin in ((stage1, STAGE1_ORIGIN), (stage2, STAGE2_ORIGIN),
+                         (supply, SUPPLY_ORIGIN), (bias, bias_origin)):
+        cell.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(db.DVector(*origin))))
+    right = SUPPLY_ORIGIN[0] + supply.cell.dbbox().right
+    top = SUPPLY_ORIGIN[1] + supply.cell.dbbox().top
+    bias_bottom = SUPPLY_ORIGIN[1]
+    bias_top = bias.ports[IREF][2] + bias_origin[1]
+
+    def spine(net):
+        return bias.ports[net][1] + bias_origin[0]
+
+    # d1 between the stages, metal only, because the stages' cuts are on their own grids
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        rect(cell, metal, STAGE1_SIZE[0] - 1.0, 0.0, STAGE2_ORIGIN[0] + 1.0, 4.0)
+
+    # substrate ties: the ring of stage 2 on Metal1 below d1, then up the left edge to the supply
+    rect(cell, "Metal1", 93.0, 4.7, STAGE2_ORIGIN[0] + 67.1, 5.6)
+    _, x, y = shifted(stage1.ports, SUBSTRATE, STAGE1_ORIGIN)
+    rect(cell, "Metal4", 0.6, y - 2.0, x + 2.0, y + 2.0)
+    _, _, ring_y = shifted(supply.ports, SUBSTRATE, SUPPLY_ORIGIN)
+    rect(cell, "Metal3", 0.6, y - 2.0, 2.4, ring_y + 1.0)
+    via(cell, 1.5, y, "Metal3", "Metal4", columns=3, rows=6)
+    via(cell, 1.5, ring_y, "Metal3", "Metal4", columns=3, rows=3)
+    x = spine(SUBSTRATE)
+    rect(cell, "Metal3", x - 0.6, bias_top - 0.5, x + 0.6, ring_y + 1.0)
+    via(cell, x, ring_y, "Metal3", "Metal4", columns=2, rows=3)
+
+    # bias ground: the bias spine up to the supply strap, the stage diodes down onto the
+    # bias cell's bottom strap
+    _, _, vss_y = shifted(supply.ports, BIAS_GROUND, SUPPLY_ORIGIN)
+    x = spine(BIAS_GROUND)
+    rect(cell, "Metal3", x - 0.6, bias_top - 0.5, x + 0.6, vss_y + 1.0)
+    via(cell, x, vss_y, "Metal3", "Metal4", columns=2, rows=3)
+    strap_y = bias_origin[1] + bias.bottom + 0.3
+    for stage, origin in ((stage1, STAGE1_ORIGIN), (stage2, STAGE2_ORIGIN)):
+        _, x, y = shifted(stage.ports, BIAS_GROUND, origin)
+        rect(cell, "Metal3", x - 0.4, y - 1.0, x + 0.4, strap_y + 0.4)
+        via(cell, x, strap_y, "Metal3", "Metal4")
+
+    # vb1 across the channel above stage 1
+    _, x, y = shifted(stage1.ports, VB1, STAGE1_ORIGIN)
+    vb1_x = spine(VB1)
+    rect(cell, "Metal4", vb1_x - 0.6, y - 1.0, x + 0.75, y + 1.0)
+    rect(cell, "Metal3", vb1_x - 0.6, y - 1.0, vb1_x + 0.6, bias_bottom + 0.5)
+    via(cell, vb1_x, y, "Metal3", "Metal4", columns=2, rows=3)
+
+    # pd to both clamps on Metal2, under the bias cell
+    _, x1, y = shifted(stage1.ports, PD, STAGE1_ORIGIN)
+    _, x2, _ = shifted(stage2.ports, PD, STAGE2_ORIGIN)
+    pd_x = spine(PD)
+    rect(cell, "Metal2", min(x1, pd_x) - 0.4, y - 0.5, x2 + 0.75, y + 0.5)
+    rect(cell, "Metal3", pd_x - 0.3, y - 0.5, pd_x + 0.3, bias_bottom + 0.5)
+    via(cell, pd_x, y, "Metal2", "Metal3")
+
+    # vb2 across the top of stage 2
+    _, x, y = shifted(stage2.ports, VB2, STAGE2_ORIGIN)
+    vb2_x = spine(VB2)
+    rect(cell, "Metal2", vb2_x - 0.6, y - 0.5, x + 0.75, y + 0.5)
+    rect(cell, "Metal3", vb2_x - 0.6, y - 0.5, vb2_x + 0.6, bias_bottom + 0.5)
+    via(cell, vb2_x, y, "Metal2", "Metal3", columns=2)
+    stack(cell, "Metal2", "Metal3", x - 0.75, y - 0.5, x + 0.75, y + 0.5)
+
+    # vdd1 from the supply down the gap between the stages on Metal5
+    rect(cell, "Metal3", VDD1_X - WIRE / 2, 92.0, VDD1_X + WIRE / 2, bias_bottom + 0.5)
+    stack(cell, "Metal3", "Metal5", GAP_X - 2.0, 92.0, VDD1_X + WIRE / 2, 96.0)
+    rect(cell, "Metal5", GAP_X - 2.0, 0.0, GAP_X + 2.0, 96.0)
+
+    # vdd from the bias spine to the supply's vdd wire
+    x = spine(VDD)
+    wire = supply.vdd_wire
+    y = SUPPLY_ORIGIN[1] + (wire[1] + wire[3]) / 2
+    rect(cell, "Metal3", x - 0.8, bias_top - 0.5, x + 0.8, y + 1.0)
+    via(cell, x, y, "Metal3", "Metal4", columns=2, rows=3)
+
+    # iref and pd up to the top edge
+    for net in (IREF, PD):
+        x = spine(net)
+        rect(cell, "Metal3", x - 0.3, bias_top - 0.5, x + 0.3, top)
+        label(cell, "Metal3", x, top - 0.3, net)
+
+    # vss and out to the right edge
+    _, x, y = shifted(stage2.ports, VSS, STAGE2_ORIGIN)
+    rect(cell, "Metal4", x - 2.0, y - 2.0, right, y + 2.0)
+    label(cell, "Metal4", right - 0.5, y, VSS)
+    _, x, y = shifted(stage2.ports, OUT, STAGE2_ORIGIN)
+    rect(cell, "Metal5", x, y - 2.0, right, y + 2.0)
+    label(cell, "Metal5", right - 0.5, y, OUT)
+
+    # ports that the parts bring to the core's edges
+    for part, origin, nets in ((stage1, STAGE1_ORIGIN, (LG1, S1, D1)),
+                               (stage2, STAGE2_ORIGIN, (LG2A, LG2B, D2)),
+                               (supply, SUPPLY_ORIGIN, (VDD, SUBSTRATE, BIAS_GROUND))):
+        for net in nets:
+            layer_name, x, y = shifted(part.ports, net, origin)
+            label(cell, layer_name, x, y, net)
+    label(cell, "Metal5", GAP_X, 0.5, VDD1)
     return d
 
 
@@ -445,34 +1157,11 @@ def main():
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    core = Drawing(layout, "lna_core")
-    stages = ((lna_stage1(layout), STAGE1_ORIGIN), (lna_stage2(layout), STAGE2_ORIGIN))
-    for stage, origin in stages:
-        core.cell.insert(db.DCellInstArray(stage.cell.cell_index(), db.DTrans(*origin)))
-
-    # d1 between the stages
-    left = STAGE1_ORIGIN[0] + STAGE1_SIZE[0]
-    for metal in ("Metal2", "Metal3", "Metal4"):
-        core.box(metal, left - 1.0, 0.0, STAGE2_ORIGIN[0] + 1.0, 4.0)
-
-    # ports of the core that the stages bring to their edges
-    for stage, origin in stages:
-        for name in (LG1, S1, D1, LG2A, LG2B, D2, OUT):
-            if name in stage.ports and name not in core.ports:
-                layer, x, y = stage.ports[name]
-                core.label(layer, origin[0] + x, origin[1] + y, name)
-
-    # lna_bias without its stage diodes, the supply decoupling and the vdd1 filter go
-    # above the stages, from y = 105, and join vb1, vb2, pd and vss at the stage tops
-
+    core = lna_core(layout)
+    box = core.cell.dbbox()
+    print("lna_core", box, "area %.0f um2" % (box.width() * box.height()))
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
-    for stage, origin in stages:
-        single = db.Layout()
-        single.technology_name = "sg13g2"
-        single.dbu = layout.dbu
-        single.create_cell(stage.cell.name).copy_tree(stage.cell)
-        single.write(os.path.join(os.path.dirname(OUTPUT), stage.cell.name + ".gds"))
 
 
 main()
