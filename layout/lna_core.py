@@ -125,8 +125,8 @@ GROUPS = {
     DECOUPLE + "_2": [(1, 1), (2, 1), (0, 2), (1, 2)],
 }
 FILTER_TILE = (2, 2)
-# the second filter capacitor is in the side column, level with the grid's top row and
-# clear of the grid for the plate taps between them; the bias capacitors sit below it
+# the second filter capacitor sits in the side column, level with the grid's top row, and
+# the bias capacitors sit below it. the gap left of the column holds the plate taps
 SIDE_X = 3 * MIM_PITCH + 4.2
 FILTER_SIDE_Y = 2 * MIM_PITCH + 0.6
 FILTER_X = 136.0
@@ -445,8 +445,7 @@ def diode_row(cell, x0, y0, finger_w, fingers):
 
 
 def diode_return(cell, bar, x):
-    # the stage diodes return to the bias ground, so their sources leave the ring on
-    # Metal2 and rise on Metal3 at x
+    # the stage diodes return to the bias ground, not to the ring
     stack(cell, "Metal1", "Metal2", *bar)
     rect(cell, "Metal2", bar[0], bar[1], x + 0.5, bar[3])
     stack(cell, "Metal2", "Metal3", x - 0.5, bar[1], x + 0.5, bar[3])
@@ -655,7 +654,7 @@ def lna_stage2(layout):
     damp1_cap = mim(cell, 2.0, 68.5, DAMP_D1_CAP, DAMP_D1_CAP)
     rect(cell, "TopMetal1", damp1_cap[2] - 1.0, high[3] + 0.5, 44.5, high[3] + 3.0)
 
-    # bottom plates: damp1 to the ring through the left edge, damp2 to the ground strap
+    # damp1's bottom plate to the ring along the left edge, damp2's to the ground strap
     rect(cell, "Metal5", 0.4, damp1_cap[1] + 0.5, 2.5, damp1_cap[1] + 4.5)
     stack(cell, "Metal4", "Metal5", 0.4, damp1_cap[1] + 0.5, 1.6, damp1_cap[1] + 4.5)
     rect(cell, "Metal4", 0.4, 4.7, 1.6, damp1_cap[1] + 4.5)
@@ -1065,11 +1064,12 @@ def lna_core(layout):
     def spine(net):
         return bias.ports[net][1] + bias_origin[0]
 
-    # d1 between the stages, metal only, because the stages' cuts are on their own grids
+    # d1 between the stages
+    # metal only, because each stage lays its cuts on its own grid and the two would overlap
     for metal in ("Metal2", "Metal3", "Metal4"):
         rect(cell, metal, STAGE1_SIZE[0] - 1.0, 0.0, STAGE2_ORIGIN[0] + 1.0, 4.0)
 
-    # substrate ties: the ring of stage 2 on Metal1 below d1, then up the left edge to the supply
+    # substrate ties from ring to ring below d1, and up the left edge to the supply
     rect(cell, "Metal1", 93.0, 4.7, STAGE2_ORIGIN[0] + 67.1, 5.6)
     _, x, y = shifted(stage1.ports, SUBSTRATE, STAGE1_ORIGIN)
     rect(cell, "Metal4", 0.6, y - 2.0, x + 2.0, y + 2.0)
@@ -1081,8 +1081,7 @@ def lna_core(layout):
     rect(cell, "Metal3", x - 0.6, bias_top - 0.5, x + 0.6, ring_y + 1.0)
     via(cell, x, ring_y, "Metal3", "Metal4", columns=2, rows=3)
 
-    # bias ground: the bias spine up to the supply strap, the stage diodes down onto the
-    # bias cell's bottom strap
+    # bias ground up to the supply strap, and the stage diodes onto the bias cell's bottom strap
     _, _, vss_y = shifted(supply.ports, BIAS_GROUND, SUPPLY_ORIGIN)
     x = spine(BIAS_GROUND)
     rect(cell, "Metal3", x - 0.6, bias_top - 0.5, x + 0.6, vss_y + 1.0)
