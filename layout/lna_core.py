@@ -48,8 +48,8 @@ C1_SIDE = 12.0
 DAMP_D1 = ("rppd", "4u", "4.35u")
 DAMP_D1_CAP = 36.51
 RB2 = ("rppd", "0.5u", "3.845u")
-RG2 = ("rppd", "20u", "0.705u")
-DAMP_D2 = ("rppd", "4u", "32.62u")
+RG2 = ("rppd", "20u", "1.06u")
+DAMP_D2 = ("rppd", "4u", "22.8u")
 DAMP_D2_CAP = 36.51
 C2_SIDE = 16.28
 
@@ -594,15 +594,15 @@ def lna_stage2(layout):
     # lg2b, rg2 and rb2
     stack(cell, "Metal2", "Metal3", 63.5, 0.0, 66.0, 3.0)
     d.port("Metal3", 64.75, 0.5, LG2B)
-    low, high = resistor(cell, RG2, 67.5, 22.0)
-    stack(cell, "Metal1", "Metal3", high[0], high[1], 69.5, high[3])
-    rect(cell, "Metal3", 63.5, high[1], 69.5, high[3])
+    low, rg2_high = resistor(cell, RG2, 67.5, 22.0)
+    stack(cell, "Metal1", "Metal3", rg2_high[0], rg2_high[1], 69.5, rg2_high[3])
+    rect(cell, "Metal3", 63.5, rg2_high[1], 69.5, rg2_high[3])
     stack(cell, "Metal1", "Metal2", low[0], low[1], 69.5, low[3])
     rect(cell, "Metal2", 67.5, gate_y, 69.5, low[3])
     rect(cell, "Metal2", 67.5, gate_y, row_x + 1.0, gate_y + 1.0)
     low, high = resistor(cell, RB2, 64.5, 23.2)
     stack(cell, "Metal1", "Metal3", *low)
-    rect(cell, "Metal3", 63.5, 0.0, 66.0, low[3])
+    rect(cell, "Metal3", 63.5, 0.0, 66.0, max(low[3], rg2_high[3]))
     stack(cell, "Metal1", "Metal2", *high)
     rect(cell, "Metal2", high[0], high[1], high[2], 28.0)
 
