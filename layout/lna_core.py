@@ -82,10 +82,12 @@ DECOUPLE_L = 36.0
 
 # supply decoupling and the vdd1 filter, as in ip/lna_core.sp
 SUPPLY_CAP = 58.0
+SUPPLY_CAP_COUNT = 4
 DAMP_W = 10.0
 DAMP_L = 2.0
 FILTER = ("rppd", 40.0, 1.575)
 FILTER_CAP = 57.75
+FILTER_CAP_COUNT = 2
 
 # bias drawing pitches
 GRID = 0.005
@@ -118,30 +120,50 @@ GATE_ORDER = [REFERENCE, MIRROR, ON, OFF, PD, BIAS_GROUND, VDD]
 CAP_GAP = 4.0
 TAP_OFFSET = 2.7
 
-# supply grid tiles (column, row): the two damped groups, then the first filter capacitor
-MIM_PITCH = SUPPLY_CAP + 1.8
-GROUPS = {
-    DECOUPLE + "_1": [(0, 0), (1, 0), (2, 0), (0, 1)],
-    DECOUPLE + "_2": [(1, 1), (2, 1), (0, 2), (1, 2)],
+# supply tiles: left, bottom, width and longest length. every tile of a group is shortened
+# by one factor to the group's area in the schematic, so the slack sits at the tile tops
+FILTER_GROUP = "filter"
+TILES = {
+    FILTER_GROUP: [(0.6, 66.0, 58.0, 92.8), (60.4, 66.0, 38.2, 39.0)],
+    DECOUPLE + "_1": [(0.6, 160.6, 58.0, 52.5), (0.6, 214.9, 58.0, 52.5),
+                      (60.4, 107.1, 58.0, 66.4), (60.4, 175.3, 58.0, 66.4)],
+    DECOUPLE + "_2": [(60.4, 243.5, 58.0, 23.9), (120.2, 107.1, 58.0, 79.25),
+                      (120.2, 188.15, 58.0, 79.25), (183.6, 184.7, 38.8, 82.7)],
 }
-FILTER_TILE = (2, 2)
-# the second filter capacitor sits in the side column, level with the grid's top row, and
-# the bias capacitors sit below it. the gap left of the column holds the plate taps
-SIDE_X = 3 * MIM_PITCH + 4.2
-FILTER_SIDE_Y = 2 * MIM_PITCH + 0.6
+GROUP_AREAS = {
+    FILTER_GROUP: FILTER_CAP_COUNT * FILTER_CAP ** 2,
+    DECOUPLE + "_1": SUPPLY_CAP_COUNT * SUPPLY_CAP ** 2,
+    DECOUPLE + "_2": SUPPLY_CAP_COUNT * SUPPLY_CAP ** 2,
+}
+MIM_LIMIT = 5625.0
+# TopMetal2 straps over the tiles: left edges, and the bar that joins the vdd straps
+VDD1_STRAPS = (19.6, 69.5)
+VDD_STRAPS = (19.6, 79.4, 139.2, 193.0)
+STRAP_WIDTH = 20.0
+VDD_BAR = (252.0, 262.0)
+VDD1_BAR = (86.0, 96.0)
+
+# the bias capacitors sit in the side column below the last decoupling tile, with the
+# plate taps in the gap left of it
+SIDE_X = 183.6
 FILTER_X = 136.0
-FILTER_Y = 95.0
-DAMP_OFFSET = 20.0
+FILTER_Y = 201.5
+DAMP_PLACES = {DECOUPLE + "_1": (14.0, 236.0), DECOUPLE + "_2": (150.0, 236.0)}
+SUPPLY_GROUND_LEVEL = 222.0
+SUBSTRATE_LEVEL = 226.0
+STRAP_END = 160.0
 WIRE = 6.0
 ISLAND = 8.0
 VDD1_X = 100.0
+CORE_TOP = 268.0
 
 # floorplan of the core
 STAGE1_SIZE = (100.0, 106.5)
 STAGE2_SIZE = (118.0, 106.5)
 STAGE1_ORIGIN = (0.0, 0.0)
 STAGE2_ORIGIN = (105.0, 0.0)
-SUPPLY_ORIGIN = (0.0, 106.5)
+SUPPLY_ORIGIN = (0.0, 0.0)
+BIAS_BOTTOM = 106.5
 
 # channel above stage 1 and along the left edge
 VB1_LEVEL = 71.0
@@ -930,10 +952,6 @@ def decoupling(cell, spine_x, cap_x, bottom):
     return taps
 
 
-def tile_origin(column, row):
-    return 0.6 + column * MIM_PITCH, 0.6 + row * MIM_PITCH
-
-
 def island(cell, x, y, length):
     """A Metal4 to TopMetal2 stack, one cut wide and length um tall, for a tap between plates."""
     via(cell, x, y, "Metal4", "Metal5", columns=2, rows=int((length + 0.19) / 0.48))
@@ -945,97 +963,119 @@ def plate_vias(cell, x, y, w, l, columns=8, rows=8):
     via(cell, x + w / 2, y + l / 2, "TopMetal1", "TopMetal2", columns=columns, rows=rows)
 
 
+def group_tiles(group):
+    scale = GROUP_AREAS[group] / sum(w * l for _, _, w, l in TILES[group])
+    assert scale <= 1.0, "%s needs %.0f um2 more" % (group, (scale - 1.0) * GROUP_AREAS[group])
+    tiles = [(x, y, w, snap(l * scale)) for x, y, w, l in TILES[group]]
+    for _, _, w, l in tiles:
+        assert w * l <= MIM_LIMIT
+    return tiles
+
+
+def bridges(cell, tiles, keep_out):
+    # bottom plates of neighbouring tiles joined on Metal5 across their gap
+    for index, (x, y, w, l) in enumerate(tiles):
+        for ox, oy, ow, ol in tiles[index + 1:]:
+            if abs(ox - (x + w)) < 6.0 or abs(x - (ox + ow)) < 6.0:
+                low, high = max(y, oy) + 1.0, min(y + l, oy + ol) - 1.0
+                for band_low, band_high in keep_out:
+                    if low < band_high and high > band_low:
+                        low = max(low, band_high)
+                if high > low:
+                    left = min(x + w, ox + ow)
+                    rect(cell, "Metal5", left - 0.6, low, max(x, ox) + 0.6, high)
+            elif abs(oy - (y + l)) < 30.0 or abs(y - (oy + ol)) < 30.0:
+                low, high = max(x, ox) + 1.0, min(x + w, ox + ow) - 1.0
+                if high > low and (ox < x + w and x < ox + ow):
+                    bottom = min(y + l, oy + ol)
+                    rect(cell, "Metal5", low, bottom - 0.6, high, max(y, oy) + 0.6)
+
+
+def damping(cell, x, y):
+    """A damping resistor under its group's plate, in its own ring, with its low end on the
+    bias ground strap and its ring on the substrate strap."""
+    low, high, ring = ringed_resistor(cell, ("rsil", DAMP_W, DAMP_L), x, y)
+    via(cell, high[0], high[1], "Metal1", "Metal5", columns=10, rows=2)
+    via(cell, low[0], low[1], "Metal1", "Metal3", columns=10, rows=2)
+    ground_x = ring.left - 2.0
+    rect(cell, "Metal3", ground_x - 1.0, low[1] - 0.5, low[0] + 2.0, low[1] + 0.5)
+    strap(cell, "Metal3", ground_x, low[1], ground_x, SUPPLY_GROUND_LEVEL, 2.0)
+    via(cell, ground_x, SUPPLY_GROUND_LEVEL, "Metal3", "Metal4", columns=3, rows=3)
+    tie_x = ring.left - 5.0
+    via(cell, tie_x, ring.bottom + RING_WIDTH / 2, "Metal1", "Metal3")
+    rect(cell, "Metal1", tie_x - 0.3, ring.bottom, ring.left + RING_WIDTH, ring.bottom + RING_WIDTH)
+    strap(cell, "Metal3", tie_x, ring.bottom, tie_x, SUBSTRATE_LEVEL, 2.0)
+    via(cell, tie_x, SUBSTRATE_LEVEL, "Metal3", "Metal4", columns=3, rows=3)
+
+
 def lna_supply(layout):
     d = Drawing(layout, "lna_supply")
     cell = d.cell
-
-    # decoupling tiles, bottom plates joined within each group
-    for net, tiles in GROUPS.items():
-        for column, row in tiles:
-            x, y = tile_origin(column, row)
-            mim(cell, x, y, SUPPLY_CAP, SUPPLY_CAP)
-            plate_vias(cell, x, y, SUPPLY_CAP, SUPPLY_CAP)
-            for other in tiles:
-                if other in ((column + 1, row), (column, row + 1)):
-                    ox, oy = tile_origin(*other)
-                    rect(cell, "Metal5", x - 0.6, y - 0.6, ox + SUPPLY_CAP + 0.6, oy + SUPPLY_CAP + 0.6)
-
-    # filter capacitors, bottom plates joined across the tap gap
-    grid_x, grid_y = tile_origin(*FILTER_TILE)
-    mim(cell, grid_x, grid_y, FILTER_CAP, FILTER_CAP)
-    mim(cell, SIDE_X, FILTER_SIDE_Y, FILTER_CAP, FILTER_CAP)
-    plate_vias(cell, grid_x, grid_y, FILTER_CAP, FILTER_CAP)
-    plate_vias(cell, SIDE_X, FILTER_SIDE_Y, FILTER_CAP, FILTER_CAP)
-    rect(cell, "Metal5", grid_x + FILTER_CAP, grid_y + 2.0, SIDE_X, grid_y + FILTER_CAP - 2.0)
-
-    # vdd on TopMetal2: a strap down each column and one across the bottom row
-    for column in range(3):
-        x, _ = tile_origin(column, 0)
-        rows = 3 if column != FILTER_TILE[0] else FILTER_TILE[1]
-        top = tile_origin(column, rows - 1)[1] + SUPPLY_CAP
-        rect(cell, "TopMetal2", x + 19.0, 0.6, x + 39.0, top)
-    rect(cell, "TopMetal2", 0.6, 19.6, tile_origin(2, 0)[0] + 39.0, 39.6)
-    d.port("TopMetal2", tile_origin(0, 2)[0] + 29.0, tile_origin(0, 2)[1] + SUPPLY_CAP - 2.0, VDD)
-
-    # vdd1 on TopMetal2 over both filter capacitors
-    rect(cell, "TopMetal2", grid_x + 19.0, grid_y + 1.0, grid_x + 39.0, grid_y + FILTER_CAP)
-    rect(cell, "TopMetal2", SIDE_X + 19.0, FILTER_SIDE_Y, SIDE_X + 39.0, FILTER_SIDE_Y + FILTER_CAP)
-    bridge_y = grid_y + FILTER_CAP / 2
-    rect(cell, "TopMetal2", grid_x + 19.0, bridge_y - 8.0, SIDE_X + 39.0, bridge_y + 8.0)
-
-    # damping resistors under their group's first plate in column 0, each in its own ring
-    vss_x = 8.0
-    vss_y = tile_origin(0, 2)[1] + 30.0
-    ring_x, ring_y = vss_x - 4.0, vss_y + 4.0
-    for net, tiles in GROUPS.items():
-        column, row = [tile for tile in tiles if tile[0] == 0][0]
-        x, y = tile_origin(column, row)
-        low, high, ring = ringed_resistor(cell, ("rsil", DAMP_W, DAMP_L), x + DAMP_OFFSET, y + DAMP_OFFSET)
-        via(cell, high[0], high[1], "Metal1", "Metal5", columns=10, rows=2)
-        via(cell, low[0], low[1], "Metal1", "Metal3", columns=10, rows=2)
-        rect(cell, "Metal3", vss_x - 1.0, low[1] - 0.5, low[0] + 2.0, low[1] + 0.5)
-        via(cell, ring_x, ring.bottom + RING_WIDTH / 2, "Metal1", "Metal3")
-        rect(cell, "Metal1", ring_x - 0.3, ring.bottom, ring.left + RING_WIDTH, ring.bottom + RING_WIDTH)
-        strap(cell, "Metal3", ring_x, ring.bottom, ring_x, ring_y, 2.0)
-        strap(cell, "Metal3", vss_x, low[1], vss_x, vss_y, 2.0)
-
-    # vss_supply and the substrate along row 2 on Metal4, the substrate onto the filter plates
-    strap(cell, "Metal4", 1.0, vss_y, grid_x - 4.0, vss_y, 2.0)
-    via(cell, vss_x, vss_y, "Metal3", "Metal4", columns=3, rows=3)
-    d.port("Metal4", 1.0, vss_y, BIAS_GROUND)
-    strap(cell, "Metal4", 1.0, ring_y, grid_x + FILTER_CAP - 4.0, ring_y, 2.0)
-    via(cell, ring_x, ring_y, "Metal3", "Metal4", columns=3, rows=3)
-    via(cell, grid_x + FILTER_CAP - 6.0, ring_y, "Metal4", "Metal5", columns=3, rows=3)
-    d.port("Metal4", 1.0, ring_y, SUBSTRATE)
-
-    # vdd1 filter under the plate taps, beside the bias cell's top
+    tap_x = SIDE_X - TAP_OFFSET
     low, high, ring = ringed_resistor(cell, FILTER, FILTER_X, FILTER_Y)
+    vdd_y = low[1] - ISLAND / 2 - 6.0
+
+    # capacitor tiles
+    placed = {}
+    for group in TILES:
+        tiles = group_tiles(group)
+        for x, y, w, l in tiles:
+            mim(cell, x, y, w, l)
+            plate_vias(cell, x, y, w, l)
+        bridges(cell, tiles, [(vdd_y - ISLAND, vdd_y + ISLAND)])
+        placed[group] = tiles
+
+    # vdd on TopMetal2 over the decoupling tiles
+    top = CORE_TOP - 0.6
+    for left in VDD_STRAPS:
+        bottom = min(y for group in (DECOUPLE + "_1", DECOUPLE + "_2") for x, y, w, _ in placed[group]
+                     if x <= left and left + STRAP_WIDTH <= x + w)
+        rect(cell, "TopMetal2", left, bottom + 1.0, left + STRAP_WIDTH, top)
+    rect(cell, "TopMetal2", VDD_STRAPS[0], VDD_BAR[0], VDD_STRAPS[-1] + STRAP_WIDTH, VDD_BAR[1])
+    d.port("TopMetal2", VDD_STRAPS[0] + STRAP_WIDTH / 2, top - 1.0, VDD)
+
+    # vdd1 on TopMetal2 over the filter tiles, down to Metal5 beside the gap between the stages
+    for left, (x, y, w, l) in zip(VDD1_STRAPS, placed[FILTER_GROUP]):
+        rect(cell, "TopMetal2", left, y, left + STRAP_WIDTH, y + l)
+    island_x = GAP_X - 0.75
+    rect(cell, "TopMetal2", VDD1_STRAPS[0], VDD1_BAR[0], island_x + 1.0, VDD1_BAR[1])
+    # no Via4 here, because the core's Metal3 to Metal5 stack below lays its own
+    via(cell, island_x, VDD1_BAR[1] - 2.0, "Metal5", "TopMetal1", rows=4)
+    via(cell, island_x, VDD1_BAR[1] - 2.0, "TopMetal1", "TopMetal2", rows=2)
+
+    # filter bottom plates onto the substrate strap in the channel above stage 1
+    for left, (x, y, w, l) in zip(VDD1_STRAPS, placed[FILTER_GROUP]):
+        via(cell, left + STRAP_WIDTH / 2, VSS_IN_LEVEL, "Metal4", "Metal5", columns=20, rows=4)
+
+    # damping resistors, each under a plate of its own group
+    for group, (x, y) in DAMP_PLACES.items():
+        damping(cell, x, y)
+
+    # bias ground and substrate straps on Metal4, out to the left edge
+    strap(cell, "Metal4", 1.0, SUPPLY_GROUND_LEVEL, STRAP_END, SUPPLY_GROUND_LEVEL, 2.0)
+    strap(cell, "Metal4", 1.0, SUBSTRATE_LEVEL, STRAP_END, SUBSTRATE_LEVEL, 2.0)
+    d.port("Metal4", 1.0, SUPPLY_GROUND_LEVEL, BIAS_GROUND)
+    d.port("Metal4", 1.0, SUBSTRATE_LEVEL, SUBSTRATE)
+
+    # vdd1 filter above the bias cell, its ring on the substrate strap
     via(cell, low[0], low[1], "Metal1", "Metal4", columns=40, rows=2)
     via(cell, high[0], high[1], "Metal1", "Metal4", columns=40, rows=2)
     tie_x = ring.left + RING_WIDTH / 2
     via(cell, tie_x, ring.top - RING_WIDTH / 2, "Metal1", "Metal3")
-    strap(cell, "Metal3", tie_x, ring.top - RING_WIDTH / 2, tie_x, ring_y, 1.0)
-    via(cell, tie_x, ring_y, "Metal3", "Metal4")
+    strap(cell, "Metal3", tie_x, ring.top - RING_WIDTH / 2, tie_x, SUBSTRATE_LEVEL, 1.0)
+    via(cell, tie_x, SUBSTRATE_LEVEL, "Metal3", "Metal4")
 
-    # plate taps in the gap left of the side column, tall enough for the stage-1 current
-    tap_x = SIDE_X - TAP_OFFSET
-    vdd_y = low[1] - ISLAND / 2 - 6.0
-    vdd1_y = high[1] + ISLAND / 2 + 2.0
+    # vdd tap in the gap left of the side column, and the vdd wire to the bias cell
     island(cell, tap_x, vdd_y, ISLAND)
-    island(cell, tap_x, vdd1_y, ISLAND)
-    rect(cell, "TopMetal2", tile_origin(2, 1)[0] + 19.0, vdd_y - ISLAND / 2, tap_x + 1.0, vdd_y + ISLAND / 2)
-    rect(cell, "TopMetal2", tap_x - 1.0, vdd1_y - ISLAND / 2, SIDE_X + 39.0, vdd1_y + ISLAND / 2)
-    rect(cell, "TopMetal2", SIDE_X + 19.0, vdd1_y - ISLAND / 2, SIDE_X + 39.0, FILTER_SIDE_Y + 1.0)
+    rect(cell, "TopMetal2", VDD_STRAPS[2], vdd_y - ISLAND / 2, tap_x + 1.0, vdd_y + ISLAND / 2)
     rect(cell, "Metal4", tap_x - WIRE / 2, vdd_y - ISLAND / 2, tap_x + 0.5, low[1] + 0.8)
     rect(cell, "Metal4", low[0] - 25.0, low[1] - WIRE / 2, tap_x + 0.5, low[1] + 0.8)
     d.vdd_wire = (low[0] - 25.0, low[1] - WIRE / 2, tap_x + 0.5, low[1] + 0.8)
 
-    # vdd1 across on Metal4 and down to the bottom edge on Metal3
-    rect(cell, "Metal4", VDD1_X - WIRE / 2, high[1] - 0.8, tap_x + 0.5, high[1] + WIRE / 2)
-    rect(cell, "Metal4", tap_x - WIRE / 2, high[1] - 0.8, tap_x + 0.5, vdd1_y + ISLAND / 2)
-    rect(cell, "Metal3", VDD1_X - WIRE / 2, 0.0, VDD1_X + WIRE / 2, high[1] + WIRE / 2)
+    # vdd1 across on Metal4 and down to the gap between the stages on Metal3
+    rect(cell, "Metal4", VDD1_X - WIRE / 2, high[1] - 0.8, FILTER_X + FILTER[1], high[1] + WIRE / 2)
+    rect(cell, "Metal3", VDD1_X - WIRE / 2, 92.0, VDD1_X + WIRE / 2, high[1] + WIRE / 2)
     via(cell, VDD1_X, high[1] + 1.0, "Metal3", "Metal4", columns=8, rows=6)
-    d.port("Metal3", VDD1_X, 0.5, VDD1)
     return d
 
 
@@ -1052,13 +1092,13 @@ def lna_core(layout):
     supply = lna_supply(layout)
     bias = lna_bias(layout)
     box = bias.cell.dbbox()
-    bias_origin = (SIDE_X - (box.right - 0.6 - DECOUPLE_W), SUPPLY_ORIGIN[1] - box.bottom)
+    bias_origin = (SIDE_X - (box.right - 0.6 - DECOUPLE_W), BIAS_BOTTOM - box.bottom)
     for part, origin in ((stage1, STAGE1_ORIGIN), (stage2, STAGE2_ORIGIN),
                          (supply, SUPPLY_ORIGIN), (bias, bias_origin)):
         cell.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(db.DVector(*origin))))
     right = SUPPLY_ORIGIN[0] + supply.cell.dbbox().right
     top = SUPPLY_ORIGIN[1] + supply.cell.dbbox().top
-    bias_bottom = SUPPLY_ORIGIN[1]
+    bias_bottom = BIAS_BOTTOM
     bias_top = bias.ports[IREF][2] + bias_origin[1]
 
     def spine(net):
