@@ -5,7 +5,7 @@ import klayout.lay as lay
 LAYOUT = "build/gds/lna_core.gds"
 IMAGE = "doc/lna_core.png"
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-WIDTH = 800
+WIDTH = 720
 
 view = lay.LayoutView()
 view.load_layout(LAYOUT, True)
