@@ -136,6 +136,9 @@ GROUP_AREAS = {
     DECOUPLE + "_2": SUPPLY_CAP_COUNT * SUPPLY_CAP ** 2,
 }
 MIM_LIMIT = 5625.0
+# widest gap bridged beside a tile, and tallest above one once the tiles are shortened
+SIDE_GAP = 6.0
+STACK_GAP = 30.0
 # TopMetal2 straps over the tiles: left edges, and the bar that joins the vdd straps
 VDD1_STRAPS = (19.6, 69.5)
 VDD_STRAPS = (19.6, 79.4, 139.2, 193.0)
@@ -976,19 +979,18 @@ def bridges(cell, tiles, keep_out):
     # bottom plates of neighbouring tiles joined on Metal5 across their gap
     for index, (x, y, w, l) in enumerate(tiles):
         for ox, oy, ow, ol in tiles[index + 1:]:
-            if abs(ox - (x + w)) < 6.0 or abs(x - (ox + ow)) < 6.0:
+            gap_x = max(ox - (x + w), x - (ox + ow))
+            gap_y = max(oy - (y + l), y - (oy + ol))
+            if 0.0 < gap_x < SIDE_GAP and gap_y < 0.0:
                 low, high = max(y, oy) + 1.0, min(y + l, oy + ol) - 1.0
                 for band_low, band_high in keep_out:
                     if low < band_high and high > band_low:
                         low = max(low, band_high)
                 if high > low:
-                    left = min(x + w, ox + ow)
-                    rect(cell, "Metal5", left - 0.6, low, max(x, ox) + 0.6, high)
-            elif abs(oy - (y + l)) < 30.0 or abs(y - (oy + ol)) < 30.0:
+                    rect(cell, "Metal5", min(x + w, ox + ow) - 0.6, low, max(x, ox) + 0.6, high)
+            elif 0.0 < gap_y < STACK_GAP and gap_x < 0.0:
                 low, high = max(x, ox) + 1.0, min(x + w, ox + ow) - 1.0
-                if high > low and (ox < x + w and x < ox + ow):
-                    bottom = min(y + l, oy + ol)
-                    rect(cell, "Metal5", low, bottom - 0.6, high, max(y, oy) + 0.6)
+                rect(cell, "Metal5", low, min(y + l, oy + ol) - 0.6, high, max(y, oy) + 0.6)
 
 
 def damping(cell, x, y):
@@ -1044,11 +1046,11 @@ def lna_supply(layout):
     via(cell, island_x, VDD1_BAR[1] - 2.0, "TopMetal1", "TopMetal2", rows=2)
 
     # filter bottom plates onto the substrate strap in the channel above stage 1
-    for left, (x, y, w, l) in zip(VDD1_STRAPS, placed[FILTER_GROUP]):
+    for left in VDD1_STRAPS:
         via(cell, left + STRAP_WIDTH / 2, VSS_IN_LEVEL, "Metal4", "Metal5", columns=20, rows=4)
 
     # damping resistors, each under a plate of its own group
-    for group, (x, y) in DAMP_PLACES.items():
+    for x, y in DAMP_PLACES.values():
         damping(cell, x, y)
 
     # bias ground and substrate straps on Metal4, out to the left edge
