@@ -120,8 +120,10 @@ GATE_ORDER = [REFERENCE, MIRROR, ON, OFF, PD, BIAS_GROUND, VDD]
 CAP_GAP = 4.0
 TAP_OFFSET = 2.7
 
-# supply tiles: left, bottom, width and longest length. every tile of a group is shortened
-# by one factor to the group's area in the schematic, so the slack sits at the tile tops
+# supply tiles: left, bottom, width and longest length
+# lvs sums the area of parallel MIMs and leaves their perimeter alone, so a group's tiles need
+# not be the schematic's squares. every tile of a group is shortened by one factor to the
+# group's area, which leaves the slack at the tile tops
 FILTER_GROUP = "filter"
 TILES = {
     FILTER_GROUP: [(0.6, 66.0, 58.0, 92.8), (60.4, 66.0, 38.2, 39.0)],
