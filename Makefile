@@ -4,14 +4,22 @@ CORNER ?= typical
 CROSSINGS := slow_cold_high fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := stage1 bias sp noise power pd
 
-.PHONY: check test signoff sim stage1 decoupling gmid recentre trials ground crossings cases fingers clean
+.PHONY: check test layout plot signoff sim stage1 decoupling gmid recentre trials ground crossings cases fingers clean
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 check: test signoff
 
 test:
 	python3 -m pytest -q tests
 
-signoff:
+layout:
+	$(KLAYOUT) -r layout/lna_core.py
+
+plot: layout
+	$(KLAYOUT) -r layout/plot.py
+
+signoff: layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

@@ -2,15 +2,10 @@
 .include lna_stage2.sp
 .include lna_bias.sp
 
-.include lna_core_wires.sp
-
 .subckt lna_core lg1 s1 d1 lg2a lg2b d2 out vdd vdd1 vss_in vss vss_supply iref pd
 xstage1 lg1 s1 d1 gate1 vb1 pd vss_in lna_stage1
 xstage2 d1 lg2a lg2b d2 out gate2 vb2 pd vss_in vss lna_stage2
 xbias iref pd vb1 vb2 vdd vss_supply vss_in lna_bias
-
-* wiring estimate, removed once the core is drawn
-xwires lg1 s1 d1 gate1 lg2a lg2b d2 out gate2 vss_in lna_core_wires
 
 * damped supply decoupling, returned on vss_supply
 * on vss it shared the output stage's ground feed with stage 2, and k fell to 0.9
