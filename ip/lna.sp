@@ -3,7 +3,7 @@
 .include rf_pad.sp
 
 * coil values, shared with the stage-1 bench
-.param lg1_inductance=1.7n ls1_inductance=0.46n ld1_inductance=1.35n lg2_inductance=2.62n ld2_inductance=1.58n
+.param lg1_inductance=2.25n ls1_inductance=0.46n ld1_inductance=1.15n lg2_inductance=2.62n ld2_inductance=1.58n
 
 .subckt lna rf_in rf_out vdd vss_in vss vss_supply iref pd
 xpad_in rf_in vdd vss_in rf_pad
