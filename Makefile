@@ -4,7 +4,7 @@ CORNER ?= typical
 CROSSINGS := slow_cold_high fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := stage1 bias sp noise power pd
 
-.PHONY: check test layout plot signoff sim stage1 decoupling gmid recentre trials match ground crossings cases fingers clean
+.PHONY: check test layout plot signoff sim stage1 decoupling gmid recentre trials extracted match ground crossings cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -50,15 +50,17 @@ recentre:
 trials:
 	python3 design/trials.py
 
-match: layout
+extracted: layout
 	signoff extract signoff/lna_core.toml lna_core
+
+match: extracted
 	python3 design/match.py
 
-ground:
+ground: extracted
 	python3 design/ground_sweep.py
 
 # every run is recorded, failures too, and the target fails if any run did
-crossings:
+crossings: layout
 	mkdir -p build
 	: > build/crossings.txt
 	status=0; \

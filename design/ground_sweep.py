@@ -9,16 +9,23 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from runs import Variant, corners, run_all  # noqa: E402
+from runs import Variant, corners, extracted_core, run_all  # noqa: E402
 
 PINS = {"vss_in": "xground_in", "vss": "xground", "vss_supply": "xground_supply"}
 BENCH_NH = 0.1
 
 
-def variant(pin, nanohenry):
-    feed = f"rsweep {pin} sweep_bond 0.05\nlsweep sweep_bond 0 {nanohenry:.4f}n"
-    return Variant(f"ground/{pin}_{nanohenry:.4f}",
-                   [("bench/sp.sp", rf"^{PINS[pin]} {pin} 0 ground_feed$", feed)])
+def feed(pin, nanohenry):
+    """Edit of the sp bench that feeds one ground pin through 0.05 ohm and the given inductance."""
+    lines = f"rsweep {pin} sweep_bond 0.05\nlsweep sweep_bond 0 {nanohenry:.4f}n"
+    return ("bench/sp.sp", rf"^{PINS[pin]} {pin} 0 ground_feed$", lines)
+
+
+def variant(pin, nanohenry, extracted):
+    edits = [feed(pin, nanohenry)]
+    if extracted:
+        edits.append(extracted_core())
+    return Variant(f"ground/{pin}_{nanohenry:.4f}", edits)
 
 
 def span(values):
@@ -40,10 +47,11 @@ def main():
     parser.add_argument("--corner", default="fast_cold")
     parser.add_argument("--step", type=float, default=0.025, help="nH")
     parser.add_argument("--count", type=int, default=41)
+    parser.add_argument("--schematic", action="store_true", help="the core as schematic, not extracted")
     args = parser.parse_args()
     corner = corners()[args.corner]
     grid = [round(index * args.step, 4) for index in range(args.count)]
-    jobs = [(variant(pin, value), "sp", corner, "") for pin in PINS for value in grid]
+    jobs = [(variant(pin, value, not args.schematic), "sp", corner, "") for pin in PINS for value in grid]
     results = run_all(jobs)
     table = {pin: [] for pin in PINS}
     for (job, values), (pin, value) in zip(zip(jobs, results), [(p, v) for p in PINS for v in grid]):

@@ -3,6 +3,7 @@
 
 The coils sit outside the drawn core, so the match can be re-centred on the extraction without
 redrawing. Run `signoff extract signoff/lna_core.toml lna_core` first (``make match`` does).
+With --ground, one pin's feed inductance is set in the sp bench, and only sp is run.
 """
 import argparse
 import itertools
@@ -10,9 +11,13 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from runs import ROOT, Variant, corners, run_all  # noqa: E402
+from ground_sweep import feed  # noqa: E402
+from runs import Variant, corners, extracted_core, run_all  # noqa: E402
 
-EXTRACTED = os.path.join(ROOT, "build", "extracted", "lna_core.spice")
+COILS = ("lg1", "ls1", "ld1", "lg2", "ld2")
+
+# resistors of the extracted core whose drawn length can be tried, by the nets at their ends
+RESISTORS = {"rg2": "lg2b gate2", "damp2": r"\S+damp2 d2", "damp1": r"\S+damp1 d1"}
 
 # worst case over the corners of each figure, with the sense that is worse
 FIGURES = [("s21_min_db", min), ("s11_max_db", max), ("k_min", min), ("delta_max", max),
@@ -23,36 +28,47 @@ def coil(name, value):
     return ("ip/lna.sp", rf"{name}_inductance=[0-9.]+n", f"{name}_inductance={value:g}n")
 
 
+def length(name, value):
+    return ("ip/lna_core.spice", rf"^(X\d+ {RESISTORS[name]} vss_in rppd l=)[0-9.]+u", rf"\g<1>{value:g}u")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ld1", type=float, nargs="+", default=[1.35, 1.45, 1.55])
-    parser.add_argument("--lg1", type=float, nargs="+", default=[1.70, 1.85])
-    parser.add_argument("--ls1", type=float, nargs="+", default=[0.46])
+    for name in COILS:
+        parser.add_argument(f"--{name}", type=float, nargs="+", help="nH, default as committed")
+    for name in RESISTORS:
+        parser.add_argument(f"--{name}", type=float, nargs="+", help="drawn length in um")
+    parser.add_argument("--ground", nargs=2, metavar=("PIN", "NH"))
     args = parser.parse_args()
-    if not os.path.isfile(EXTRACTED):
-        raise SystemExit(f"match: {EXTRACTED} is missing; run signoff extract first")
 
     table = corners()
-    grid = list(itertools.product(args.ld1, args.lg1, args.ls1))
+    swept = [name for name in COILS + tuple(RESISTORS) if getattr(args, name)]
+    grid = list(itertools.product(*(getattr(args, name) for name in swept)))
+    benches = ("sp",) if args.ground else ("sp", "noise")
     variants = []
-    for ld1, lg1, ls1 in grid:
-        edits = [("ip/lna.sp", r"^\.include lna_core\.sp$", f".include {EXTRACTED}"),
-                 coil("ld1", ld1), coil("lg1", lg1), coil("ls1", ls1)]
-        variants.append(Variant(f"match/ld1_{ld1:g}_lg1_{lg1:g}_ls1_{ls1:g}", edits))
-    jobs = [(variant, bench, corner, "") for variant in variants for bench in ("sp", "noise")
+    for point in grid:
+        edits = [extracted_core()] + [coil(name, value) if name in COILS else length(name, value)
+                                      for name, value in zip(swept, point)]
+        if args.ground:
+            edits.append(feed(args.ground[0], float(args.ground[1])))
+        label = "_".join(f"{name}_{value:g}" for name, value in zip(swept, point)) or "committed"
+        variants.append(Variant(f"match/{label}", edits))
+    jobs = [(variant, bench, corner, "") for variant in variants for bench in benches
             for corner in table.values()]
     flat = run_all(jobs)
 
-    print("ld1 lg1 ls1 " + " ".join(name for name, _ in FIGURES) + " s11_typical_db")
-    for index, (ld1, lg1, ls1) in enumerate(grid):
+    figures = [(name, pick) for name, pick in FIGURES if name != "nf_max_db" or not args.ground]
+    print(" ".join(swept) + " " + " ".join(name for name, _ in figures) + " s11_typical_db")
+    for index, point in enumerate(grid):
         results = {name: {} for name in table}
         for (variant, bench, corner, _), values in zip(jobs, flat):
             if variant is variants[index]:
                 if "error" in values:
                     raise SystemExit(f"match: {bench} failed at {corner['name']} for {variant.folder}")
                 results[corner["name"]].update(values)
-        worst = [pick(values[name] for values in results.values()) for name, pick in FIGURES]
-        print(f"{ld1:g} {lg1:g} {ls1:g} " + " ".join(f"{value:.3f}" for value in worst)
+        worst = [pick(values[name] for values in results.values()) for name, pick in figures]
+        print(" ".join(f"{value:g}" for value in point) + " "
+              + " ".join(f"{value:.3f}" for value in worst)
               + f" {results['typical']['s11_max_db']:.3f}", flush=True)
 
 

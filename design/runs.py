@@ -11,6 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
 JOBS = 4
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "lna_core.spice")
 
 SPICEINIT = f"""set num_threads=1
 set ng_nomodcheck
@@ -32,6 +33,13 @@ def corners(path="signoff/lna.limits.toml"):
     with open(os.path.join(ROOT, path), "rb") as handle:
         table = tomllib.load(handle)
     return {corner["name"]: corner for corner in table["corner"]}
+
+
+def extracted_core():
+    """Edit that puts the extracted core, copied into the variant's ip/, in place of the schematic."""
+    if not os.path.isfile(EXTRACTED):
+        raise SystemExit(f"{EXTRACTED} is missing: run 'signoff extract signoff/lna_core.toml lna_core'")
+    return ("ip/lna.sp", r"^\.include lna_core\.sp$", ".include lna_core.spice")
 
 
 def header(corner, options="reltol=1e-4 method=gear"):
@@ -63,6 +71,8 @@ class Variant:
             shutil.rmtree(self.folder)
         for part in ("ip", "bench"):
             shutil.copytree(os.path.join(ROOT, part), os.path.join(self.folder, part))
+        if os.path.isfile(EXTRACTED):
+            shutil.copy(EXTRACTED, os.path.join(self.folder, "ip"))
         for path, old, new in edits:
             full = os.path.join(self.folder, path)
             with open(full) as handle:

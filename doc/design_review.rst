@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed once, before any design work, by reviewers who had no part in it and were given
 only the requirements and the plan. They worked concrete cases by hand and against the PDK's model
-files, and ran no circuit simulation. The plan was then fixed. The table keeps each finding, its fix
-and the test or run that covers it in this project. A row that names a later part is not yet covered.
+files, and ran no circuit simulation (R1 to R8). The first cut was reviewed in the same way, with
+each finding then checked by simulation of the landed netlists (R9 to R15). The table keeps each
+finding, its fix and the test or run that covers it in this project. A row that names a later part
+is not yet covered.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +26,7 @@ and the test or run that covers it in this project. A row that names a later par
      - M1 and M2 are one rfmode = 1 instance a finger (ng = 1), typed out by ``ip/fingers.py``. The
        gm/ID sweep uses the same finger.
      - ``make gmid`` prints the operating-point gate resistance of one finger and of M1 as written.
-       The noise bench at every corner. Extracted against schematic comes with the drawn core.
+       The noise bench at every corner. The schematic-against-extracted table in the design notes.
    * - R2
      - The inductive drain load feeds Cgd back as a negative input conductance below the band,
        roughly gm w^2 (Cgs Ls1 - Cgd Ld1). At 2 GHz the input was about -43 - j102 ohm, so K and
@@ -79,4 +81,51 @@ and the test or run that covers it in this project. A row that names a later par
        fit a 0.04 mm2 core.
      - medium
      - Core budget of 0.06 mm2, about half of it decoupling.
-     - The core area from the drawn layout, which comes with the drawn core.
+     - The goal on lna_core.area_um2 in signoff/lna_core.toml (at most 60,000 um2).
+   * - R9
+     - One ground pin lets the output stage's current flow in the input's return. With vss fed
+       through 0.05 ohm and 50 pH, K fell from 1.15 to 0.27 at fast_cold, and 100 pH on the ground of
+       the bias, the decoupling and the output pad gave 0.65 even with stage 1 split off.
+     - high
+     - Three ground pins: vss_in (stage 1, the input pad, the substrate), vss (stage 2 and the output
+       pad) and vss_supply (the supply decoupling and the bias). Every bench feeds each pin through
+       0.05 ohm and 0.1 nH.
+     - The rollett_k and delta rows at every corner, with the ground feed in every bench.
+       ``make ground`` (largest inductance a pin tolerates, design notes).
+   * - R10
+     - The K margin at fast_cold is smaller than what drawn wiring adds to Cgd, and the stabilising
+       resistors were rsil, weakest at fast_cold.
+     - high
+     - Stabilising resistors in rppd. The gate-drain estimate in lna_core_wires until the core was
+       drawn. K of at least 1.2 as the centring target.
+     - The sp bench at every corner on the extracted core, and the schematic-against-extracted table
+       in the design notes.
+   * - R11
+     - The vdd1 filter capacitor was one MIM of 6,666 um2, over the 5,625 um2 that rule MIM.g allows.
+     - high
+     - Two cap_cmim in parallel, each under the limit.
+     - signoff's drc on the drawn core (signoff/lna_core.toml).
+   * - R12
+     - The noise figure met its stretch row by 0.001 dB on the schematic, and extraction adds noise.
+     - medium
+     - Stage 1 was given more current (38 mirror source fingers) and less d1 damping. A gate-source
+       capacitor that lets Lg1 shrink was tried and cost 0.56 dB at slow_hot, so it was left out.
+     - The nf and nf_stretch rows on the extracted core at every corner.
+   * - R13
+     - The function bench measured before the bias had settled, and timed the wake-up against a
+       current that was itself 4% short.
+     - medium
+     - The bench takes the settled current from the operating point, times the wake-up against it,
+       and measures the tone only once the bias is within 1%.
+     - The function and function_typical rows. The bench prints wake_ns.
+   * - R14
+     - The interstage match had no shunt capacitor, so its tuning followed M1's drain junction.
+     - medium
+     - C1 is drawn as a cap_cmim of 0.22 pF from d1 to vss_in. Leaving it out lowered K at fast_cold
+       from 1.41 to 1.34 (``make trials``).
+     - The sp bench at every corner.
+   * - R15
+     - Stage and coil values came from a script outside the project.
+     - low
+     - The scripts that chose the values are committed under design/ with their make targets.
+     - ``make recentre`` and ``make trials`` (design notes).

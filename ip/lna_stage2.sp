@@ -17,14 +17,14 @@ xdamp1_cap damp1 vss_in cap_cmim w=36.51u l=36.51u
 xrb2 vb2 lg2b vss_in rppd w=0.5u l=3.845u
 
 * gate stabilizing resistor
-* m2's cgd feeds d2 back into the series-resonant gate, and 17 ohm damps that loop
-* the ground feed of vss degenerates m2, and 17 ohm keeps k above 1 with none at all
+* m2's cgd feeds d2 back into the series-resonant gate, and about 29 ohm damps that loop
+* with vss grounded ideally the extracted core needs it, because nothing then degenerates m2
 * rppd, because rsil drifts 3100 ppm/K and would be lowest at fast_cold where k is
-xrg2 lg2b gate vss_in rppd w=20u l=1.06u
+xrg2 lg2b gate vss_in rppd w=20u l=2u
 
 * drain damping
-* 1.5 kohm across ld2 lowers the q of the output tank for the same reason
-xdamp2 d2 damp2 vss_in rppd w=4u l=22.8u
+* 1 kohm across ld2 lowers the q of the output tank for the same reason
+xdamp2 d2 damp2 vss_in rppd w=4u l=15u
 xdamp2_cap damp2 vss cap_cmim w=36.51u l=36.51u
 
 * output series capacitor with ld2

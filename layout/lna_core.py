@@ -48,8 +48,8 @@ C1_SIDE = 12.0
 DAMP_D1 = ("rppd", "4u", "4.35u")
 DAMP_D1_CAP = 36.51
 RB2 = ("rppd", "0.5u", "3.845u")
-RG2 = ("rppd", "20u", "1.06u")
-DAMP_D2 = ("rppd", "4u", "22.8u")
+RG2 = ("rppd", "20u", "2u")
+DAMP_D2 = ("rppd", "4u", "15u")
 DAMP_D2_CAP = 36.51
 C2_SIDE = 16.28
 
