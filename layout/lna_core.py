@@ -492,6 +492,18 @@ def clamp(cell, x0, y0, drain_metal="Metal2"):
     return strip(x0, 0), strip(x0, 1), gate_pad
 
 
+def amplifier_and_diode(d, row_x, row_y, w, fingers, ring, return_x, return_width, top):
+    """Stage fingers, their diode beside them in the same row, the ring, and the diode's return."""
+    amplifier_row(d.cell, row_x, row_y, w, fingers, 4.0)
+    diode_x = strip(row_x, fingers + 2) + 1.6
+    bar, diode_gate = diode_row(d.cell, diode_x, row_y, w, DIODE_FINGERS)
+    tie_ring(d.cell, ring, "ptap")
+    diode_return(d.cell, bar, return_x)
+    rect(d.cell, "Metal3", return_x - return_width / 2, bar[1], return_x + return_width / 2, top)
+    d.port("Metal3", return_x, top, BIAS_GROUND)
+    return diode_gate
+
+
 def lna_stage1(layout):
     d = Drawing(layout, "lna_stage1")
     cell = d.cell
@@ -500,13 +512,8 @@ def lna_stage1(layout):
     right, top = STAGE1_SIZE
 
     # m1 and the stage-1 diode
-    amplifier_row(cell, row_x, row_y, w, M1_FINGERS, 4.0)
-    diode_x = strip(row_x, M1_FINGERS + 2) + 1.6
-    bar, diode_gate = diode_row(cell, diode_x, row_y, w, DIODE_FINGERS)
-    tie_ring(cell, db.DBox(47.0, 5.5, 91.5, 18.5), "ptap")
-    diode_return(cell, bar, 91.7)
-    rect(cell, "Metal3", 91.2, bar[1], 92.2, top)
-    d.port("Metal3", 91.7, top, BIAS_GROUND)
+    diode_gate = amplifier_and_diode(d, row_x, row_y, w, M1_FINGERS, db.DBox(47.0, 5.5, 91.5, 18.5),
+                                     91.7, 1.0, top)
 
     # gate strap over the bar, fed from the cin end
     rect(cell, "Metal2", 43.0, gate_y, poly(row_x, M1_FINGERS) + 0.13, gate_y + 2.0)
@@ -582,13 +589,8 @@ def lna_stage2(layout):
     right, top = STAGE2_SIZE
 
     # m2 and the stage-2 diode
-    amplifier_row(cell, row_x, row_y, w, M2_FINGERS, 4.0)
-    diode_x = strip(row_x, M2_FINGERS + 2) + 1.6
-    bar, diode_gate = diode_row(cell, diode_x, row_y, w, DIODE_FINGERS)
-    tie_ring(cell, db.DBox(66.5, 5.5, 96.5, 17.0), "ptap")
-    diode_return(cell, bar, 97.9)
-    rect(cell, "Metal3", 97.5, bar[1], 98.3, top)
-    d.port("Metal3", 97.9, top, BIAS_GROUND)
+    diode_gate = amplifier_and_diode(d, row_x, row_y, w, M2_FINGERS, db.DBox(66.5, 5.5, 96.5, 17.0),
+                                     97.9, 0.8, top)
 
     # d2 bus to the bottom edge and c2
     stack(cell, "Metal2", "Metal4", row_x, 0.0, 105.0, 4.0)
