@@ -1,17 +1,22 @@
 Design notes
 ============
 
-Each note records a failure met while the design was brought up, its cause and its fix. Figures
-are from the schematic with estimated wire loads. A figure named with a corner and a bench comes
-from ``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`` on the committed netlists.
-Figures of the first cut come from design runs on the netlists of that time, and are quoted only to
-show the failure.
+Each note records a failure met while the design was brought up, its cause and its fix. A figure
+marked extracted comes from the drawn core (layout/lna_core.py), extracted by signoff with Magic, with
+the coils and pads of ip/lna.sp attached. A figure marked schematic comes from the netlists of ip/,
+either with the wiring estimate that stood in before the core was drawn or, where so named, from
+design/schematic.toml, which simulates the blocks as schematic with no wire loads. A figure named
+with a corner and a bench comes from ``signoff sim CONFIG BENCH --corner CORNER --samples 0`` on the
+committed netlists, with signoff/lna.toml as CONFIG unless another is named. Figures of the first
+cut come from design runs on the netlists of that time, and are quoted only to show the failure.
 
-The values of the coils, capacitors and damping resistors were set by a coordinate search against
-sp and noise at the five corners (``make recentre``, design/recentre.py), started from the first
-cut's values and limited by a count of evaluations. The single changes tried from there are rerun
-by ``make trials`` (design/trials.py). Both run plain ngspice on a copy of ip/ through design/runs.py,
-one thread a run and four runs at a time.
+The values of the coils, capacitors and damping resistors were first set on the schematic by a
+coordinate search against sp and noise at the five corners (``make recentre``, design/recentre.py),
+started from the first cut's values and limited by a count of evaluations. The single changes tried
+from there are rerun by ``make trials`` (design/trials.py). Once the core was drawn, the off-core
+coils and two resistors of stage 2 were re-centred on the extraction by grids of design/match.py
+(``make match``). All three run plain ngspice on a copy of ip/ through design/runs.py, one thread a
+run and four runs at a time.
 
 Ground plan
 -----------
@@ -54,12 +59,10 @@ node named sub is the coil's ground shield, tied in metal to the pin of its stag
      - d1 lg2a lg2b d2 out gate vb2 pd vss_in vss
    * - lna_bias
      - iref pd vb1 vb2 vdd vss vss_in (vss is vss_supply in the core)
-   * - lna_core_wires
-     - lg1 s1 d1 gate1 lg2a lg2b d2 out gate2 vss_in
 
-The wiring estimate, including the gate-drain estimate of 0.25 fF a finger on M1 (15 fF) and
-0.12 fF a finger on M2 (3.6 fF), is the one instance xwires in lna_core, so it leaves with the
-schematic of the core. The stage cells bring out their gates for it.
+Until the core was drawn, a wiring estimate (lna_core_wires, with a gate-drain estimate of 0.25 fF
+a finger on M1 and 0.12 fF a finger on M2) was one instance in lna_core, and the stage cells bring
+out their gates for it. It left the lna with the drawing, because the wiring is now extracted.
 
 With the first cut's values and the ground feed on every pin, K at fast_cold was 0.90 with the
 substrate on a pin of its own and the decoupling and bias on vss, 0.82 with the substrate on
@@ -93,6 +96,9 @@ rsil (3100 ppm/K) of the first cut was lowest at fast_cold, where K is lowest.
      - 145 ohm, 300 ohm, 1.5 kohm (rppd)
    * - stage currents
      - about 6.0 mA and 4.2 mA at typical
+
+Lg1, Ld1, Rg2 and the d2 damping were later changed on the extracted core, to 2.25 nH, 1.15 nH,
+29 ohm and 1 kohm (below).
 
 Single changes from these values (``make trials``, worst corner of each figure):
 
@@ -163,7 +169,8 @@ Ground inductance
 -----------------
 
 ``make ground`` sweeps the feed inductance of one pin from 0 to 1 nH in steps of 0.025 nH at
-fast_cold, the other pins at 0.1 nH.
+fast_cold, the other pins at 0.1 nH, on the extracted core with the final values. The datasheet
+takes the largest inductance of each pin from it.
 
 .. list-table::
    :header-rows: 1
@@ -175,30 +182,40 @@ fast_cold, the other pins at 0.1 nH.
      - K at 0.1 nH
    * - vss_in
      - 0
-     - 0.325
-     - 1.874
-     - 1.413
+     - 0.275
+     - 3.019
+     - 1.599
    * - vss
      - 0
-     - above 1.0
-     - 1.042
-     - 1.413
+     - 0.750
+     - 1.251
+     - 1.599
    * - vss_supply
      - 0
      - above 1.0
-     - 1.858
-     - 1.413
+     - 2.802
+     - 1.599
 
-More inductance on vss_in adds to Ls1 and the input loop, and K fell to 0.76 at 0.4 nH. With Rg2 at
-13 ohm and the d2 damping at 2.1 kohm, K with no inductance on vss was 0.89 at 7 GHz, because the
-bench feed of vss degenerates M2. Rg2 was raised to 17 ohm and the d2 damping lowered to 1.5 kohm,
-so that K holds above 1 for any inductance of vss in the sweep.
+More inductance on vss_in adds to Ls1 and the input loop, and K falls to 1.00 at 0.3 nH. On vss,
+K stays above 1.25 up to 0.75 nH and falls to 0.69 at 0.8 nH.
 
-Results at the corners
-----------------------
+Two failures were met on the way. On the schematic, with Rg2 at 13 ohm and the d2 damping at
+2.1 kohm, K with no inductance on vss was 0.89 at 7 GHz, because the bench feed of vss degenerates
+M2, and Rg2 was raised to 17 ohm and the d2 damping lowered to 1.5 kohm. On the extracted core with
+those values K with no inductance on vss was 0.888 at 7.8 GHz at fast_cold, and below 1 at four of
+the five corners, so the amplifier leaned on its own ground feed. The off-core coils did not mend it
+(K of 0.89 to 1.06 over Lg2 of 2.4 to 2.85 nH, Ld2 of 1.4 to 1.58 nH, Lg1 of 2.25 to 2.65 nH and
+Ld1 of 0.95 to 1.15 nH, ``design/match.py --ground vss 0``). Rg2 was raised to about 29 ohm (drawn
+length 2 um) and the d2 damping lowered to 1 kohm (15 um), which gives K of 1.251 with vss ideal
+and costs 0.6 dB of S21 (below).
 
-On the committed netlists (schematic with the wire estimate), by ``signoff sim signoff/lna.toml
-BENCH --corner CORNER --samples 0``:
+Schematic results before drawing
+--------------------------------
+
+On the netlists as re-centred on the schematic, with the wire estimate and the first Lg1, Ld1, Rg2
+and d2 damping (1.70 nH, 1.35 nH, 17 ohm and 1.5 kohm), by ``signoff sim signoff/lna.toml BENCH
+--corner CORNER --samples 0`` before the core was drawn. These values were superseded on the
+extracted core (below).
 
 .. list-table::
    :header-rows: 1
@@ -258,12 +275,347 @@ typical stays 1.6 dB below the plan's 17 dB, because every step that raised it l
 fast_cold. S12 is highest in the band at -25.5 dB, against the plan's -32 dB. Supply power outside
 the typical corner is not a row, and reaches 16.59 mW at fast_cold.
 
+Drawn core
+----------
+
+layout/lna_core.py draws the core with the kit's PCells (``make layout``, build/gds/lna_core.gds)
+and doc/lna_core.png is generated from that GDS by layout/plot.py (``make plot``). The two stages
+form a row along the bottom edge, because the coils sit outside the core below it: lg1 enters on the
+left edge, s1, d1, vdd1, lg2a, lg2b and d2 leave on the bottom edge, and out leaves on the right
+edge. The supply decoupling and the vdd1 filter are tiled in three columns of MIM plates above the
+stages and over the channel above stage 1, and the bias block sits under the decoupling plates.
+
+M1 is one nmos PCell of 62 fingers of 4 um, of which the two end fingers are dummies, and the
+stage-1 diode is a PCell of six 4 um fingers (four active) beside M1 in the same row and
+orientation. M2 and the stage-2 diode are drawn the same way with 2 um fingers. In the bias block
+the reference row is dummy, R, R, sink, R, R, R, dummy, and the mirror row spreads the two banks of
+sources evenly about the PMOS diode with a dummy unit at each end. Dummies are shorted devices that
+LVS drops. Each group has its own tie ring.
+
+Every ptap ring and NMOS body is on vss_in, and vss and vss_supply run as their own metal straps to
+the left and right edges. LVS cannot see an open in vss_in between two of its rings, because Magic
+joins every substrate tie, so the grounds were checked once with a KLayout connectivity run on
+Metal1 to TopMetal2 and their vias alone (a script outside the project): all 1,384 substrate tie
+contacts are on the one metal net labelled vss_in, and vss and vss_supply are each one labelled
+metal net with no ties. The same run on a copy with the Metal1 link between the two stage rings
+removed reported the ties of stage 2 on a separate net.
+
+The core is 223.0 um by 267.4 um, 59,636 um2 (lna_core.area_um2), within the 60,000 um2 budget.
+Keeping every decoupling MIM a 58 um square did not fit that budget, so the tiles of each group are
+rectangles whose summed area equals the schematic's. LVS merges parallel MIMs by area: a group
+drawn with 12% more perimeter matched, and one drawn 2.2% short on area failed. An assertion in the
+script stops the build if a group runs out of room or a tile passes the 5,625 um2 of rule MIM.g.
+
+The extracted wiring against the schematic's former estimate (signoff extract, fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net or pair
+     - Extracted
+     - Estimate
+   * - M1 gate to d1
+     - 3.2
+     - 15
+   * - M2 gate to d2
+     - 1.3
+     - 3.6
+   * - gate of M1 to vss_in (mostly the bottom plate of Cin)
+     - 37.0
+     - none
+   * - d1 to s1
+     - 33.6
+     - none
+   * - d1 to vss_in
+     - 33.4
+     - 30
+   * - lg2a to vss_in (the bottom plate of Cc)
+     - 39.5
+     - 10
+   * - d2 to vss_in and vss
+     - 24.6
+     - 20
+   * - lg1, s1, out to vss_in
+     - 5.8, 7.3, 5.3
+     - 20, 30, 15
+
+Layout failures met while the core was drawn:
+
+- 45 pSD.b markers, because each pmos PCell draws its own pSD and at a 0.5 um device gap the pieces
+  were 0.14 um apart. One pSD rectangle now covers each pmos row.
+- 113 M1.d markers on isolated gate-contact pads of 0.29 um square. The pads are 0.31 um.
+- V3.b1 markers on 8 by 8 Via3 arrays at 0.22 um spacing, since arrays over 3 by 3 need 0.29 um.
+  Every array of Via1 to Via4 uses 0.29 um.
+- TM1.b markers, because the top plate of a 58 um cap_cmim lies only 0.02 um inside the MIM edge
+  (0.36 um for 36 um) and the TopVia2 pad widened the island. The taps sit 2.7 um off the MIM.
+- V2.a, V3.a and M4.c1 markers where overlapping via stacks drew cuts on different grids. Cuts are
+  placed on one grid a cell, and the d1 link between the stages, whose cell origins are not on the
+  cut pitch, is metal only.
+- LVS shorts: the mirror to vdd where a widened vdd track also widened a dummy gate track, and Rg2
+  where the Metal2 gate riser crossed the head that held a via stack. The dummy gate tracks stay
+  0.3 um, and Rg2's heads were swapped.
+- An LVS open of lg2b after Rg2 was lengthened, because the Metal3 strip ended below the new head.
+  The strip now reaches the higher head.
+- d1 to s1 was 71.4 fF while the drain strips of M1 ran on Metal2 beside the source pads. The drains
+  leave on Metal1 below the fingers, which gives 33.6 fF.
+
+Layout fault
+------------
+
+tests/faults/layout_gate_via.patch stops the via stack at the stage-1 gate hub at Metal4, so the
+Metal5 bottom plate of Cin no longer reaches the gate of M1. signoff/lna_core.toml rebuilds the GDS
+with ``make layout`` on the patched copy, and LVS must fail (gate1 unmatched).
+
+Re-centring on the extracted core
+---------------------------------
+
+The first extraction, with the values re-centred on the schematic, met every row but moved the
+input match. S11 at fast_cold went from -12.23 dB (design/schematic.toml, sp) to -8.56 dB
+(extracted), and s11_stretch failed at typical, fast_cold and fast_hot, while S21 rose by 1.2 to
+1.4 dB and the noise figure fell by about 0.3 dB.
+
+Cause: the extracted MOS devices carry pre_layout=0. In the kit's model that shortens the overlap
+length and drops the fringe term, because the extractor is expected to add the gate-to-contact
+capacitance back, and Magic adds only about 0.05 fF a finger. At typical (vg 0.5 V, vd 1.1 V) a
+4 um finger has a cgdol of 1.815 fF at pre_layout=1 against 1.142 fF at 0, and cgsol drops about as
+much, so M1 loses about 40 fF of Cgd and 49 fF of Cgs and M2 about 11 fF and 13.5 fF. That detunes
+the d1 tank, which reaches the input through the Miller capacitance of M1. The extracted figures
+are the ones judged, and the silicon lies between the two settings, so the match was re-centred to
+hold with both. A gate-source capacitor of about 150 fF was tried first, on the schematic with
+pre_layout set to 0 and the measured wiring as loads: S11 improved by 1.4 dB but the noise figure
+rose by 0.34 to 0.57 dB, because the detuning sits at d1, not at the gate.
+
+Fix: Lg1 and Ld1 sit outside the core, so the match was re-centred on the extraction without
+redrawing (``make match``, design/match.py). The grid below gives the worst figure over the five
+corners of each point, on the extracted core with Rg2 and the d2 damping as then drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ld1, Lg1, Ls1 (nH)
+     - S21 min (dB)
+     - S11 max (dB)
+     - K min
+     - nf max (dB)
+   * - 1.35, 1.70, 0.46 (as first drawn)
+     - 16.15
+     - -8.56
+     - 1.223
+     - 2.79
+   * - 1.55, 1.70, 0.46
+     - 15.81
+     - -8.20
+     - 1.191
+     - 2.84
+   * - 1.35, 1.85, 0.46
+     - 16.22
+     - -9.60
+     - 1.301
+     - 2.77
+   * - 1.35, 2.15, 0.46
+     - 16.29
+     - -11.37
+     - 1.444
+     - 2.79
+   * - 1.35, 2.30, 0.52
+     - 15.95
+     - -11.08
+     - 1.550
+     - 2.90
+   * - 1.25, 2.15, 0.46
+     - 16.47
+     - -11.91
+     - 1.448
+     - 2.77
+   * - 1.15, 2.25, 0.46 (kept)
+     - 16.66
+     - -12.94
+     - 1.409
+     - 2.77
+
+A longer Ld1 made the extracted match worse, against the trend on the schematic with pre_layout
+set to 0 and estimated wiring, where about -2.2 dB of S11 came with each 0.1 nH more of Ld1. Lg1 was
+the lever on the extraction.
+
+The stability fix of the section on ground inductance then followed, with the grid below at the
+bench feed, except for the last column, which is K with no inductance on vss (``design/match.py
+--rg2 ... --damp2 ...``, drawn lengths in um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rg2, d2 damping length (um)
+     - S21 min (dB)
+     - S11 max (dB)
+     - K min
+     - nf max (dB)
+     - K min, vss ideal
+   * - 1.06, 22.8 (17 ohm, 1.5 kohm)
+     - 16.66
+     - -12.94
+     - 1.409
+     - 2.77
+     - 0.888
+   * - 1.5, 22.8
+     -
+     -
+     -
+     -
+     - 1.014
+   * - 2.0, 15 (29 ohm, 1 kohm, kept)
+     - 16.04
+     - -14.94
+     - 1.598
+     - 2.88
+     - 1.249
+   * - 2.5, 12
+     - 15.67
+     - -16.19
+     - 1.718
+     - 2.94
+     - 1.401
+
+The new resistor lengths were drawn by editing two constants of layout/lna_core.py, and DRC and
+LVS stayed clean.
+
+Results on the extracted core
+-----------------------------
+
+From one whole run, ``signoff run signoff/lna.toml``, of .ci/run on a clean clone of commit 45c38ca,
+with the extracted core and the schematic coils and pads. Every binding row is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - s21_min_db
+     - 17.47
+     - 16.03
+     - 17.04
+     - 18.54
+     - 17.59
+   * - s11_max_db
+     - -17.44
+     - -19.61
+     - -18.02
+     - -14.91
+     - -16.48
+   * - s12_max_db
+     - -28.74
+     - -28.77
+     - -28.98
+     - -28.81
+     - -28.54
+   * - k_min (at GHz)
+     - 1.750 (4.74)
+     - 1.958 (4.71)
+     - 1.766 (4.62)
+     - 1.599 (4.77)
+     - 1.746 (4.88)
+   * - delta_max
+     - 0.973
+     - 0.975
+     - 0.974
+     - 0.971
+     - 0.971
+   * - nf_max_db
+     - 2.42
+     - 2.88
+     - 1.99
+     - 1.93
+     - 2.80
+   * - function gain_db
+     - 17.78
+     - 16.39
+     - 17.40
+     - 18.80
+     - 17.84
+
+power_mw is 13.62 at typical and pd_current_ua 1.03 at fast_hot. Over the 30 mismatch samples at
+typical, power_mw runs from 13.13 to 14.24 (mean 13.62, mean plus two sigma 14.13) and s21_min_db
+from 17.33 to 17.74. S12 stays 3.5 to 4 dB above the plan's -32 dB.
+
+Extraction against schematic
+----------------------------
+
+The schematic column is design/schematic.toml (the blocks of ip/ as schematic, no wire loads,
+pre_layout=1), and the extracted column the whole run above, both with the final values, at typical
+and at the corner where the extracted row is worst (the schematic's own worst corner, where it
+differs, is given in parentheses).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Extracted
+   * - s21_min_db
+     - typical
+     - 15.49
+     - 17.47
+   * - s21_min_db
+     - slow_hot
+     - 14.10
+     - 16.03
+   * - s11_max_db
+     - typical
+     - -17.24
+     - -17.44
+   * - s11_max_db
+     - fast_cold
+     - -16.89 (slow_hot -16.49)
+     - -14.91
+   * - s12_max_db
+     - typical
+     - -27.32
+     - -28.74
+   * - s12_max_db
+     - fast_hot
+     - -27.20
+     - -28.54
+   * - nf_max_db
+     - typical
+     - 2.89
+     - 2.42
+   * - nf_max_db
+     - slow_hot
+     - 3.41
+     - 2.88
+   * - k_min
+     - typical
+     - 1.827
+     - 1.750
+   * - k_min
+     - fast_cold
+     - 1.682
+     - 1.599
+   * - power_mw
+     - typical
+     - 13.62
+     - 13.62
+
+Extraction raises S21 by about 2 dB and lowers the noise figure by about 0.5 dB, and moves S11 by up
+to 2 dB at fast_cold. The cause is the device capacitance rather than the wiring: the extracted
+devices carry pre_layout=0 and so about 90 fF less overlap capacitance on M1 and 25 fF less on M2
+(section above), while the extracted wiring adds only 3.2 fF from gate to drain on M1 and 1.3 fF on
+M2. The lower Cgd raises the gain of both stages and S12 falls by about 1.4 dB. The added plate
+capacitance of Cin (about 30 fF at the gate of M1) and of Cc (about 40 fF at lg2a) is absorbed in
+the match. Both netlists meet every row, and the stretch rows, at every corner, so the design holds
+wherever the silicon lies between them.
+
 Crossings
 ---------
 
 ``make crossings`` runs the short benches once at each crossing of design/crossings.toml, which
-lies outside signoff/ and so outside CI. slow_cold at 1.08 V is a locked corner. The ss and ff
-crossings with the other passives take the temperature and supply at which their risk is largest:
+lies outside signoff/ and so outside CI. The figures below are from the extracted core with the
+final values. slow_cold at 1.08 V is a locked corner. The ss and ff crossings with the other
+passives take the temperature and supply at which their risk is largest:
 slow devices with bcs passives hot and at 1.08 V, where gain and noise are worst, and fast devices
 with wcs passives cold and at 1.32 V, where gain and the damping resistors are highest.
 
@@ -276,67 +628,71 @@ with wcs passives cold and at 1.32 V, where gain and the damping resistors are h
      - slow_bcs (ss, 1.08 V, 85 C, bcs)
      - fast_wcs (ff, 1.32 V, -40 C, wcs)
    * - stage1 lowest real part (ohm)
-     - 0.22
-     - 1.30
-     - 1.19
-     - 0.47
+     - 1.14
+     - 2.74
+     - 2.30
+     - 1.56
    * - bias stage currents (mA)
      - 7.08, 4.16
      - 7.37, 4.20
      - 6.41, 3.68
      - 8.08, 4.70
    * - s21_min_db
-     - 15.94
-     - 14.73
-     - 14.02
-     - 16.44
+     - 18.13
+     - 16.65
+     - 15.89
+     - 18.73
    * - s11_max_db
-     - -14.26
-     - -12.80
-     - -13.61
-     - -13.78
+     - -16.19
+     - -18.55
+     - -18.93
+     - -16.35
    * - s12_max_db
-     - -26.31
-     - -25.15
-     - -25.02
-     - -26.46
+     - -29.46
+     - -28.11
+     - -27.97
+     - -29.57
    * - k_min
-     - 1.467
-     - 1.616
-     - 1.708
-     - 1.420
+     - 1.691
+     - 1.825
+     - 1.915
+     - 1.642
    * - delta_max
-     - 0.975
-     - 0.973
-     - 0.973
-     - 0.975
+     - 0.974
+     - 0.971
+     - 0.972
+     - 0.974
    * - nf_max_db
-     - 2.146
-     - 3.232
-     - 3.327
-     - 2.111
+     - 1.89
+     - 2.90
+     - 2.96
+     - 1.87
    * - power_mw
-     - 14.74
-     - 12.38
-     - 10.94
-     - 16.54 (over 16)
+     - 14.75
+     - 12.39
+     - 10.95
+     - 16.55 (over 16)
    * - pd_current_ua
      - 0.0002
-     - 0.91
+     - 0.90
      - 0.034
-     - 0.0052
+     - 0.0047
 
 Every row that applies at every corner holds at every crossing. Supply power is over 16 mW at
-fast_wcs, as at the locked fast_cold, where the power row does not apply, so the target fails on
-that line alone. The first pass also failed on pd_current at slow_cold_high, 0.2 nA, which signoff
-took for a figure in the wrong unit. The crossings configuration now lists pd_current_ua as printed.
+fast_wcs, as at the locked fast_cold, where the power row does not apply, so the target exits 1 on
+that line alone. The first pass, on the schematic, also failed on pd_current at slow_cold_high,
+0.2 nA, which signoff took for a figure in the wrong unit. The crossings configuration now lists
+pd_current_ua as printed. On the schematic with the wire estimate the same crossings had given S21
+of 14.02 dB (slow_bcs) and noise figures up to 3.33 dB.
 
 Circuit fault
 -------------
 
 tests/faults/ls1_on_vss.patch returns Ls1 to vss in place of vss_in. The return current of the
-output stage then flows through the degeneration of M1, and K falls to between 0.42 and 0.72 at
-the five corners (sp bench), so the rollett_k row catches it. The patch touches ip/lna.sp, which
+output stage then flows through the degeneration of M1, and K fell to between 0.42 and 0.72 at
+the five corners on the schematic with the wire estimate, and to 0.66 at typical on the extracted
+core with the final values (sp bench), so the rollett_k row catches it. The faults check of the
+whole run above passed with it. The patch touches ip/lna.sp, which
 stays a schematic once the core is drawn. Ld1 returned to vdd in place of vdd1 was tried first and
 is not caught on the three-pin ground (K at least 1.34).
 
@@ -381,7 +737,7 @@ conductance of the inductive drain load through Cgd.
 
 Fix: the smaller M1, the damping across Ld1, and the damping of the source node (145 ohm in series
 with 1.8 pF). The stage1 bench (``make stage1``) probes the core at lg1, without Lg1 and the input
-pad, and gives the lowest real part from 0.1 to 20 GHz:
+pad, and gives the lowest real part from 0.1 to 20 GHz, on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -390,25 +746,26 @@ pad, and gives the lowest real part from 0.1 to 20 GHz:
      - Lowest real part (ohm)
      - At (GHz)
    * - typical
-     - 0.44
-     - 3.47
+     - 2.02
+     - 20
    * - slow_hot
-     - -1.12
-     - 3.39
+     - 1.52
+     - 20
    * - slow_cold
-     - -0.33
-     - 3.39
+     - 1.19
+     - 20
    * - fast_cold
-     - 2.51
-     - 3.60
+     - 2.36
+     - 20
    * - fast_hot
-     - 1.77
-     - 3.55
+     - 2.52
+     - 20
 
-The real part is positive at fast_cold but falls just below zero at the slow corners near
-3.4 GHz. The series loss of Lg1 (6 ohm) more than covers it, and Rollett K of the whole lna holds
-above 1.4 at every corner. A longer Ls1 (0.52 nH) or a larger C1 with a shorter Ld1 lifts it, and
-each raised the noise figure at slow_hot to 3.39 to 3.54 dB in a design run, so neither was kept.
+The real part is positive from 0.1 to 20 GHz at every corner. On the schematic with the wire
+estimate it fell just below zero near 3.4 GHz at the slow corners (-1.12 ohm at slow_hot), and the
+extracted core, with less gate-drain capacitance on M1 and a shorter Ld1, lifted it there. A longer
+Ls1 (0.52 nH) or a larger C1 with a shorter Ld1 lifts the lowest point further, and each raised the
+noise figure at slow_hot to 3.39 to 3.54 dB on the schematic in a design run, so neither was kept.
 The plan's 10 ohm target is not reached.
 
 Narrower fingers
@@ -442,8 +799,9 @@ gate of M2 to d1 and sets the time constant there.
 The function bench takes the settled current from an operating point with pd low, and times the
 wake-up as the last moment the supply current leaves 1% of it. The tone starts at 178 ns and is
 measured over 22 cycles (4 ns) from 180 ns. The own row function_settled requires the wake-up to end
-before the tone starts. Before the tone the largest step is 0.5 ns, so a run takes about 23 s,
-against 200 s for the first bench.
+before the tone starts. Before the tone the largest step is 0.5 ns, so a run takes about 23 s on
+the schematic and 27 to 39 s on the extracted core, against 200 s for the first bench. On the
+extracted core (the whole run of the results above):
 
 .. list-table::
    :header-rows: 1
@@ -454,30 +812,30 @@ against 200 s for the first bench.
      - Spare before the tone (ns)
      - Gain (dB)
    * - typical
-     - 11.24
-     - 112.5
-     - 60.5
-     - 15.84
+     - 11.25
+     - 113.2
+     - 59.8
+     - 17.78
    * - slow_hot
      - 10.01
-     - 133.3
-     - 39.7
-     - 14.30
+     - 134.1
+     - 38.9
+     - 16.39
    * - slow_cold
-     - 9.39
-     - 137.5
-     - 35.5
-     - 15.33
+     - 9.37
+     - 138.5
+     - 34.5
+     - 17.40
    * - fast_cold
-     - 12.47
-     - 93.8
-     - 79.2
-     - 16.96
+     - 12.48
+     - 94.3
+     - 78.7
+     - 18.80
    * - fast_hot
-     - 12.92
-     - 91.0
-     - 82.0
-     - 16.05
+     - 12.93
+     - 91.7
+     - 81.3
+     - 17.84
 
 Mixer input
 -----------
@@ -524,8 +882,8 @@ Supply decoupling
 
 The core holds 40 pF of cap_cmim in two groups, each in series with 2.3 ohm of rsil, returned on
 vss_supply, so that the bench's supply feed of 1 ohm and 0.5 nH resonates damped. The supply
-impedance at the chip peaks at 4.2 ohm at 0.95 GHz with a Q of 1.47 from its half-power bandwidth
-(decoupling bench, typical). These resistors set the supply Q only and stay rsil.
+impedance at the chip peaks at 4.16 ohm at 0.94 GHz with a Q of 1.46 from its half-power bandwidth
+(decoupling bench, typical, extracted). These resistors set the supply Q only and stay rsil.
 
 Simulator traps met
 -------------------

@@ -22,7 +22,7 @@ xdamp_1 decouple_1 vss_supply vss_in rsil w=10u l=2u
 xdamp_2 decouple_2 vss_supply vss_in rsil w=10u l=2u
 
 * stage-1 supply filter
-* ld1 returns to vdd1, so that stage 2's rf current in the shared supply impedance does not reach d1
+* ld1 returns to vdd1, whose filter lowers the ripple that stage 2's rf current leaves on vdd before it reaches d1
 * 12 ohm drops about 80 mV at the stage-1 current
 xfilter vdd vdd1 vss_in rppd w=40u l=1.575u
 xfilter_cap_1 vdd1 vss_in cap_cmim w=57.75u l=57.75u

@@ -4,56 +4,71 @@ lna is a 5.15 to 5.85 GHz low-noise amplifier for the WLAN receiver of a wireles
 built as hard IP on IHP SG13G2 with the 1.2 V sg13_lv MOS devices. It takes a 50 ohm antenna port to
 the mixer input. It carries the two-stage common-source LNA of "A Miniature 4.3-7-GHz, 1-V CMOS LNA
 with Helical Inductors" (section II) to SG13G2: stage 1 has inductive source degeneration and is
-sized for noise, stage 2 is sized for gain, a drain coil, a gate coil and the drain capacitance of
-M1 form the interstage match, and a shunt coil with a series capacitor matches the output. The five
-coils are lumped models (Q of 8 at 5 GHz, self-resonance at 16 GHz) outside the core. A mirror from
-a 100 uA reference current biases both stages, and pd powers the amplifier down.
+sized for noise, stage 2 is sized for gain, a drain coil, a gate coil and a shunt capacitor (C1 with
+the drain capacitance of M1) form the interstage match, and a shunt coil with a series capacitor
+matches the output. The five coils are lumped models (Q of 8 at 5 GHz, self-resonance at 16 GHz)
+outside the drawn core. A mirror from a 100 uA reference current biases both stages, and pd powers
+the amplifier down.
 
 ```
             vdd ---[12 ohm]--- vdd1          vdd
                                 |             |
-                               Ld1           Ld2 --[2.4k]-- (ac to vss)
+                               Ld1           Ld2 --[1k]-- (ac to vss)
                                 |             |
-rf_in-[pad]-Lg1-|Cin|-+-M1  d1 -+-|Cc|-Lg2-[11 ohm]-+-M2  d2 -+-|C2|-[pad]- rf_out -> mixer input
+rf_in-[pad]-Lg1-|Cin|-+-M1  d1 -+-|Cc|-Lg2-[29 ohm]-+-M2  d2 -+-|C2|-[pad]- rf_out -> mixer input
                       |  |      |                   |   |
-                     Rb1 s1   [260]                Rb2 vss
+                     Rb1 s1   [300], C1            Rb2 vss
                       |  |      |                   |
-                     vb1 Ls1  (ac to vss)          vb2
+                     vb1 Ls1  (ac to vss_in)       vb2
                          |
-                        vss + [100 ohm + 1.8 pF]     iref, pd -> lna_bias -> vb1, vb2
+                     vss_in + [145 ohm + 1.8 pF]     iref, pd -> lna_bias -> vb1, vb2
 ```
 
-Stage 2 carries a small gate resistor and both drain tanks carry damping resistors, because the Cgd
-of each common-source device otherwise makes the amplifier potentially unstable. Ld1 returns to a
-filtered supply node, vdd1, so that stage 2's RF current in the shared supply does not reach d1. The
-reasons are in doc/design_notes.rst.
+The core has three ground pins, so that the RF current of the output stage never flows in the
+input's return: vss_in (stage 1, the input pad and the substrate), vss (stage 2 and the output pad)
+and vss_supply (the supply decoupling and the bias block). Stage 2 carries a gate resistor and both
+drain tanks carry damping resistors, because the Cgd of each common-source device otherwise makes
+the amplifier potentially unstable. Ld1 returns to its own filtered supply node, vdd1, which lowers
+the supply ripple of stage 2 that reaches d1. The core is drawn by layout/lna_core.py and is
+223 um by 267 um. The reasons are in doc/design_notes.rst.
+
+![lna_core layout](doc/lna_core.png)
+
+doc/lna_core.png is generated from build/gds/lna_core.gds by layout/plot.py (`make plot`).
 
 ## Results
 
-Figures of the first cut, all from the schematic with estimated wire loads (lna_core_wires), none
-from an extracted layout. Each comes from one whole run, `signoff run signoff/lna.toml`, of the
-committed netlists on 2026-12-23. Corner names a worst case where the row holds at every corner.
+Every figure below comes from one whole run, `signoff run signoff/lna.toml`, in .ci/run on a clean
+clone of commit 45c38ca, and is from the extracted core (lna_core, drawn and extracted by signoff
+with Magic) with the schematic coils and pads of ip/lna.sp attached. signoff's own table calls these
+rows "met on the schematic" because the coils and pads have no layout. Worst corner names the
+corner of the figure where the row holds at every corner. The table at every corner, the schematic
+against the extracted figures, and the crossings are in doc/design_notes.rst.
 
 | row | figure | worst corner | limit | netlist |
 |---|---|---|---|---|
-| s21 | 16.02 dB (16.02 to 19.51) | slow_hot | at least 12 dB | schematic |
-| nf | 3.50 dB (2.35 to 3.50) | slow_hot | at most 4.0 dB | schematic |
-| s11 | -10.66 dB (-12.98 to -10.66) | fast_hot | at most -8 dB | schematic |
-| rollett_k | 1.146 (1.146 to 1.715) | fast_cold | above 1 | schematic |
-| delta | 0.984 (0.982 to 0.984) | slow_hot | below 1 | schematic |
-| power | 12.68 mW | typical | at most 16 mW | schematic |
-| pd_current | 1.04 uA | fast_hot | at most 5 uA | schematic |
-| function_typical | 18.30 dB | typical | at least 12 dB | schematic |
-| function | 16.07 dB (16.07 to 20.22) | slow_hot | at least 12 dB | schematic |
-| s21_mismatch | 17.70 dB (30 samples) | typical | at least 12 dB | schematic |
-| power_mismatch | 13.26 mW (30 samples) | typical | at most 16 mW | schematic |
+| s21 | 16.03 dB (16.03 to 18.54) | slow_hot | at least 12 dB | extracted |
+| nf | 2.88 dB (1.93 to 2.88) | slow_hot | at most 4.0 dB | extracted |
+| s11 | -14.91 dB (-19.61 to -14.91) | fast_cold | at most -8 dB | extracted |
+| rollett_k | 1.599 (1.599 to 1.958) | fast_cold | above 1 | extracted |
+| delta | 0.975 (0.971 to 0.975) | slow_hot | below 1 | extracted |
+| power | 13.62 mW | typical | at most 16 mW | extracted |
+| pd_current | 1.03 uA | fast_hot | at most 5 uA | extracted |
+| function_typical | 17.78 dB | typical | at least 12 dB | extracted |
+| function | 16.39 dB (16.39 to 18.80) | slow_hot | at least 12 dB | extracted |
+| s21_mismatch | 17.33 dB (30 samples, 17.33 to 17.74) | typical | at least 12 dB | extracted |
+| power_mismatch | 14.24 mW (30 samples, 13.13 to 14.24) | typical | at most 16 mW | extracted |
 | p1db | not measured | | at least -22 dBm | model not written |
 | model_s21 | not measured | | at most 0.5 dB | model not written |
-| s11_stretch | -10.66 dB | fast_hot | at most -10 dB (stretch) | schematic |
-| nf_stretch | 3.50 dB | slow_hot | at most 3.5 dB (stretch) | schematic |
+| s11_stretch | -14.91 dB | fast_cold | at most -10 dB (stretch) | extracted |
+| nf_stretch | 2.88 dB | slow_hot | at most 3.5 dB (stretch) | extracted |
+| function_settled (own row) | 34.5 ns | slow_cold | at least 0 ns | extracted |
 
-The open items, with their reasons, are listed in signoff/pending, which CI prints. The core is not
-drawn yet, and the Verilog-A model, the planted faults and the datasheet are not written yet.
+The same run of `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero DRC markers, an LVS
+match, S21 of the lna with the extracted core of at least 12 dB at every corner, a core area of
+59,636 um2 against the plan's 60,000 um2, and the planted layout fault caught by LVS. The run of
+signoff/lna.toml ends in SIGNOFF OPEN, because the Verilog-A model and its two rows are not written
+yet. The open items, with their reasons and figures, are listed in signoff/pending, which CI prints.
 
 ## Ports
 
@@ -62,50 +77,69 @@ drawn yet, and the Verilog-A model, the planted faults and the datasheet are not
 | rf_in | input | antenna port, 50 ohm, DC at 0 V, through a pad with the kit's ESD diode pair |
 | rf_out | output | to the mixer input, and to a 50 ohm test port through a pad |
 | vdd | supply | 1.08 to 1.32 V |
-| vss | ground | |
+| vss_in | ground | stage 1, the input pad and the substrate; at most 0.275 nH to the board ground |
+| vss | ground | stage 2 and the output pad; at most 0.75 nH |
+| vss_supply | ground | the supply decoupling and the bias block; over 1 nH tolerated |
 | iref | input | 100 uA into the pin while pd is low, from a source with at least 0.3 V of compliance below vdd |
 | pd | input | power-down, 1.2 V CMOS, high is off |
+
+The largest ground inductances are those for which Rollett K stays above 1 at fast_cold with the
+other pins at 0.1 nH (`make ground`, extracted core).
 
 ## Files
 
 | path | contents |
 |---|---|
 | ip/lna_stage1.sp | M1 (60 fingers of 4 um), Cin, Rb1, source damping, power-down gate clamp |
-| ip/lna_stage2.sp | M2 (30 fingers of 2 um), Cc, Rb2, gate resistor, drain damping, C2, power-down gate clamp |
+| ip/lna_stage2.sp | M2 (30 fingers of 2 um), C1, Cc, d1 damping, Rb2, gate resistor, d2 damping, C2, power-down gate clamp |
 | ip/lna_bias.sp | reference and stage diodes, PMOS mirror, pd buffer, series switch and clamps, bias decoupling |
 | ip/lna_core.sp | the core: the three blocks, the damped supply decoupling and the vdd1 filter |
-| ip/coil.sp, ip/rf_pad.sp, ip/lna_core_wires.sp | coil model, pad with ESD diodes, estimated wire loads |
-| ip/lna.sp | the hard IP: core, five coils, two pads and wire loads |
+| ip/coil.sp, ip/rf_pad.sp | coil model, pad with ESD diodes |
+| ip/lna.sp | the hard IP: core, five coils and two pads |
 | ip/fingers.py | types out the per-finger instances between `* fingers` and `* end fingers` (`make fingers`) |
-| bench/ | the ngspice benches, the mixer input load and the bench reference source |
+| layout/lna_core.py | klayout.db script that draws the core with the kit's PCells (`make layout`) |
+| layout/plot.py | writes doc/lna_core.png from the GDS (`make plot`) |
+| bench/ | the ngspice benches, the supply and ground feeds, the mixer input load and the bench reference source |
 | measure/ | reduction of the Touchstone file and the noise table to figures (product code) |
-| design/gmid.py | gm/ID sweep of one finger at typical, which writes design/gmid.png (`make gmid`) |
-| tests/ | pytest suite of the measurement code and the coil model, with its inputs in tests/cases |
-| doc/ | design review table and design notes |
+| design/ | design scripts: gm/ID sweep, the searches that chose the values, the ground sweep, and the configurations of the crossings and of the plain schematic |
+| signoff/ | lna.toml (kind models, every locked row), lna_core.toml (kind analog, the drawn core), their locked limits, and pending |
+| tests/ | pytest suite of the measurement code and the coil model, its inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | design review table, design notes and the layout image |
 
 The instance lines between the fingers markers in ip/ and bench/ are generated by ip/fingers.py and
-committed with it. design/gmid.png is generated by design/gmid.py.
+committed with it. design/gmid.png is generated by design/gmid.py, and doc/lna_core.png by
+layout/plot.py. The GDS and every extraction are built, never committed.
 
 ## Commands
 
-`make sim` runs every bench at typical with `signoff sim` (mismatch samples left out) and prints
-the table of results. `make check` is what CI runs: the pytest suite, then `signoff run` on each
-configuration in signoff/. `make stage1` prints the lowest real part at the stage-1 input from 0.1
-to 20 GHz at fast_cold and slow_cold, and `make decoupling` the peak and Q of the supply impedance
-at the chip with the bench's supply feed of 1 ohm and 0.5 nH.
+| target | what it does |
+|---|---|
+| `make check` | what CI runs: the pytest suite, `make layout`, then `signoff run` on each configuration in signoff/ |
+| `make layout`, `make plot` | draw build/gds/lna_core.gds, and write doc/lna_core.png from it |
+| `make sim` | every bench at typical with `signoff sim`, mismatch samples left out, and the table of results |
+| `make stage1` | the lowest real part at the stage-1 input from 0.1 to 20 GHz at fast_cold and slow_cold |
+| `make decoupling` | the peak and Q of the supply impedance at the chip with the bench's supply feed |
+| `make gmid` | gm/ID sweep of one finger at typical (design/gmid.png) |
+| `make recentre`, `make trials` | the coordinate search on the schematic, and the single changes tried from its result |
+| `make match` | grids of the off-core coils and two stage-2 resistors on the extracted core |
+| `make ground` | the largest feed inductance of each ground pin with K above 1 at fast_cold, extracted |
+| `make crossings` | the short benches at the crossings of the specification's ranges (design/crossings.toml, outside CI) |
 
 The test command is `.ci/run`. It installs the Python packages of requirements.txt, checks for
-ngspice, signoff and make, prints signoff/pending and runs `make check`. On a clean clone with an empty HOME and 8 cores
-the whole of `.ci/run` took 4 min 1 s, of which the pytest suite took 7.5 s. The function bench
-is the longest single run, about 200 s a corner.
+ngspice, klayout, signoff and make, prints signoff/pending and runs `make check`.
+On a clean clone with an empty HOME and 8 cores the whole of `.ci/run` took 2 min 44 s of wall time
+and 17 min 17 s of user time, of which the pytest suite took 7.2 s. Its 17 min of CPU time would
+spread over about 9 min of wall time on 2 cores (estimated, not run). The function bench is the longest single run, 27 to 39 s a corner.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy,
-scikit-rf, matplotlib and pytest, and `signoff`, the sign-off command installed on the machine.
-signoff judges every row of the specification, and only a run that ends in SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, KLayout 0.30 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11
+with numpy, scikit-rf, matplotlib and pytest, and `signoff`, the sign-off command installed on the
+machine, which runs Magic and netgen for LVS and extraction. signoff judges every row of the
+specification, and only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending.
 
-The specification asks for the project's own measurement of two kit rules (LU.b and the spacing
-beside wide metal). It is not written, because signoff's drc runs the kit's deck with LU.b and the
-wide-metal spacing rules, and the project writes no check that signoff makes.
+The lna has no logic: pd is a static input from the microcontroller's registers. The specification
+asks for the project's own measurement of two kit rules (LU.b and the spacing beside wide metal). It
+is not written, because signoff's drc runs the kit's deck with LU.b and the wide-metal spacing rules,
+and the project writes no check that signoff makes.
