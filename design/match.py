@@ -12,7 +12,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ground_sweep import feed  # noqa: E402
-from runs import Variant, corners, extracted_core, run_all  # noqa: E402
+from runs import Variant, coil, corners, extracted_core, run_all  # noqa: E402
 
 COILS = ("lg1", "ls1", "ld1", "lg2", "ld2")
 
@@ -22,10 +22,6 @@ RESISTORS = {"rg2": "lg2b gate2", "damp2": r"\S+damp2 d2", "damp1": r"\S+damp1 d
 # worst case over the corners of each figure, with the sense that is worse
 FIGURES = [("s21_min_db", min), ("s11_max_db", max), ("k_min", min), ("delta_max", max),
            ("nf_max_db", max)]
-
-
-def coil(name, value):
-    return ("ip/lna.sp", rf"{name}_inductance=[0-9.]+n", f"{name}_inductance={value:g}n")
 
 
 def length(name, value):

@@ -42,6 +42,11 @@ def extracted_core():
     return ("ip/lna.sp", r"^\.include lna_core\.sp$", ".include lna_core.spice")
 
 
+def coil(name, value):
+    """Edit of ip/lna.sp that sets one coil, in nH."""
+    return ("ip/lna.sp", rf"{name}_inductance=[0-9.]+n", f"{name}_inductance={value:g}n")
+
+
 def header(corner, options="reltol=1e-4 method=gear"):
     process = corner["process"]
     res = corner.get("res", "typ")

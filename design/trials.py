@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from runs import ROOT, Variant, corners, run_all  # noqa: E402
+from runs import ROOT, Variant, coil, corners, run_all  # noqa: E402
 
 
 def square(instance, path, side):
@@ -20,10 +20,6 @@ def square(instance, path, side):
 
 def length(instance, path, value):
     return (path, rf"^({instance} .* l=)[0-9.]+u", rf"\g<1>{value}u")
-
-
-def coil(name, value):
-    return ("ip/lna.sp", rf"{name}_inductance=[0-9.]+n", f"{name}_inductance={value}n")
 
 
 GATE_SOURCE = ("ip/lna_stage1.sp", r"^(xdamp s1 .*)$", r"\1\nxcgs gate s1 cap_cmim w=10u l=10u")

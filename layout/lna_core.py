@@ -291,7 +291,7 @@ def grid_cuts(cell, cut, x1, y1, x2, y2, size, space, margin):
         if last >= first:
             places.append([n * pitch for n in range(first, last + 1)])
         else:
-            places.append([round((low + high - size) / 2 / 0.005) * 0.005])
+            places.append([snap((low + high - size) / 2)])
     for x in places[0]:
         for y in places[1]:
             rect(cell, cut, x, y, x + size, y + size)
@@ -365,7 +365,7 @@ def resistor(cell, size, x, y, pad=0.5):
     """A poly resistor with a Metal1 pad over each head; returns the lower and upper pads."""
     # the kit's grid is 5 nm, so the length is rounded to it
     pcell, w, l = size
-    length = round(float(l.rstrip("u")) / 0.005) * 0.005
+    length = snap(float(l.rstrip("u")))
     width = float(w.rstrip("u"))
     place(cell, pcell, {"w": w, "l": f"{length:.3f}u"}, x, y)
     inner = 0.07 if pcell == "rsil" else 0.13
