@@ -3,8 +3,9 @@ BENCHES := sp noise power pd function
 CORNER ?= typical
 CROSSINGS := slow_cold_high fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := stage1 bias sp noise power pd
+LINEARITY_CORNERS := typical fast_cold
 
-.PHONY: check test layout plot signoff sim stage1 decoupling gmid recentre trials extracted match ground crossings cases fingers clean
+.PHONY: check test layout plot signoff sim stage1 decoupling gmid recentre trials extracted match ground crossings linearity cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -69,6 +70,20 @@ crossings: layout
 	    signoff sim design/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings.$$bench.$$corner.log 2>&1 || status=1; \
 	    grep -E "^$$bench $$corner:|^row " build/crossings.$$bench.$$corner.log | tee -a build/crossings.txt; \
 	  done; \
+	done; \
+	exit $$status
+
+# bash for its time keyword, which puts the wall and cpu time of each run in its log
+linearity: SHELL := /bin/bash
+linearity: layout
+	mkdir -p build
+	: > build/linearity.txt
+	status=0; \
+	for corner in $(LINEARITY_CORNERS); do \
+	  { time signoff sim design/linearity.toml linearity --corner $$corner --samples 0 \
+	      --out build/signoff/linearity.$$corner; } > build/linearity.$$corner.log 2>&1 || status=1; \
+	  grep -q "p1db_in_dbm=" build/linearity.$$corner.log || status=1; \
+	  grep -E "^linearity $$corner:|^(real|user)" build/linearity.$$corner.log | tee -a build/linearity.txt; \
 	done; \
 	exit $$status
 

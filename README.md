@@ -124,6 +124,7 @@ layout/plot.py. The GDS and every extraction are built, never committed.
 | `make match` | grids of the off-core coils and two stage-2 resistors on the extracted core |
 | `make ground` | the largest feed inductance of each ground pin with K above 1 at fast_cold, extracted |
 | `make crossings` | the short benches at the crossings of the specification's ranges (design/crossings.toml, outside CI) |
+| `make linearity` | the input power sweep at 5.5 GHz on the extracted core at typical and fast_cold, for P1dB of the transistors (design/linearity.toml, outside CI) |
 
 The test command is `.ci/run`. It installs the Python packages of requirements.txt, checks for
 ngspice, klayout, signoff and make, prints signoff/pending and runs `make check`.
