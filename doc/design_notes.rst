@@ -685,6 +685,101 @@ that line alone. The first pass, on the schematic, also failed on pd_current at 
 pd_current_ua as printed. On the schematic with the wire estimate the same crossings had given S21
 of 14.02 dB (slow_bcs) and noise figures up to 3.33 dB.
 
+Linearity of the transistors
+----------------------------
+
+The p1db row is judged on the Verilog-A model in CI. ``make linearity`` records the transistors
+for comparison, with bench/linearity.sp in design/linearity.toml, which lies outside signoff/ and so
+outside CI. The lna sits alone between a 50 ohm source and a 50 ohm load, with the supply, grounds,
+reference and pd fed as in the sp bench, because the model is fitted to that same two-port. The
+available power of a 5.5 GHz tone, V^2 / (8 * 50 ohm) for a source amplitude V, is stepped from
+-40 to -6 dBm in 1 dB steps. Each level is one transient from the operating point, and the
+fundamental at rf_out is taken by a DFT over 22 cycles (4 ns) after 4 ns of ring-in. The gain is the
+transducer gain, 20 log10(2 Vout / Vsource), where the source voltage goes through the same DFT so
+that the loss of the linear interpolation cancels. P1dB is the input power at which the gain has
+fallen 1 dB below its value at -40 dBm, interpolated linearly in dB. The curve is written to
+compression.txt in each run folder (build/signoff/linearity.CORNER), and the figures to
+build/linearity.txt.
+
+The figures below are from one run of ``make linearity`` on the extracted core with the coils and
+pads of ip/lna.sp. Each corner ran on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - fast_cold
+   * - gain_small_db (at -40 dBm)
+     - 18.01
+     - 19.04
+   * - p1db_in_dbm
+     - -15.28
+     - -15.29
+   * - p1db_out_dbm
+     - 1.73
+     - 2.75
+   * - wall time
+     - 24 min 24 s
+     - 22 min 45 s
+   * - cpu time
+     - 24 min 25 s
+     - 22 min 45 s
+
+Both corners clear the row's -22 dBm by almost 7 dB. The compression against the gain at -40 dBm is
+smooth and shows no expansion, which suits the cubic term of the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input power (dBm)
+     - Compression at typical (dB)
+     - Compression at fast_cold (dB)
+   * - -30
+     - 0.034
+     - 0.032
+   * - -25
+     - 0.114
+     - 0.107
+   * - -20
+     - 0.353
+     - 0.336
+   * - -15
+     - 1.062
+     - 1.069
+   * - -6
+     - 5.94
+     - 6.33
+
+Stage 2 sets the compression. At the 1 dB point (-15.3 dBm, a single level of the same netlist) the
+gate of M2 swings from 0.34 to 1.02 V at typical around 0.72 V, against a threshold of 0.45 V. M2
+is therefore cut off near the trough, where one finger carries 1 uA against 138 uA at rest, and
+carries 440 uA a finger at the crest. d2 then falls to 0.44 V, which leaves M2 0.42 V of
+drain-source voltage against a saturation voltage of 0.41 V at the crest, and rises to 1.93 V
+through Ld2, above the 1.19 V at the chip's vdd. The mean current of M2 rises by 41%. At fast_cold M2 enters triode by 22 mV. Stage 1 stays linear. d1 swings
+from 0.92 to 1.26 V at typical, and the drain-source voltage of M1 keeps 0.71 V above its
+saturation voltage (0.84 V at fast_cold). The nodes read were rf_out, d1, s1, gate1, gate2, d2, vss,
+vdd and vdd1, with the operating point of one finger of M1 and of M2.
+
+The largest time step is 1/64 of a cycle (2.84 ps). Halving it to 1/128 moved the gain by 0.036 dB
+at -40 dBm and 0.018 dB at -6 dBm at typical, and by 0.034 and 0.016 dB at fast_cold. An ac
+analysis of the same netlist gives 18.06 dB at 5.5 GHz at typical, so the sweep reads the
+small-signal gain 0.05 dB low. A ring-in of 12 ns in place of 4 ns moved the gain at -6 dBm by
+0.016 dB.
+
+The first deck allowed 1/32 of a cycle, and 1/16 against 1/32 moved the small-signal gain by only
+0.03 dB. That check was misleading, because at both settings the truncation error of gear, not the
+largest step, set the time points (1,584 and 1,637 in 8 ns). Against the ac gain both read 0.2 dB
+low, since gear damps the tanks at that step. The step was therefore capped at 1/64 of a cycle and
+checked against 1/128 and against the ac analysis.
+
+``signoff sim --at`` refused to set cycle_steps while the deck used it only inside another
+parameter's expression ("never uses {cycle_steps}"), so the deck passes it to .control with
+.csparam. A run with a single level fails in ngspice ("indexing a scalar"), because vector(1) is a
+scalar, so the step checks ran two levels each. ``signoff sim`` on design/linearity.toml prints the
+bench's figures and an empty row table, without listing the locked rows that this bench does not
+feed.
+
 Circuit fault
 -------------
 
