@@ -23,5 +23,19 @@ set num_threads=1
 sp lin 1991 0.1e9 20e9
 let Rbase = 50
 wrs2p lna.s2p
+
+* two-port noise in band
+* ngspice refers NF and NFmin to the circuit temperature, so F - 1 is scaled by T / 290 K
+sp lin 71 5.15e9 5.85e9 1
+let kelvin = @rpd[temp] + 273.15
+let nf_db = 10 * log10(1 + (10^(real(NF) / 10) - 1) * kelvin / 290)
+let nfmin_db = 10 * log10(1 + (10^(real(NFmin) / 10) - 1) * kelvin / 290)
+set wr_singlescale
+set wr_vecnames
+wrdata noise_sp.txt nf_db nfmin_db
+let nf_mid = nf_db[35]
+let nfmin_mid = nfmin_db[35]
+echo "nf_sp_db = $&nf_mid"
+echo "nfmin_db = $&nfmin_mid"
 .endc
 .end
