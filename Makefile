@@ -3,8 +3,16 @@ BENCHES := sp noise power pd function
 CORNER ?= typical
 CROSSINGS := slow_cold_high fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := stage1 bias sp noise power pd
+CORNERS := typical slow_hot slow_cold fast_cold fast_hot
+SCHEMATIC_RUNS := build/datasheet/schematic
 
-.PHONY: check test layout plot signoff sim stage1 decoupling gmid recentre trials extracted match ground crossings cases fingers clean
+RUN ?= build/signoff/lna
+SCHEMATIC ?= $(wildcard $(SCHEMATIC_RUNS)/*)
+MODEL ?=
+LINEARITY ?=
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+.PHONY: check test layout plot signoff sim stage1 decoupling gmid recentre trials extracted match ground crossings schematic datasheet cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -71,6 +79,25 @@ crossings: layout
 	  done; \
 	done; \
 	exit $$status
+
+# one run folder a bench and corner, since each signoff sim empties its folder
+schematic:
+	rm -rf $(SCHEMATIC_RUNS)
+	for bench in sp noise function; do \
+	  for corner in $(CORNERS); do \
+	    signoff sim design/schematic.toml $$bench --corner $$corner --samples 0 --out $(SCHEMATIC_RUNS)/$$bench.$$corner || exit 1; \
+	  done; \
+	done
+	for bench in sp power; do \
+	  signoff sim design/schematic.toml $$bench --corner typical --samples 30 -j 2 --out $(SCHEMATIC_RUNS)/$$bench.mismatch || exit 1; \
+	done
+	signoff sim design/schematic.toml pd --corner fast_hot --samples 0 --out $(SCHEMATIC_RUNS)/pd.fast_hot
+
+datasheet:
+	python3 doc/plots.py --run $(RUN) --commit $(COMMIT) \
+	  $(if $(strip $(SCHEMATIC)),--schematic $(SCHEMATIC)) \
+	  $(if $(strip $(MODEL)),--model $(MODEL)) \
+	  $(if $(strip $(LINEARITY)),--linearity $(LINEARITY))
 
 cases:
 	python3 tests/cases/make_cases.py
