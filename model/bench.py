@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+"""Fits the lna model to the transistors at one corner and simulates the fitted model."""
+import glob
+import json
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from fit import (TONE_HZ, FitError, available_dbm, compression_point, fit,  # noqa: E402
+                 read_tone, read_value, source_amplitude, tone_amplitude)
+from noise_figure import check_resistor_noise, noise_figure_db  # noqa: E402
+from reading import MeasureError, read_table, read_touchstone  # noqa: E402
+
+MODEL_OSDI = os.path.join(ROOT, "build", "model", "lna.osdi")
+BAND = (5.15e9, 5.85e9, 71)
+TONES_DBM = (-40.0, -22.0, -18.0)
+SWEEP_DBM = np.arange(-40.0, 0.25, 0.5)
+SETTLE = 3e-9
+CYCLES = 22
+STOP = SETTLE + CYCLES / TONE_HZ
+
+FEED = """.include {root}/bench/supply.sp
+.include {root}/bench/iref_source.sp
+
+vsupply supply 0 {{vdd}}
+xfeed supply feed supply_feed
+vmeter feed vdd 0
+xground_in vss_in 0 ground_feed
+xground vss 0 ground_feed
+xground_supply vss_supply 0 ground_feed
+xreference iref supply 0 iref_source
+vpd pd_source 0 0
+rpd pd_source pd 1k
+"""
+
+LNA = "xdut rf_in rf_out vdd vss_in vss vss_supply iref pd lna"
+
+
+class Bench:
+    """Decks and runs in one folder, with the corner's header and the cells' netlist."""
+
+    def __init__(self, folder, header, netlist=None):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+
+    def spiceinit(self, model_osdi=MODEL_OSDI):
+        kit = os.environ.get("PDK_ROOT")
+        if not kit:
+            raise FitError("PDK_ROOT is not set")
+        libraries = sorted(glob.glob(os.path.join(kit, "ihp-sg13g2", "libs.tech", "ngspice", "osdi", "*.osdi")))
+        if not libraries:
+            raise FitError(f"no .osdi files of the kit under {kit}")
+        if not os.path.isfile(model_osdi):
+            raise FitError(f"{model_osdi} is missing: run 'make model'")
+        lines = ["set num_threads=1", "set ng_nomodcheck"]
+        lines += [f"osdi {path}" for path in libraries + [model_osdi]]
+        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def write_lna(self):
+        """The lna subcircuit of ip/lna.sp, its cells supplied by the netlist."""
+        with open(os.path.join(ROOT, "ip", "lna.sp")) as handle:
+            lines = [line for line in handle.read().splitlines() if not re.match(r"\s*\.include\b", line, re.I)]
+        with open(os.path.join(self.folder, "lna.sp"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def transistors(self):
+        return (f".include {self.header}\n.include {self.netlist}\n.include lna.sp\n"
+                + FEED.format(root=ROOT))
+
+    def run(self, name, text):
+        """Run one deck; any failure of ngspice ends the bench."""
+        deck = os.path.join(self.folder, name + ".sp")
+        log = os.path.join(self.folder, name + ".log")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        with open(log) as handle:
+            output = handle.read()
+        trouble = re.search(r"^.*(error|timestep too small|aborted).*$", output, re.I | re.M)
+        if result.returncode != 0 or trouble:
+            reason = trouble.group(0).strip() if trouble else f"exit code {result.returncode}"
+            raise FitError(f"{name}: ngspice failed ({reason}), see {log}")
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+
+# transistor runs
+
+def lna_sp(bench):
+    start, stop, points = BAND
+    bench.run("lna_sp", f"""lna alone between 50 ohm ports, in band
+{bench.transistors()}
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+{LNA}
+vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+op
+let supply_current = i(vmeter)
+wrdata lna_supply.txt supply_current
+sp lin {points} {start} {stop}
+let Rbase = 50
+wrs2p lna_band.s2p
+.endc
+.end
+""")
+    return read_touchstone(bench.path("lna_band.s2p"), start, stop, points), read_value(bench.path("lna_supply.txt"))
+
+
+def lna_noise(bench):
+    start, stop, points = BAND
+    bench.run("lna_noise", f"""lna alone, noise figure from a 50 ohm source into a noiseless 50 ohm load
+{bench.transistors()}
+* ngspice 45 takes a resistor's temp as an offset from 300.15 K in .noise: temp=-10.15 is 290 K
+vsource source 0 dc 0 ac 1
+rsource source rf_in 50 temp=-10.15
+{LNA}
+rload rf_out 0 50 noisy=0
+
+* rppd noise probe against a plain resistor of the same value
+iprobe 0 probe dc 1u ac 1
+xprobe probe 0 0 rppd w=0.5u l=20u
+ireference 0 reference dc 1u ac 1
+rreference reference 0 1k
+
+.control
+noise v(rf_out) vsource lin {points} {start} {stop}
+setplot noise1
+wrdata lna_noise.txt inoise_spectrum
+
+op
+let probe_ohm = v(probe) / 1u
+alter rreference = $&probe_ohm
+noise v(probe) iprobe lin 2 1e6 2e6
+setplot noise3
+let probe_noise = onoise_spectrum
+noise v(reference) ireference lin 2 1e6 2e6
+setplot noise5
+let ratio = (noise3.probe_noise / onoise_spectrum)^2
+wrdata rppd_noise.txt ratio
+.endc
+.end
+""")
+    check_resistor_noise(bench.path("rppd_noise.txt"))
+    table = read_table(bench.path("lna_noise.txt"), 2, start, stop, points)
+    return table[:, 0], noise_figure_db(table[:, 1], 50.0)
+
+
+def tone_deck(title, lines, outputs, name, per_cycle, largest):
+    """A transient from the operating point, sampled per_cycle times a cycle for the DFT."""
+    step = 1 / (per_cycle * TONE_HZ)
+    return f"""{title}
+{lines}
+.control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(f'v({node})' for node in outputs)}
+tran {step:.9g} {STOP:.9g} 0 {largest:.9g}
+linearize
+wrdata {name} {' '.join(f'v({node})' for node in outputs)}
+.endc
+.end
+"""
+
+
+def gains(table, amplitudes):
+    return [2 * tone_amplitude(table[:, 0], table[:, column + 1], TONE_HZ, SETTLE, CYCLES) / amplitude
+            for column, amplitude in enumerate(amplitudes)]
+
+
+def lna_tones(bench, levels=TONES_DBM):
+    """Transistor gain at each tone level, one run a level."""
+    amplitudes = source_amplitude(levels)
+    result = []
+    for index, (level, amplitude) in enumerate(zip(levels, amplitudes)):
+        name = f"lna_tone_{index}"
+        bench.run(name, tone_deck(f"lna alone, {level:g} dBm tone at 5.5 GHz", f"""{bench.transistors()}
+vsource source 0 dc 0 sin(0 {amplitude:.9g} {TONE_HZ:.9g})
+rsource source rf_in 50
+{LNA}
+rload rf_out 0 50
+""", ["rf_out"], name + ".txt", 48, 1 / (48 * TONE_HZ)))
+        table = read_tone(bench.path(name + ".txt"), ["time", "v(rf_out)"], STOP)
+        result += gains(table, [amplitude])
+    return amplitudes, np.array(result)
+
+
+# model runs
+
+def instance(name, nodes, parameters):
+    values = " ".join(f"{key}={value:.9g}" for key, value in sorted(parameters.items()))
+    return f"n{name} {nodes} lna_model {values}"
+
+
+def model_lines(bench):
+    return f""".include {bench.header}
+.model lna_model lna
+vsupply vdd 0 {{vdd}}
+vpd pd 0 0
+"""
+
+
+def model_sp(bench, parameters):
+    start, stop, points = BAND
+    bench.run("model_sp", f"""lna model between 50 ohm ports, in band
+{model_lines(bench)}
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+{instance('lna', 'rf_in rf_out vdd 0 pd', parameters)}
+vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+sp lin {points} {start} {stop}
+let Rbase = 50
+wrs2p model.s2p
+.endc
+.end
+""")
+    return read_touchstone(bench.path("model.s2p"), start, stop, points)
+
+
+def model_noise(bench, parameters):
+    start, stop, points = BAND
+    bench.run("model_noise", f"""lna model, noise figure from a 50 ohm source into a noiseless 50 ohm load
+{model_lines(bench)}
+vsource source 0 dc 0 ac 1
+rsource source rf_in 50 temp=-10.15
+{instance('lna', 'rf_in rf_out vdd 0 pd', parameters)}
+rload rf_out 0 50 noisy=0
+
+.control
+noise v(rf_out) vsource lin {points} {start} {stop}
+setplot noise1
+wrdata model_noise.txt inoise_spectrum
+.endc
+.end
+""")
+    table = read_table(bench.path("model_noise.txt"), 2, start, stop, points)
+    return table[:, 0], noise_figure_db(table[:, 1], 50.0)
+
+
+def model_sweep(bench, parameters, levels=SWEEP_DBM, name="model_sweep"):
+    """Gain over input power: one copy of source, model and load for each level."""
+    amplitudes = source_amplitude(levels)
+    copies = []
+    for index, amplitude in enumerate(amplitudes, start=1):
+        copies.append(f"vsource{index} source{index} 0 dc 0 sin(0 {amplitude:.9g} {TONE_HZ:.9g})\n"
+                      f"rsource{index} source{index} in{index} 50\n"
+                      + instance(str(index), f"in{index} out{index} vdd 0 pd", parameters) + "\n"
+                      f"rload{index} out{index} 0 50")
+    outputs = [f"out{index}" for index in range(1, len(amplitudes) + 1)]
+    bench.run(name, tone_deck("lna model, gain over input power at 5.5 GHz",
+                              model_lines(bench) + "\n".join(copies), outputs, name + ".txt",
+                              128, 1 / (128 * TONE_HZ)))
+    table = read_tone(bench.path(name + ".txt"), ["time"] + [f"v({node})" for node in outputs], STOP)
+    return 20 * np.log10(gains(table, amplitudes))
+
+
+# outputs
+
+def write_gains(path, pin_dbm, gain_db):
+    with open(path, "w") as handle:
+        handle.write("pin_dbm gain_db\n")
+        for level, gain in zip(pin_dbm, gain_db):
+            handle.write(f"{level:.4f} {gain:.6f}\n")
+
+
+def at_tone(freq, values):
+    index = int(np.argmin(np.abs(freq - TONE_HZ)))
+    if abs(freq[index] - TONE_HZ) > 1e3:
+        raise FitError(f"the band grid has no point at {TONE_HZ:.6g} Hz")
+    return values[index]
+
+
+def db(value):
+    return float(20 * np.log10(np.abs(value)))
+
+
+def characterise(bench):
+    bench.spiceinit()
+    bench.write_lna()
+
+    # transistors
+    lna, supply_current = lna_sp(bench)
+    noise_freq, lna_nf = lna_noise(bench)
+    amplitudes, lna_gains = lna_tones(bench)
+    write_gains(bench.path("lna_tones.txt"), available_dbm(amplitudes), 20 * np.log10(lna_gains))
+
+    # fit
+    s = lna.s
+    parameters, errors = fit(lna.f, s[:, 0, 0], s[:, 1, 0], s[:, 1, 1], lna_nf, amplitudes, lna_gains)
+    parameters["supply_current"] = supply_current
+    with open(bench.path("params.json"), "w") as handle:
+        json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters,
+                   "fit": errors}, handle, indent=2)
+        handle.write("\n")
+
+    # model
+    model = model_sp(bench, parameters)
+    _, model_nf = model_noise(bench, parameters)
+    sweep = model_sweep(bench, parameters)
+    write_gains(bench.path("model_compression.txt"), SWEEP_DBM, sweep)
+
+    model_s21 = db(at_tone(model.f, model.s[:, 1, 0]))
+    lna_s21 = db(at_tone(lna.f, s[:, 1, 0]))
+    return {
+        "p1db_in_dbm": compression_point(SWEEP_DBM, sweep),
+        "s21_error_db": abs(model_s21 - lna_s21),
+        "model_s21_db": model_s21,
+        "lna_s21_db": lna_s21,
+        "model_s11_db": db(at_tone(model.f, model.s[:, 0, 0])),
+        "lna_s11_db": db(at_tone(lna.f, s[:, 0, 0])),
+        "model_nf_db": float(at_tone(noise_freq, model_nf)),
+        "lna_nf_db": float(at_tone(noise_freq, lna_nf)),
+    }
+
+
+def main():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"model: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
+        return 1
+    bench = Bench(*(os.environ[name] for name in names))
+    try:
+        figures = characterise(bench)
+    except (FitError, MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

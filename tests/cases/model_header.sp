@@ -1,0 +1,3 @@
+* corner header for model runs alone
+.temp 27
+.param vdd=1.2
