@@ -101,9 +101,9 @@ linearity: layout
 	done; \
 	exit $$status
 # one run folder a bench and corner, since each signoff sim empties its folder
-schematic:
+schematic: model
 	rm -rf $(SCHEMATIC_RUNS)
-	for bench in sp noise function; do \
+	for bench in sp noise function model; do \
 	  for corner in $(CORNERS); do \
 	    signoff sim design/schematic.toml $$bench --corner $$corner --samples 0 --out $(SCHEMATIC_RUNS)/$$bench.$$corner || exit 1; \
 	  done; \

@@ -66,9 +66,12 @@ class Bench:
             handle.write("\n".join(lines) + "\n")
 
     def write_lna(self):
-        """The lna subcircuit of ip/lna.sp, its cells supplied by the netlist."""
-        with open(os.path.join(ROOT, "ip", "lna.sp")) as handle:
-            lines = [line for line in handle.read().splitlines() if not re.match(r"\s*\.include\b", line, re.I)]
+        """ip/lna.sp with its includes inlined, less every subcircuit that the netlist supplies."""
+        with open(self.netlist) as handle:
+            supplied = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.I | re.M))
+        lines = inline(os.path.join(ROOT, "ip", "lna.sp"), supplied)
+        if not any(re.match(r"\s*\.subckt\s+lna\s", line, re.I) for line in lines):
+            raise FitError("ip/lna.sp defines no lna subcircuit")
         with open(os.path.join(self.folder, "lna.sp"), "w") as handle:
             handle.write("\n".join(lines) + "\n")
 
@@ -94,6 +97,27 @@ class Bench:
 
     def path(self, name):
         return os.path.join(self.folder, name)
+
+
+def inline(path, supplied, depth=0):
+    if depth > 8:
+        raise FitError(f"{path}: includes nest deeper than 8")
+    if not os.path.isfile(path):
+        raise FitError(f"{path} is missing")
+    lines, skipping = [], False
+    with open(path) as handle:
+        for line in handle.read().splitlines():
+            include = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+            subckt = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+            if skipping:
+                skipping = not re.match(r"\s*\.ends\b", line, re.I)
+            elif subckt and subckt.group(1) in supplied:
+                skipping = True
+            elif include:
+                lines += inline(os.path.join(os.path.dirname(path), include.group(1).strip("'\"")), supplied, depth + 1)
+            else:
+                lines.append(line)
+    return lines
 
 
 # transistor runs
