@@ -791,6 +791,93 @@ whole run above passed with it. The patch touches ip/lna.sp, which
 stays a schematic once the core is drawn. Ld1 returned to vdd in place of vdd1 was tried first and
 is not caught on the three-pin ground (K at least 1.34).
 
+Verilog-A model
+---------------
+
+model/lna.va is fitted at each corner by the model bench (model/bench.py, model/fit.py) to the lna
+alone between 50 ohm ports, with the extracted core in the whole run. The first fit failures were
+these.
+
+- A pad capacitance with a series R, L and C could not follow S11 in band (rms error 0.036, -26.8
+  against -22.5 dB at 5.15 GHz), and drove C to the edge of its grid. The input impedance loops in
+  band, its real part peaking at 62 ohm, because the drain tank of stage 1 is seen through Cgd. A
+  parallel resonator in series with the RLC, which stands for that tank, brought the rms error to
+  0.002 (within 0.2 dB over the band).
+- Plain least squares for L and 1/C gave negative or infinite values, because over a band of 13%
+  the two columns are nearly collinear. The resonance is now scanned on a grid, only R and L are
+  solved, any solution that is not passive is refused, and the residual is weighted by dS/dZ.
+- The first grid of the gain fit missed its minimum at fast_cold (rms 0.09 dB, s21_error_db
+  0.105 dB). A grid of 111 by 81 points, refined twice around its best point, brings the S21 error
+  to 0.007 dB there.
+- The compression of the transistor tones converges slowly with the time step. At -22 dBm it read
+  0.188 dB at 32 samples a cycle, 0.230 at 48, 0.222 at 64, 0.234 at 96 and 0.232 at 128. The
+  tones run at 48 samples a cycle, which moved p1db_in_dbm at typical from -14.8 to -15.4 dBm. The
+  model's own sweep runs at 128 samples a cycle, where its small-signal gain is within 0.014 dB of
+  its sp analysis (0.044 dB at 64). Windows starting at 3 ns and at 7 ns differ by 0.006 dB.
+- wrdata writes nine digits, so the first check that the time grid is uniform refused good files.
+  The grid is now compared with a fitted uniform step, to 1e-3 of a step.
+
+The tone levels are -40, -22 and -18 dBm, where the transistors compress by 0.23 and 0.54 dB at
+typical, which is close to a pure cubic (``make linearity`` gives 0.353 dB at -20 dBm and 1.06 dB
+at -15 dBm). Because a1 and the fitted gate capacitance trade against each other in band, a1 runs
+from 0.094 to 0.22 S over the corners, while S21 and the compression referred to the source stay
+fixed. The model's p1db is the input power of its own swept transient at which the gain falls 1 dB
+below its value at -40 dBm.
+
+Model fault
+-----------
+
+The specification asks for one circuit fault that moves a figure of the model. The one sought is a
+slip in ip/ that takes the model's p1db below its limit of -22 dBm. None has been found, so the
+fault stays in signoff/pending. The design's p1db is -15.2 to -15.7 dBm, so a slip must lower it by at least
+6.5 dB. Compression is set by the gate swing of M2, so the slip must double the voltage gain from
+rf_in to the gate of M2, or halve the overdrive of M2. The overdrive and the interstage damping
+belong to the core, which is simulated from its layout, so a slip in its schematic alone changes
+nothing that is simulated. The files that stay schematic are ip/lna.sp, ip/coil.sp and
+ip/rf_pad.sp, and they hold only linear coils and the pad diodes. Each attempt below was a patch
+on a scratch copy of the project, measured by the model bench (``signoff sim signoff/lna.toml model
+--samples 0``) or by the compression of the transistor tone at -22 dBm (0.23 dB in the design at
+typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Result
+   * - Ld2 returned to vdd1 (its substrate pin on vss as before)
+     - 0.72 dB at -22 dBm at typical, 0.78 at slow_cold, 0.83 at fast_cold
+   * - Ld2 returned to vdd1 with its substrate pin on vss_in (the Ld1 line copied)
+     - p1db -20.31 dBm at fast_cold, -20.05 at slow_cold, -19.30 at fast_hot
+   * - the Ld1 line copied for Ld2 with only the drain node changed (vdd1, vss_in and Ld1's value)
+     - p1db -19.34 dBm at typical, -19.50 at fast_cold, -18.46 at fast_hot
+   * - Ld1 and Ld2 supplies swapped
+     - 0.46 dB at -22 dBm
+   * - Ls1 of 0.46 pH in place of 0.46 nH
+     - 0.43 dB at -22 dBm
+   * - coil Q of 80 (the loss coefficient a decade low)
+     - 0.33 to 0.34 dB at -22 dBm
+   * - Ld2 of 15.8 nH or of 4 nH
+     - 0.17 dB at -22 dBm
+   * - values of Ld1 and Lg2 swapped, of Ld1 and Ld2, of Lg2 and Ld2
+     - p1db -11.91, -15.07 and -13.86 dBm at typical
+   * - coil end capacitance ten times too large (self-resonance near 5 GHz)
+     - p1db -1.64 dBm at typical, S21 2.5 dB
+   * - output pad on d2
+     - 0.18 dB at -22 dBm
+   * - Lg2 tied to d1
+     - 0.26 dB at typical, and the operating point of the transient failed at slow_cold
+   * - the core's s1 port tied to vss (Ls1 left out)
+     - p1db -21.65 dBm at typical and -21.22 at slow_cold, with S11 up to +3.7 dB at the fast
+       corners, where no passive input network fits
+   * - every single-net substitution in the instance lines of ip/lna.sp
+     - scored by the ac gain to the gate of M2 at typical, only connections that feed the output
+       back to the input gained more than 3 dB (Lg1's substrate pin on rf_out +7.9 dB, s1 on vss
+       +6.4 dB), and these make the input active. All others gave at most +2.7 dB.
+
+A slip of the bias mirror in the core (50 source fingers of stage 2 typed as 5 in both the schematic
+and layout/lna_core.py) would lower the overdrive of M2, but the layout script then shorts vdd1 to
+the substrate, so the core cannot be extracted, and it was not pursued.
+
 Stage 2 potentially unstable
 ----------------------------
 
