@@ -869,6 +869,9 @@ typical).
    * - the core's s1 port tied to vss (Ls1 left out)
      - p1db -21.65 dBm at typical and -21.22 at slow_cold, with S11 up to +3.7 dB at the fast
        corners, where no passive input network fits
+   * - Lg2 of 1.3, 4 or 5.5 nH in place of 2.62 nH, which moves the series resonance of the
+       interstage with the gate of M2
+     - p1db -13.53, -15.54 and -14.25 dBm at typical (S21 16.27, 18.83 and 18.47 dB)
    * - every single-net substitution in the instance lines of ip/lna.sp
      - scored by the ac gain to the gate of M2 at typical, only connections that feed the output
        back to the input gained more than 3 dB (Lg1's substrate pin on rf_out +7.9 dB, s1 on vss
