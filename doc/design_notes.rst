@@ -824,6 +824,11 @@ from 0.094 to 0.22 S over the corners, while S21 and the compression referred to
 fixed. The model's p1db is the input power of its own swept transient at which the gain falls 1 dB
 below its value at -40 dBm.
 
+The first ``make datasheet`` with the model failed: doc/plots.py read printed figures only from
+run.log and post.log, while a command bench such as the model bench writes its output to
+command.log. It now reads command.log as well. Its two-decimal tables also showed the model's S21
+error as 0.00 dB at four corners, so that row now has four decimals.
+
 Model fault
 -----------
 

@@ -44,7 +44,7 @@ PUBLISHED = [
     ("output match", "better than -5 dB above 4.5 GHz"),
     ("supply power", "17 mW from 1 V"),
 ]
-DIGITS = {"dB": 2, "dBm": 2, "mW": 2, "uA": 2, "ns": 1, "GHz": 2, "": 3}
+DIGITS = {"dB": 2, "dBm": 2, "mW": 2, "uA": 2, "ns": 1, "GHz": 2, "": 3, "error": 4}
 COLORS = {"typical": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue",
           "fast_cold": "tab:cyan", "fast_hot": "tab:orange"}
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -116,7 +116,7 @@ def limit_text(row):
 
 def printed_figures(folder):
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if not path.is_file():
             continue
@@ -557,8 +557,9 @@ def introduction(extracted, schematic, model, model_folders, linearity, commit):
     if model_folders:
         lines.append(f"Model figures come from the model bench in {model.names()}, which fits the Verilog-A model to "
                      "the extracted core at each corner.")
-    for group in linearity:
-        lines.append(f"Transistor compression comes from the linearity bench in {group.names()} ({group.netlist}).")
+    if linearity:
+        names = " and ".join(f"{group.names()} ({group.netlist})" for group in linearity)
+        lines.append(f"Transistor compression comes from the linearity bench in {names}.")
     return [" ".join(lines), ""]
 
 
@@ -578,24 +579,26 @@ def corner_table(rows, extracted, schematic, model):
     for row in rows:
         source = model if row["bench"] == "model" else extracted
         unit = f" ({row['unit']})" if row["unit"] else ""
+        # the model's S21 error is a few thousandths of a dB
+        digits = "error" if row["name"] == "model_s21" else row["unit"]
         worst = np.min if row["min"] is not None else np.max
         for corner in row["corners"]:
             if row["samples"]:
                 where = f"{corner}, worst of {row['samples']} samples"
-                value = number(worst(source.samples(row, corner, row["samples"])), row["unit"])
-                other = (number(worst(schematic.samples(row, corner, row["samples"])), row["unit"])
+                value = number(worst(source.samples(row, corner, row["samples"])), digits)
+                other = (number(worst(schematic.samples(row, corner, row["samples"])), digits)
                          if schematic else "")
             else:
                 where = corner
-                value = number(source.row(row, corner), row["unit"])
+                value = number(source.row(row, corner), digits)
                 other = ""
                 if schematic and row["bench"] == "model":
                     try:
-                        other = number(schematic.row(row, corner), row["unit"])
+                        other = number(schematic.row(row, corner), digits)
                     except DatasheetError:
                         other = "not run"
                 elif schematic:
-                    other = number(schematic.row(row, corner), row["unit"])
+                    other = number(schematic.row(row, corner), digits)
             body.append([row["name"] + unit, where, value, other])
     header = ["Row", "Corner", "Extracted"] + (["Schematic"] if schematic else [])
     body = [line if schematic else line[:3] for line in body]
@@ -702,7 +705,9 @@ def published_table(typical, extracted, curves, noise):
 
 
 def model_table(corners, model):
-    body = [[label] + [number(model.printed("model", corner, name), "dB") for corner in corners]
+    # the S21 error is a few thousandths of a dB, which two decimals would show as 0.00
+    body = [[label] + [number(model.printed("model", corner, name), "error" if name == "s21_error_db" else "dB")
+                       for corner in corners]
             for name, label in MODEL_FIGURES]
     text = heading("Model against transistors")
     text += ["The model bench fits the Verilog-A model to the extracted core at each corner and compares the two "
