@@ -4,8 +4,12 @@ Every search is a scan over a fixed grid, with linear least squares for the rema
 """
 import math
 import os
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "measure"))
+from reading import MeasureError, numbers  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -331,19 +335,13 @@ def read_columns(path, names):
     header = lines[0].split()
     if header != list(names):
         raise FitError(f"{path}: columns {header}, expected {list(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise FitError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    table = np.array(rows)
-    if len(table) == 0 or not np.all(np.isfinite(table)):
-        raise FitError(f"{path}: no data or a value that is not finite")
-    return table
+    try:
+        rows = [numbers(line, len(names), f"{path}:{number}") for number, line in enumerate(lines[1:], start=2)]
+    except MeasureError as error:
+        raise FitError(str(error)) from None
+    if not rows:
+        raise FitError(f"{path}: no data")
+    return np.array(rows)
 
 
 def read_tone(path, names, stop):
