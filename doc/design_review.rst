@@ -59,7 +59,9 @@ is not yet covered.
        10 S/A, but the first cut runs M2 at 6.5 S/A, because stage 2 needs the higher gm/Cgd to be
        stable (design notes).
      - sp at slow_hot and fast_cold during the first cut, recorded in the design notes (S21 of 16.0
-       and 19.5 dB). The model's P1dB at fast_cold comes with the Verilog-A model.
+       and 19.5 dB). The p1db row at every corner in the whole run: -15.30 dBm at fast_cold from the
+       model fitted to the extracted core (.ci/run at cd078de), and -15.29 dBm there from the
+       transistors' input power sweep (``make linearity``, extracted core).
    * - R6
      - The diodes sit at Vds near 0.45 V and the stages near 1.2 V, so channel-length modulation raises
        the stage currents 20 to 30% over the finger ratio, and per-instance length mismatch gives a
