@@ -44,7 +44,9 @@ PUBLISHED = [
     ("output match", "better than -5 dB above 4.5 GHz"),
     ("supply power", "17 mW from 1 V"),
 ]
-DIGITS = {"dB": 2, "dBm": 2, "mW": 2, "uA": 2, "ns": 1, "GHz": 2, "": 3, "error": 4}
+DIGITS = {"dB": 2, "dBm": 2, "mW": 2, "uA": 2, "ns": 1, "GHz": 2, "": 3}
+# the model's S21 error is a few thousandths of a dB, which two decimals would show as 0.00
+FIGURE_DIGITS = {"model_s21": 4, "s21_error_db": 4}
 COLORS = {"typical": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue",
           "fast_cold": "tab:cyan", "fast_hot": "tab:orange"}
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -63,8 +65,9 @@ def relative(path):
         return str(path)
 
 
-def number(value, unit):
-    return f"{value:.{DIGITS.get(unit, 3)}f}"
+def number(value, unit, figure=None):
+    digits = FIGURE_DIGITS.get(figure, DIGITS.get(unit, 3))
+    return f"{value:.{digits}f}"
 
 
 # configuration
@@ -579,26 +582,24 @@ def corner_table(rows, extracted, schematic, model):
     for row in rows:
         source = model if row["bench"] == "model" else extracted
         unit = f" ({row['unit']})" if row["unit"] else ""
-        # the model's S21 error is a few thousandths of a dB
-        digits = "error" if row["name"] == "model_s21" else row["unit"]
         worst = np.min if row["min"] is not None else np.max
         for corner in row["corners"]:
             if row["samples"]:
                 where = f"{corner}, worst of {row['samples']} samples"
-                value = number(worst(source.samples(row, corner, row["samples"])), digits)
-                other = (number(worst(schematic.samples(row, corner, row["samples"])), digits)
+                value = number(worst(source.samples(row, corner, row["samples"])), row["unit"], row["name"])
+                other = (number(worst(schematic.samples(row, corner, row["samples"])), row["unit"], row["name"])
                          if schematic else "")
             else:
                 where = corner
-                value = number(source.row(row, corner), digits)
+                value = number(source.row(row, corner), row["unit"], row["name"])
                 other = ""
                 if schematic and row["bench"] == "model":
                     try:
-                        other = number(schematic.row(row, corner), digits)
+                        other = number(schematic.row(row, corner), row["unit"], row["name"])
                     except DatasheetError:
                         other = "not run"
                 elif schematic:
-                    other = number(schematic.row(row, corner), digits)
+                    other = number(schematic.row(row, corner), row["unit"], row["name"])
             body.append([row["name"] + unit, where, value, other])
     header = ["Row", "Corner", "Extracted"] + (["Schematic"] if schematic else [])
     body = [line if schematic else line[:3] for line in body]
@@ -705,9 +706,7 @@ def published_table(typical, extracted, curves, noise):
 
 
 def model_table(corners, model):
-    # the S21 error is a few thousandths of a dB, which two decimals would show as 0.00
-    body = [[label] + [number(model.printed("model", corner, name), "error" if name == "s21_error_db" else "dB")
-                       for corner in corners]
+    body = [[label] + [number(model.printed("model", corner, name), "dB", name) for corner in corners]
             for name, label in MODEL_FIGURES]
     text = heading("Model against transistors")
     text += ["The model bench fits the Verilog-A model to the extracted core at each corner and compares the two "
