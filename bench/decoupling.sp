@@ -6,6 +6,7 @@ lna supply impedance at the chip with the supply feed
 
 vsupply supply 0 {vdd}
 xfeed supply vdd supply_feed
+xground_ls1 vss_ls1 0 ground_feed
 xground_in vss_in 0 ground_feed
 xground vss 0 ground_feed
 xground_supply vss_supply 0 ground_feed
@@ -14,7 +15,7 @@ vpd pd_source 0 0
 rpd pd_source pd 1k
 
 rsource rf_in 0 50
-xdut rf_in rf_out vdd vss_in vss vss_supply iref pd lna
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna
 xmixer rf_out supply 0 mixer_input
 rload rf_out 0 50
 

@@ -25,6 +25,7 @@ lna wakes from power-down and amplifies a -30 dBm tone at 5.5 GHz
 * dc values give the settled operating point with pd low
 vsupply supply 0 dc {vdd} pwl(0 0 2n {vdd})
 xfeed supply vdd supply_feed
+xground_ls1 vss_ls1 0 ground_feed
 xground_in vss_in 0 ground_feed
 xground vss 0 ground_feed
 xground_supply vss_supply 0 ground_feed
@@ -36,7 +37,7 @@ rpd pd_source pd 1k
 
 vsource source 0 dc 0 sin(0 {vtone} {ftone} {ttone})
 rsource source rf_in 50
-xdut rf_in rf_out vdd vss_in vss vss_supply iref pd lna
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna
 xmixer rf_out bench 0 mixer_input
 rload rf_out 0 50
 

@@ -23,6 +23,7 @@ lna transducer gain against available input power at 5.5 GHz
 
 vsupply supply 0 {vdd}
 xfeed supply vdd supply_feed
+xground_ls1 vss_ls1 0 ground_feed
 xground_in vss_in 0 ground_feed
 xground vss 0 ground_feed
 xground_supply vss_supply 0 ground_feed
@@ -32,7 +33,7 @@ rpd pd_source pd 1k
 
 vsource source 0 dc 0 sin(0 1m {ftone})
 rsource source rf_in 50
-xdut rf_in rf_out vdd vss_in vss vss_supply iref pd lna
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna
 rload rf_out 0 50
 
 .control

@@ -6,6 +6,7 @@ lna noise figure from 5.15 to 5.85 GHz
 
 vsupply supply 0 {vdd}
 xfeed supply vdd supply_feed
+xground_ls1 vss_ls1 0 ground_feed
 xground_in vss_in 0 ground_feed
 xground vss 0 ground_feed
 xground_supply vss_supply 0 ground_feed
@@ -17,7 +18,7 @@ rpd pd_source pd 1k
 * ngspice 45 takes a resistor's temp as an offset from 300.15 K in .noise: temp=-10.15 is 290 K
 vsource source 0 dc 0 ac 1
 rsource source rf_in 50 temp=-10.15
-xdut rf_in rf_out vdd vss_in vss vss_supply iref pd lna
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna
 xmixer rf_out supply 0 mixer_input
 rload rf_out 0 50 noisy=0
 

@@ -6,6 +6,7 @@ lna s-parameters from 0.1 to 20 GHz
 
 vsupply supply 0 {vdd}
 xfeed supply vdd supply_feed
+xground_ls1 vss_ls1 0 ground_feed
 xground_in vss_in 0 ground_feed
 xground vss 0 ground_feed
 xground_supply vss_supply 0 ground_feed
@@ -14,7 +15,7 @@ vpd pd_source 0 0
 rpd pd_source pd 1k
 
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
-xdut rf_in rf_out vdd vss_in vss vss_supply iref pd lna
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna
 xmixer rf_out supply 0 mixer_input
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 

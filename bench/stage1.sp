@@ -6,6 +6,7 @@ lna stage-1 input resistance from 0.1 to 20 GHz
 
 vsupply supply 0 {vdd}
 xfeed supply vdd supply_feed
+xground_ls1 vss_ls1 0 ground_feed
 xground_in vss_in 0 ground_feed
 xground vss 0 ground_feed
 xground_supply vss_supply 0 ground_feed
@@ -15,7 +16,7 @@ rpd pd_source pd 1k
 
 * the lna without its input pad and lg1, probed at the core's lg1 port
 * cin alone, with 55 mohm of series resistance, stands between lg1 and the gate of m1
-xls1 s1 vss_in vss_in coil l={ls1_inductance}
+xls1 s1 vss_ls1 vss_ls1 coil l={ls1_inductance}
 xld1 vdd1 d1 vss_in coil l={ld1_inductance}
 xlg2 lg2a lg2b vss coil l={lg2_inductance}
 xld2 vdd d2 vss coil l={ld2_inductance}

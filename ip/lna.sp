@@ -5,10 +5,15 @@
 * coil values, shared with the stage-1 bench
 .param lg1_inductance=2.25n ls1_inductance=0.46n ld1_inductance=1.15n lg2_inductance=2.62n ld2_inductance=1.58n
 
-.subckt lna rf_in rf_out vdd vss_in vss vss_supply iref pd
-xpad_in rf_in vdd vss_in rf_pad
-xlg1 rf_in lg1 vss_in coil l={lg1_inductance}
-xls1 s1 vss_in vss_in coil l={ls1_inductance}
+* lg1_bond is the bond wire that the package puts in series with rf_in, and lg1 is drawn shorter by as much
+.subckt lna rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lg1_bond=0
+
+* input loop, returned on vss_ls1 alone
+* with the d1 tank's returns on the same pin, its package inductance fed d1 back into the input
+xpad_in rf_in vdd vss_ls1 rf_pad
+xlg1 rf_in lg1 vss_ls1 coil l={lg1_inductance - lg1_bond}
+xls1 s1 vss_ls1 vss_ls1 coil l={ls1_inductance}
+
 xld1 vdd1 d1 vss_in coil l={ld1_inductance}
 xlg2 lg2a lg2b vss coil l={lg2_inductance}
 xld2 vdd d2 vss coil l={ld2_inductance}

@@ -32,6 +32,7 @@ FEED = """.include {root}/bench/supply.sp
 vsupply supply 0 {{vdd}}
 xfeed supply feed supply_feed
 vmeter feed vdd 0
+xground_ls1 vss_ls1 0 ground_feed
 xground_in vss_in 0 ground_feed
 xground vss 0 ground_feed
 xground_supply vss_supply 0 ground_feed
@@ -40,7 +41,7 @@ vpd pd_source 0 0
 rpd pd_source pd 1k
 """
 
-LNA = "xdut rf_in rf_out vdd vss_in vss vss_supply iref pd lna"
+LNA = "xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna"
 
 
 class Bench:
