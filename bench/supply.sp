@@ -4,8 +4,14 @@ rfeed source grid 1
 lfeed grid chip 0.5n
 .ends supply_feed
 
-.subckt ground_feed pin bench
+.subckt ground_feed pin bench inductance=0.1n
 * downbonds to the exposed pad
 rfeed pin bond 0.05
-lfeed bond bench 0.1n
+lfeed bond bench {inductance}
 .ends ground_feed
+
+.subckt bond_wire pin pad inductance=1n
+* series loss for a q of 30 at 5.5 GHz
+rloss pin wire {inductance * 1.1519e9}
+lwire wire pad {inductance}
+.ends bond_wire
