@@ -11,6 +11,7 @@ RUN ?= build/signoff/lna
 SCHEMATIC ?= $(wildcard $(SCHEMATIC_RUNS)/*)
 MODEL ?=
 LINEARITY ?=
+GROUND_ARGS ?=
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
 .PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground crossings linearity schematic datasheet cases fingers clean
@@ -71,8 +72,11 @@ extracted: layout
 match: extracted
 	python3 design/match.py
 
+# the whole output is recorded, a failing run's too, and the target fails with the sweep
+ground: SHELL := /bin/bash
 ground: extracted
-	python3 design/ground_sweep.py
+	mkdir -p build
+	set -o pipefail; python3 design/ground_sweep.py $(GROUND_ARGS) 2>&1 | tee build/ground.txt
 
 # every run is recorded, failures too, and the target fails if any run did
 crossings: layout

@@ -1,82 +1,143 @@
 #!/usr/bin/env python3
-"""Rollett K against the ground inductance of each pin, on a fixed list of values.
+"""sp and noise on the extracted core with every ground pin at the same feed inductance.
 
-The other pins keep the bench feed of 0.05 ohm and 0.1 nH. For each pin the range of inductance
-around the bench value over which K stays above 1 is printed.
+Every ground pin is fed through 0.05 ohm and the same inductance, 0.1 to 0.5 nH in steps of
+0.05 nH, as a package's downbonds are. Two conditions each get a table: bench, rf_in straight to
+the port or source, and package, rf_in reached through a 1 nH bond wire with Lg1 drawn shorter by
+as much. Each row is judged against the specification's limits in signoff/lna.limits.toml. Run
+`signoff extract signoff/lna_core.toml lna_core` first (``make ground`` does).
 """
 import argparse
+import math
 import os
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from runs import Variant, corners, extracted_core, run_all  # noqa: E402
+from runs import ROOT, Variant, corners, extracted_core, run_all  # noqa: E402
 
-PINS = {"vss_in": "xground_in", "vss": "xground", "vss_supply": "xground_supply"}
-BENCH_NH = 0.1
-
-
-def feed(pin, nanohenry):
-    """Edit of the sp bench that feeds one ground pin through 0.05 ohm and the given inductance."""
-    lines = f"rsweep {pin} sweep_bond 0.05\nlsweep sweep_bond 0 {nanohenry:.4f}n"
-    return ("bench/sp.sp", rf"^{PINS[pin]} {pin} 0 ground_feed$", lines)
+GRID_NH = [round(0.1 + 0.05 * step, 2) for step in range(9)]
+BOND_NH = 1
+# specification rows judged here; K and |Delta| must lie strictly above and below their limit
+ROWS = ("s21", "s11", "nf", "rollett_k", "delta")
+STABILITY = ("rollett_k", "delta")
 
 
-def variant(pin, nanohenry, extracted):
-    edits = [feed(pin, nanohenry)]
-    if extracted:
-        edits.append(extracted_core())
-    return Variant(f"ground/{pin}_{nanohenry:.4f}", edits)
+def limits():
+    with open(os.path.join(ROOT, "signoff/lna.limits.toml"), "rb") as handle:
+        specs = {spec["name"]: spec for spec in tomllib.load(handle)["spec"]}
+    return {name: specs[name] for name in ROWS}
 
 
-def span(values):
-    """Lowest and highest inductance of the run of K above 1 that holds the bench value."""
-    ordered = sorted(values)
-    start = min(range(len(ordered)), key=lambda index: abs(ordered[index][0] - BENCH_NH))
-    if ordered[start][1] <= 1:
-        return None, None
-    low = high = start
-    while low > 0 and ordered[low - 1][1] > 1:
-        low -= 1
-    while high < len(ordered) - 1 and ordered[high + 1][1] > 1:
-        high += 1
-    return ordered[low][0], ordered[high][0], low == 0, high == len(ordered) - 1
+def figure(spec):
+    return spec["figure"].split(".", 1)[1]
+
+
+def missed(spec, value):
+    if "min" in spec:
+        return value <= spec["min"] if spec["name"] in STABILITY else value < spec["min"]
+    return value >= spec["max"] if spec["name"] in STABILITY else value > spec["max"]
+
+
+def words(spec):
+    strict = spec["name"] in STABILITY
+    if "min" in spec:
+        return f"{'above' if strict else 'at least'} {spec['min']:g} {spec['unit']}".strip()
+    return f"{'below' if strict else 'at most'} {spec['max']:g} {spec['unit']}".strip()
+
+
+def variant(condition, nanohenry):
+    """The default of ground_feed reaches every pin of both decks; the package puts the bond before rf_in."""
+    edits = [extracted_core(),
+             ("bench/supply.sp", r"^(\.subckt ground_feed pin bench inductance=)\S+$", rf"\g<1>{nanohenry:g}n")]
+    if condition == "package":
+        bond = f"\nxbond port_in rf_in bond_wire inductance={BOND_NH}n"
+        edits += [("bench/sp.sp", r"^vport1 rf_in 0 (.*)$", r"vport1 port_in 0 \g<1>" + bond),
+                  ("bench/noise.sp", r"^rsource source rf_in (.*)$", r"rsource source port_in \g<1>" + bond)]
+        edits += [(deck, r"^(xdut .* lna)$", rf"\g<1> lg1_bond={BOND_NH}n")
+                  for deck in ("bench/sp.sp", "bench/noise.sp")]
+    return Variant(f"ground/{condition}_{nanohenry:.2f}", edits)
+
+
+def reach(rows, names):
+    """Largest inductance up to which every row holds for the named rows, and the first miss."""
+    last = None
+    for nanohenry in GRID_NH:
+        misses = [f"{name} at {corner}" for value, corner, marks in rows if value == nanohenry
+                  for name in marks if name in names]
+        if misses:
+            return last, f"{nanohenry:.2f} nH ({', '.join(misses)})"
+        last = nanohenry
+    return last, None
+
+
+def summary(text, rows, names):
+    last, miss = reach(rows, names)
+    if last is None:
+        return f"{text}: at no inductance of the sweep, missed at {miss}"
+    if miss is None:
+        return f"{text}: to {last:.2f} nH, the end of the sweep"
+    return f"{text}: to {last:.2f} nH, missed at {miss}"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="fast_cold")
-    parser.add_argument("--step", type=float, default=0.025, help="nH")
-    parser.add_argument("--count", type=int, default=41)
-    parser.add_argument("--schematic", action="store_true", help="the core as schematic, not extracted")
+    parser.add_argument("--corners", nargs="+", default=["typical", "slow_hot", "fast_cold"],
+                        help="corner names of signoff/lna.limits.toml")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     args = parser.parse_args()
-    corner = corners()[args.corner]
-    grid = [round(index * args.step, 4) for index in range(args.count)]
-    jobs = [(variant(pin, value, not args.schematic), "sp", corner, "") for pin in PINS for value in grid]
-    results = run_all(jobs)
-    table = {pin: [] for pin in PINS}
-    for (job, values), (pin, value) in zip(zip(jobs, results), [(p, v) for p in PINS for v in grid]):
-        if "error" in values or "k_min" not in values:
-            raise SystemExit(f"ground sweep: sp failed for {pin} at {value} nH")
-        table[pin].append((value, values["k_min"], values["k_min_ghz"]))
+    table = corners()
+    unknown = [name for name in args.corners if name not in table]
+    if unknown:
+        parser.error(f"unknown corner {', '.join(unknown)}; known: {', '.join(table)}")
+    specs = limits()
 
-    print(f"Rollett K at {args.corner}, other pins at {BENCH_NH} nH, {grid[0]} to {grid[-1]} nH "
-          f"in steps of {args.step} nH")
-    print(f"{'pin':12s} {'lowest_nh':>9s} {'largest_nh':>10s} {'k_at_0':>7s} {'k_at_bench':>10s}")
-    for pin, values in table.items():
-        found = span([(value, k) for value, k, _ in values])
-        k_zero = values[0][1]
-        k_bench = min(values, key=lambda item: abs(item[0] - BENCH_NH))[1]
-        if found[0] is None:
-            print(f"{pin:12s} {'none':>9s} {'none':>10s} {k_zero:7.3f} {k_bench:10.3f}")
-            continue
-        low, high, at_start, at_end = found
-        low_text = f"{low:.3f}" if not at_start else f"{low:.3f}"
-        high_text = f">{high:.3f}" if at_end else f"{high:.3f}"
-        print(f"{pin:12s} {low_text:>9s} {high_text:>10s} {k_zero:7.3f} {k_bench:10.3f}")
+    points = [(condition, nanohenry) for condition in ("bench", "package") for nanohenry in GRID_NH]
+    copies = [variant(*point) for point in points]
+    jobs = [(copy, bench, table[name], "") for copy in copies for name in args.corners
+            for bench in ("sp", "noise")]
+    flat = iter(run_all(jobs, args.jobs))
+
+    results = {}
+    for point, copy in zip(points, copies):
+        for name in args.corners:
+            values = {}
+            for bench in ("sp", "noise"):
+                found = next(flat)
+                if "error" in found:
+                    raise SystemExit(f"ground sweep: {bench} failed for {point[0]} at {point[1]:.2f} nH, "
+                                     f"{name}, in {copy.folder}")
+                values.update(found)
+            for wanted in [figure(spec) for spec in specs.values()] + ["k_min_ghz"]:
+                if not math.isfinite(values.get(wanted, math.nan)):
+                    raise SystemExit(f"ground sweep: {wanted} missing for {point[0]} at {point[1]:.2f} nH, "
+                                     f"{name}, in {copy.folder}")
+            results[point + (name,)] = values
+
+    descriptions = {
+        "bench": "rf_in straight to the port or source",
+        "package": f"rf_in through a {BOND_NH} nH bond wire of Q 30, lg1_bond={BOND_NH}n",
+    }
+    print("limits: " + ", ".join(f"{row} {words(spec)}" for row, spec in specs.items())
+          + "; a row that misses one is marked")
     print()
-    print(f"{'pin':12s} " + " ".join(f"{value:6.3f}" for value, _, _ in table['vss'][::4]))
-    for pin, values in table.items():
-        print(f"{pin:12s} " + " ".join(f"{k:6.3f}" for _, k, _ in values[::4]))
+    for condition, description in descriptions.items():
+        print(f"{condition}: {description}; every ground pin through 0.05 ohm and the inductance; "
+              f"extracted core")
+        print(f"{'nh':>5s} {'corner':10s} {'s21_min_db':>10s} {'s11_max_db':>10s} {'nf_max_db':>9s} "
+              f"{'k_min':>6s} {'k_min_ghz':>9s} {'delta_max':>9s} missed")
+        rows = []
+        for nanohenry in GRID_NH:
+            for name in args.corners:
+                values = results[(condition, nanohenry, name)]
+                marks = [row for row, spec in specs.items() if missed(spec, values[figure(spec)])]
+                rows.append((nanohenry, name, marks))
+                print(f"{nanohenry:5.2f} {name:10s} {values['s21_min_db']:10.2f} {values['s11_max_db']:10.2f} "
+                      f"{values['nf_max_db']:9.2f} {values['k_min']:6.3f} {values['k_min_ghz']:9.2f} "
+                      f"{values['delta_max']:9.3f} {' '.join(marks) or '-'}")
+        print(summary(f"every row holds at {', '.join(args.corners)}", rows, ROWS))
+        print(summary("K above 1 and |Delta| below 1", rows, STABILITY))
+        print()
 
 
 if __name__ == "__main__":

@@ -11,7 +11,6 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ground_sweep import feed  # noqa: E402
 from runs import Variant, coil, corners, extracted_core, run_all  # noqa: E402
 
 COILS = ("lg1", "ls1", "ld1", "lg2", "ld2")
@@ -22,6 +21,15 @@ RESISTORS = {"rg2": "lg2b gate2", "damp2": r"\S+damp2 d2", "damp1": r"\S+damp1 d
 # worst case over the corners of each figure, with the sense that is worse
 FIGURES = [("s21_min_db", min), ("s11_max_db", max), ("k_min", min), ("delta_max", max),
            ("nf_max_db", max)]
+
+
+# ground pins by the instance of ground_feed that feeds each in the sp bench
+PINS = {"vss_ls1": "xground_ls1", "vss_in": "xground_in", "vss": "xground", "vss_supply": "xground_supply"}
+
+
+def feed(pin, nanohenry):
+    """Edit of the sp bench that feeds one ground pin through 0.05 ohm and the given inductance."""
+    return ("bench/sp.sp", rf"^{PINS[pin]} {pin} 0 ground_feed$", f"{PINS[pin]} {pin} 0 ground_feed inductance={nanohenry:g}n")
 
 
 def length(name, value):

@@ -127,7 +127,7 @@ class Variant:
         return values
 
 
-def run_all(jobs):
+def run_all(jobs, workers=JOBS):
     """jobs: list of (variant, bench, corner, tag); results in the same order."""
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: job[0].run(*job[1:]), jobs))

@@ -135,7 +135,7 @@ layout/plot.py. The GDS and every extraction are built, never committed.
 | `make gmid` | gm/ID sweep of one finger at typical (design/gmid.png) |
 | `make recentre`, `make trials` | the coordinate search on the schematic, and the single changes tried from its result |
 | `make match` | grids of the off-core coils and two stage-2 resistors on the extracted core |
-| `make ground` | the largest feed inductance of each ground pin with K above 1 at fast_cold, extracted |
+| `make ground` | sp and noise on the extracted core with all four ground pins at the same feed inductance, 0.1 to 0.5 nH, at typical, slow_hot and fast_cold, with rf_in on the bench and through a 1 nH bond wire: S21, S11, NF, K and \|Delta\| against their limits and the largest inductance that holds them, in build/ground.txt (GROUND_ARGS passes --jobs and --corners) |
 | `make crossings` | the short benches at the crossings of the specification's ranges (design/crossings.toml, outside CI) |
 | `make linearity` | the input power sweep at 5.5 GHz on the extracted core at typical and fast_cold, for P1dB of the transistors (design/linearity.toml, outside CI) |
 | `make schematic` | the sp, noise, function, model, power and pd benches of design/schematic.toml at their corners, one run folder each under build/datasheet/schematic |
