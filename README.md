@@ -107,6 +107,7 @@ other pins at 0.1 nH (`make ground`, extracted core).
 | layout/lna_core.py | klayout.db script that draws the core with the kit's PCells (`make layout`) |
 | layout/plot.py | writes doc/lna_core.png from the GDS (`make plot`) |
 | bench/ | the ngspice benches, the supply and ground feeds, the mixer input load and the bench reference source |
+| bench/package_sp.sp, bench/package_noise.sp | the sp and noise benches in the QFN package: 0.25 nH on each ground pin, a 1 nH bond wire to rf_in and Lg1 drawn shorter by the bond |
 | model/lna.va | the Verilog-A model of the lna for OpenVAF (`make model` compiles it to build/model/lna.osdi) |
 | model/fit.py, model/bench.py | the fit of the model to the transistors, and the model bench that signoff runs at each corner (product code) |
 | measure/ | reduction of the Touchstone file and the noise table to figures (product code) |
