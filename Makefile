@@ -12,6 +12,7 @@ SCHEMATIC ?= $(wildcard $(SCHEMATIC_RUNS)/*)
 MODEL ?=
 LINEARITY ?=
 GROUND_ARGS ?=
+MATCH_ARGS ?=
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
 .PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground crossings linearity schematic datasheet cases fingers clean
@@ -70,7 +71,7 @@ extracted: layout
 	signoff extract signoff/lna_core.toml lna_core
 
 match: extracted
-	python3 design/match.py
+	python3 design/match.py $(MATCH_ARGS)
 
 # the whole output is recorded, a failing run's too, and the target fails with the sweep
 ground: SHELL := /bin/bash

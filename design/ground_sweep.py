@@ -46,16 +46,20 @@ def words(spec):
     return f"{'below' if strict else 'at most'} {spec['max']:g} {spec['unit']}".strip()
 
 
-def variant(condition, nanohenry):
-    """The default of ground_feed reaches every pin of both decks; the package puts the bond before rf_in."""
-    edits = [extracted_core(),
-             ("bench/supply.sp", r"^(\.subckt ground_feed pin bench inductance=)\S+$", rf"\g<1>{nanohenry:g}n")]
-    if condition == "package":
-        bond = f"\nxbond port_in rf_in bond_wire inductance={BOND_NH}n"
-        edits += [("bench/sp.sp", r"^vport1 rf_in 0 (.*)$", r"vport1 port_in 0 \g<1>" + bond),
-                  ("bench/noise.sp", r"^rsource source rf_in (.*)$", r"rsource source port_in \g<1>" + bond)]
+def package(nanohenry, bond):
+    """Edits that feed every ground pin through the inductance, and put the bond wire before rf_in."""
+    edits = [("bench/supply.sp", r"^(\.subckt ground_feed pin bench inductance=)\S+$", rf"\g<1>{nanohenry:g}n")]
+    if bond:
+        wire = f"\nxbond port_in rf_in bond_wire inductance={BOND_NH}n"
+        edits += [("bench/sp.sp", r"^vport1 rf_in 0 (.*)$", r"vport1 port_in 0 \g<1>" + wire),
+                  ("bench/noise.sp", r"^rsource source rf_in (.*)$", r"rsource source port_in \g<1>" + wire)]
         edits += [(deck, r"^(xdut .* lna)$", rf"\g<1> lg1_bond={BOND_NH}n")
                   for deck in ("bench/sp.sp", "bench/noise.sp")]
+    return edits
+
+
+def variant(condition, nanohenry):
+    edits = [extracted_core()] + package(nanohenry, condition == "package")
     return Variant(f"ground/{condition}_{nanohenry:.2f}", edits)
 
 

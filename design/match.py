@@ -3,7 +3,10 @@
 
 The coils sit outside the drawn core, so the match can be re-centred on the extraction without
 redrawing. Run `signoff extract signoff/lna_core.toml lna_core` first (``make match`` does).
-With --ground, one pin's feed inductance is set in the sp bench, and only sp is run.
+With --ground, one pin's feed inductance is set in the sp bench, and only sp is run. With --feeds,
+every ground pin is fed through each inductance in turn, and --bond adds the package's bond wire
+before rf_in with Lg1 drawn shorter by as much, so that one grid is judged on the bench and in the
+package.
 """
 import argparse
 import itertools
@@ -11,6 +14,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ground_sweep import package  # noqa: E402
 from runs import Variant, coil, corners, extracted_core, run_all  # noqa: E402
 
 COILS = ("lg1", "ls1", "ld1", "lg2", "ld2")
@@ -43,35 +47,43 @@ def main():
     for name in RESISTORS:
         parser.add_argument(f"--{name}", type=float, nargs="+", help="drawn length in um")
     parser.add_argument("--ground", nargs=2, metavar=("PIN", "NH"))
+    parser.add_argument("--feeds", type=float, nargs="+", default=[0.1], help="nH on every ground pin")
+    parser.add_argument("--bond", type=int, nargs="+", choices=(0, 1), default=[0],
+                        help="1 for the bond wire before rf_in")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     args = parser.parse_args()
 
     table = corners()
     swept = [name for name in COILS + tuple(RESISTORS) if getattr(args, name)]
     grid = list(itertools.product(*(getattr(args, name) for name in swept)))
     benches = ("sp",) if args.ground else ("sp", "noise")
+    conditions = [(0.1, 0)] if args.ground else list(itertools.product(args.feeds, args.bond))
+    points = list(itertools.product(grid, conditions))
     variants = []
-    for point in grid:
+    for point, (nanohenry, bond) in points:
         edits = [extracted_core()] + [coil(name, value) if name in COILS else length(name, value)
                                       for name, value in zip(swept, point)]
         if args.ground:
             edits.append(feed(args.ground[0], float(args.ground[1])))
+        else:
+            edits += package(nanohenry, bond)
         label = "_".join(f"{name}_{value:g}" for name, value in zip(swept, point)) or "committed"
-        variants.append(Variant(f"match/{label}", edits))
+        variants.append(Variant(f"match/{label}_{nanohenry:g}nh_bond{bond}", edits))
     jobs = [(variant, bench, corner, "") for variant in variants for bench in benches
             for corner in table.values()]
-    flat = run_all(jobs)
+    flat = run_all(jobs, args.jobs)
 
     figures = [(name, pick) for name, pick in FIGURES if name != "nf_max_db" or not args.ground]
-    print(" ".join(swept) + " " + " ".join(name for name, _ in figures) + " s11_typical_db")
-    for index, point in enumerate(grid):
+    print(" ".join(swept) + " feed_nh bond " + " ".join(name for name, _ in figures) + " s11_typical_db")
+    for variant, (point, (nanohenry, bond)) in zip(variants, points):
         results = {name: {} for name in table}
-        for (variant, bench, corner, _), values in zip(jobs, flat):
-            if variant is variants[index]:
+        for (job_variant, bench, corner, _), values in zip(jobs, flat):
+            if job_variant is variant:
                 if "error" in values:
                     raise SystemExit(f"match: {bench} failed at {corner['name']} for {variant.folder}")
                 results[corner["name"]].update(values)
         worst = [pick(values[name] for values in results.values()) for name, pick in figures]
-        print(" ".join(f"{value:g}" for value in point) + " "
+        print(" ".join(f"{value:g}" for value in point) + f" {nanohenry:g} {bond} "
               + " ".join(f"{value:.3f}" for value in worst)
               + f" {results['typical']['s11_max_db']:.3f}", flush=True)
 
