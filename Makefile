@@ -13,9 +13,10 @@ MODEL ?=
 LINEARITY ?=
 GROUND_ARGS ?=
 MATCH_ARGS ?=
+RETURNS_ARGS ?=
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground crossings linearity schematic datasheet cases fingers clean
+.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity schematic datasheet cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -79,6 +80,11 @@ ground: extracted
 	mkdir -p build
 	set -o pipefail; python3 design/ground_sweep.py $(GROUND_ARGS) 2>&1 | tee build/ground.txt
 
+returns: SHELL := /bin/bash
+returns: extracted
+	mkdir -p build
+	set -o pipefail; python3 design/returns.py $(RETURNS_ARGS) 2>&1 | tee build/returns.txt
+
 # every run is recorded, failures too, and the target fails if any run did
 crossings: layout
 	mkdir -p build
@@ -108,7 +114,7 @@ linearity: layout
 # one run folder a bench and corner, since each signoff sim empties its folder
 schematic: model
 	rm -rf $(SCHEMATIC_RUNS)
-	for bench in sp noise function model; do \
+	for bench in sp noise package_sp package_noise function model; do \
 	  for corner in $(CORNERS); do \
 	    signoff sim design/schematic.toml $$bench --corner $$corner --samples 0 --out $(SCHEMATIC_RUNS)/$$bench.$$corner || exit 1; \
 	  done; \
