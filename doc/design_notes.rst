@@ -21,18 +21,20 @@ run and four runs at a time.
 Ground plan
 -----------
 
-The lna has three ground pins. Each reaches the bench ground (node 0) through 0.05 ohm and 0.1 nH
+The lna has four ground pins. Each reaches the bench ground (node 0) through 0.05 ohm and 0.1 nH
 (ground_feed in bench/supply.sp), where the ports, the source, the mixer input load and the supply
-return.
+return. vss_ls1 was split from vss_in for the package (see Input loop in the package).
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Returns
+   * - vss_ls1
+     - Ls1, the input pad's ESD diode and pad capacitance, and the shields of Lg1 and Ls1
    * - vss_in
-     - Ls1, the source damping, the d1 damping, C1, the vdd1 filter capacitors, the input pad's ESD
-       diode, the shields of Lg1, Ls1 and Ld1, and the substrate
+     - the source damping, the d1 damping, C1, the vdd1 filter capacitors, the shield of Ld1, and
+       the substrate
    * - vss
      - the source of M2, the d2 damping, the stage-2 gate clamp, the output pad and the shields of
        Lg2 and Ld2
@@ -42,7 +44,8 @@ return.
 Magic joins every substrate tie into one net, so the substrate of the core is vss_in alone. Every
 NMOS body and ptap and the substrate terminal of every rppd and rsil in the core is on vss_in,
 including those of stage 2 and the bias block, whose RF returns are kept apart in metal. The coil
-node named sub is the coil's ground shield, tied in metal to the pin of its stage.
+node named sub is the coil's ground shield, tied in metal to the pin of its stage. vss_ls1 meets
+nothing inside the core, because Ls1, Lg1 and the input pad sit outside it.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +53,7 @@ node named sub is the coil's ground shield, tied in metal to the pin of its stag
    * - Cell
      - Ports
    * - lna
-     - rf_in rf_out vdd vss_in vss vss_supply iref pd
+     - rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd (parameter lg1_bond)
    * - lna_core
      - lg1 s1 d1 lg2a lg2b d2 out vdd vdd1 vss_in vss vss_supply iref pd
    * - lna_stage1
@@ -168,38 +171,331 @@ not move with bias and process.
 Ground inductance
 -----------------
 
-``make ground`` sweeps the feed inductance of one pin from 0 to 1 nH in steps of 0.025 nH at
-fast_cold, the other pins at 0.1 nH, on the extracted core with the final values. The datasheet
-takes the largest inductance of each pin from it.
+The ground tolerance was first taken from ``make ground`` sweeping one pin at a time at fast_cold
+with the other pins at 0.1 nH, judged on K alone. That gave 0.275 nH for vss_in, 0.75 nH for vss and
+over 1 nH for vss_supply, and the datasheet stated those limits. They were wrong. With vss alone at
+0.75 nH, K was 0.600 at typical and 0.316 at slow_hot (S21 12.02 dB), and with all three pins at
+their stated maxima together, K was -0.046 at fast_cold with S21 at 11.59 dB and S11 at -7.12 dB, a
+resonance near 11 GHz (extracted, three-pin design). A package gives every pin its downbonds at
+once, so the sweep now moves every ground pin together and judges every row.
+
+``make ground`` (design/ground_sweep.py) feeds all four pins through 0.05 ohm and the same
+inductance, 0.1 to 0.5 nH in steps of 0.05 nH, and runs sp and noise on the extracted core. On the
+bench rf_in goes straight to the port or source. In the package it comes through a 1 nH bond wire
+of Q 30 and Lg1 is drawn shorter by 1 nH (lg1_bond). The tables give the worst of the five corners
+at each point, from ``make ground GROUND_ARGS="--jobs 5 --corners typical slow_hot slow_cold
+fast_cold fast_hot"`` at commit 84db679 (extracted). The make target's default runs typical,
+slow_hot and fast_cold.
+
+On the bench:
+
+.. list-table::
+   :header-rows: 1
+In the package:
+
+     - S21 min (dB)
+     - S11 max (dB)
+     - NF max (dB)
+     - K min
+     - abs(Delta) max
+   * - 0.10
+     - 16.00 (slow_hot)
+     - -16.20 (fast_cold)
+     - 3.07 (slow_hot)
+     - 2.008 (fast_cold, 5.05 GHz)
+     - 0.975
+   * - 0.15
+     - 15.31 (slow_hot)
+     - -16.49 (fast_cold)
+     - 3.08 (slow_hot)
+     - 1.941 (fast_cold, 5.03 GHz)
+     - 0.975
+   * - 0.20
+     - 14.69 (slow_hot)
+     - -16.94 (fast_cold)
+     - 3.11 (slow_hot)
+     - 1.427 (slow_hot, 20.00 GHz)
+     - 0.975
+   * - 0.25
+     - 14.15 (slow_hot)
+     - -16.92 (fast_cold)
+     - 3.15 (slow_hot)
+     - 1.247 (slow_cold, 20.00 GHz)
+     - 0.975
+   * - 0.30
+     - 13.66 (slow_hot)
+     - -16.30 (fast_cold)
+     - 3.20 (slow_hot)
+     - 1.221 (slow_cold, 20.00 GHz)
+     - 0.975
+   * - 0.35
+     - 13.20 (slow_hot)
+     - -15.17 (fast_cold)
+     - 3.25 (slow_hot)
+     - 1.215 (slow_cold, 20.00 GHz)
+     - 0.975
+   * - 0.40
+     - 12.76 (slow_hot)
+     - -13.91 (fast_cold)
+     - 3.29 (slow_hot)
+     - 1.210 (slow_hot, 20.00 GHz)
+     - 0.975
+   * - 0.45
+     - 12.34 (slow_hot)
+     - -12.88 (fast_cold)
+     - 3.34 (slow_hot)
+     - 1.205 (slow_hot, 20.00 GHz)
+     - 0.975
+   * - 0.50
+     - 11.92 (slow_hot)
+     - -12.03 (fast_cold)
+     - 3.38 (slow_hot)
+     - 0.589 (slow_hot, 11.48 GHz)
+     - 0.975
+Every row holds at every corner up to 0.45 nH on every pin together on the bench and up to 0.40 nH
+in the package. K is the first row to fail, at 0.50 nH on the bench (0.589 at 11.5 GHz at slow_hot)
+and at 0.45 nH in the package (0.938 at 11.3 GHz at slow_hot). S21 follows at 0.50 nH (11.64 dB at
+slow_hot in the package). From 0.2 nH up the lowest K in the sweep lies at 20 GHz, its top end, and
+is still falling there, so the margin above 20 GHz is not known.
+
+Input loop in the package
+-------------------------
+
+With three ground pins, every pin at 0.25 nH and rf_in through a 1 nH bond wire (Lg1 shortened to
+1.25 nH), K fell to 0.69 at 6.5 GHz at typical and 0.56 at 6.4 GHz at fast_cold, and S11 rose to
+-6.1 and -4.5 dB at 5.85 GHz (extracted, Lg1 2.25 nH and Ls1 0.46 nH). The bond alone, with 0.1 nH
+grounds, left K at 1.39 and S11 at -12.9 dB at fast_cold, and the grounds alone gave K of 0.90 at
+6.1 GHz there. vss_in at 0.25 nH with the other pins at 0.1 nH cost most (K 1.08 at fast_cold,
+against 1.38 for vss and 1.42 for vss_supply). The cause was that vss_in carried both the return of
+Ls1 and the returns of the d1 tank (C1, the d1 damping and the vdd1 filter, which carries the
+current of Ld1). The package inductance of that pin was common to the input loop and the output of
+stage 1, so it fed d1 back into the source of M1.
+
+``make returns`` (design/returns.py) moves the returns of the committed lna between pins and runs
+sp on the extracted core at typical, slow_hot and fast_cold, on the bench (every pin at 0.1 nH) and
+in the package (every pin at 0.25 nH, the 1 nH bond and lg1_bond). Each figure is the worst of the
+three corners, from ``make returns RETURNS_ARGS="--jobs 7"`` at commit 3f27e54 (extracted, Lg1
+2.55 nH and Ls1 0.50 nH). The d1 tank cases keep Ls1 and the input returns on vss_in and move C1,
+the d1 damping capacitor and both vdd1 filter capacitors of the extracted netlist.
 
 .. list-table::
    :header-rows: 1
 
-   * - Pin
-     - K above 1 from (nH)
-     - to (nH)
-     - K at 0 nH
-     - K at 0.1 nH
-   * - vss_in
-     - 0
-     - 0.275
-     - 3.019
-     - 1.599
-   * - vss
-     - 0
-     - 0.750
-     - 1.251
-     - 1.599
-   * - vss_supply
-     - 0
-     - above 1.0
-     - 2.802
-     - 1.599
+   * - Case
+     - Bench K min
+     - Bench S11 max (dB)
+     - Package K min
+     - Package S11 max (dB)
+     - Package S21 min (dB)
+   * - three pins, every input return on vss_in
+     - 1.671 (fast_cold, 4.9 GHz)
+     - -14.04 (fast_cold)
+     - 0.715 (fast_cold, 6.3 GHz)
+     - -6.23 (fast_cold)
+     - 13.80 (slow_hot)
+   * - Ls1 alone on vss_ls1
+     - 1.705 (fast_cold, 5.2 GHz)
+     - -14.93 (fast_cold)
+     - 1.137 (fast_cold, 5.5 GHz)
+     - -7.63 (fast_cold)
+     - 13.47 (slow_hot)
+   * - Ls1 and the input pad on vss_ls1
+     - 1.801 (fast_cold, 5.2 GHz)
+     - -15.40 (fast_cold)
+     - 1.301 (fast_cold, 5.5 GHz)
+     - -8.97 (fast_cold)
+     - 13.61 (slow_hot)
+   * - Ls1 and both shields on vss_ls1
+     - 1.908 (fast_cold, 5.1 GHz)
+     - -15.76 (fast_cold)
+     - 1.644 (fast_cold, 5.6 GHz)
+     - -11.97 (fast_cold)
+     - 14.14 (slow_hot)
+   * - Ls1, the input pad and both shields on vss_ls1
+     - 2.008 (fast_cold, 5.0 GHz)
+     - -16.20 (fast_cold)
+     - 1.227 (slow_hot, 20.0 GHz)
+     - -13.32 (fast_cold)
+     - 14.01 (slow_hot)
+   * - three pins, d1 tank on vss
+     - 1.266 (fast_cold, 4.8 GHz)
+     - -9.66 (fast_cold)
+     - -1.310 (fast_cold, 7.6 GHz)
+     - -7.87 (fast_cold)
+     - 14.86 (slow_hot)
+   * - three pins, d1 tank on vss_supply
+     - 2.660 (fast_cold, 9.8 GHz)
+     - -16.19 (slow_hot)
+     - -0.995 (fast_cold, 7.5 GHz)
+     - -10.66 (fast_cold)
+     - 14.87 (slow_hot)
+   * - three pins, d1 tank on a pin of its own
+     - 2.371 (fast_cold, 4.8 GHz)
+     - -15.26 (fast_cold)
+     - -0.866 (fast_cold, 7.8 GHz)
+     - -14.59 (fast_cold)
+     - 13.95 (slow_hot)
 
-More inductance on vss_in adds to Ls1 and the input loop, and K falls to 1.00 at 0.3 nH. On vss,
-K stays above 1.25 up to 0.75 nH and falls to 0.69 at 0.8 nH.
+Moving the d1 tank off vss_in, to vss, to vss_supply or to a pin of its own, made the package
+unstable near 7.5 GHz (K below -0.6). That loop was not traced further, because the split on the
+input side met every row. Giving Ls1 a return of its own helped, and so did each
+input return moved with it. The input pad's capacitance and the end capacitance of Lg1 (79 fF at
+each end for 1.25 nH) sit across the input loop, so their return must bounce with Ls1's and not with
+the d1 tank's. Ls1, the input pad and the shields of Lg1 and Ls1 therefore return on vss_ls1, which
+meets nothing inside the core, so the core was not redrawn. The case with the input pad left on
+vss_in has a higher K in the package (1.64 at 5.6 GHz), but every S11 is worse, and in the joint
+sweep it gained nothing at 0.45 and 0.5 nH (K 1.038 and 0.494 at slow_hot in the package, a design
+run on the same netlists), so the pad stays on vss_ls1.
 
-Two failures were met on the way. On the schematic, with Rg2 at 13 ohm and the d2 damping at
+The inductance of vss_ls1 adds to Ls1. The bond lowers the series loss before M1, because the bond's
+Q of 30 replaces 1 nH of a coil of Q 8, which lowers the real part at the pin. The re-centring
+therefore judged one grid of Lg1 and Ls1 on the bench and in the package with the feed inductance of
+every pin at 0.1 and 0.25 nH (``make match MATCH_ARGS="--lg1 2.25 2.45 2.55 2.65 --ls1 0.46 0.5
+0.54 --feeds 0.1 0.25 --bond 0 1 --jobs 7"``, extracted, worst of the five corners, on the netlists of commit
+03dc1f6, whose Lg1 and Ls1 were 2.25 and 0.46 nH, with the script as committed in 84db679). An
+excerpt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lg1, Ls1 (nH)
+     - Feed (nH), bond
+     - S21 min (dB)
+     - S11 max (dB)
+     - K min
+     - NF max (dB)
+   * - 2.25, 0.46
+     - 0.1, none
+     - 16.33
+     - -19.28
+     - 1.994
+     - 2.92
+   * - 2.25, 0.46
+     - 0.1, bond
+     - 16.11
+     - -9.32
+     - 2.011
+     - 3.06
+   * - 2.25, 0.46
+     - 0.25, none
+     - 14.38
+     - -14.85
+     - 1.234
+     - 3.01
+   * - 2.25, 0.46
+     - 0.25, bond
+     - 14.09
+     - -11.29
+     - 1.197
+     - 3.14
+   * - 2.45, 0.5
+     - 0.1, none
+     - 16.04
+     - -17.61
+     - 2.002
+     - 3.03
+   * - 2.45, 0.5
+     - 0.1, bond
+     - 15.96
+     - -10.33
+     - 2.009
+     - 3.09
+   * - 2.45, 0.5
+     - 0.25, none
+     - 14.16
+     - -16.08
+     - 1.241
+     - 3.12
+   * - 2.45, 0.5
+     - 0.25, bond
+     - 13.98
+     - -12.55
+     - 1.209
+     - 3.16
+   * - 2.55, 0.5
+     - 0.1, none
+     - 16.00
+     - -16.20
+     - 2.008
+     - 3.07
+   * - 2.55, 0.5
+     - 0.1, bond
+     - 15.96
+     - -10.43
+     - 2.011
+     - 3.08
+   * - 2.55, 0.5
+     - 0.25, none
+     - 14.15
+     - -16.92
+     - 1.247
+     - 3.15
+   * - 2.55, 0.5
+     - 0.25, bond
+     - 14.01
+     - -13.32
+     - 1.218
+     - 3.16
+   * - 2.55, 0.54
+     - 0.1, none
+     - 15.79
+     - -16.55
+     - 2.003
+     - 3.12
+   * - 2.55, 0.54
+     - 0.1, bond
+     - 15.76
+     - -10.90
+     - 2.007
+     - 3.14
+   * - 2.55, 0.54
+     - 0.25, none
+     - 13.94
+     - -16.13
+     - 1.243
+     - 3.21
+   * - 2.55, 0.54
+     - 0.25, bond
+     - 13.81
+     - -12.95
+     - 1.213
+     - 3.22
+   * - 2.65, 0.5
+     - 0.1, none
+     - 15.95
+     - -14.66
+     - 2.013
+     - 3.11
+   * - 2.65, 0.5
+     - 0.1, bond
+     - 15.95
+     - -10.40
+     - 2.013
+     - 3.09
+   * - 2.65, 0.5
+     - 0.25, none
+     - 14.12
+     - -17.39
+     - 1.254
+     - 3.20
+   * - 2.65, 0.5
+     - 0.25, bond
+     - 14.03
+     - -13.98
+     - 1.227
+     - 3.17
+
+The weakest figure of the committed values was S11 in the package with 0.1 nH grounds, -9.32 dB.
+Lg1 of 2.55 nH and Ls1 of 0.50 nH raise it to -10.43 dB and hold every other case near -13 dB or
+lower, for about 0.1 dB of noise figure and 0.1 dB of S21, so they were adopted. Lg1 then stands for
+2.55 nH from the package pin to the core's lg1, bond included, and an integrator draws the coil
+shorter by the bond (1.55 nH for a 1 nH bond). The degeneration is Ls1 plus the inductance of
+vss_ls1, 0.60 to 0.75 nH over the range of 0.1 to 0.25 nH.
+
+Stage-2 gate and drain damping
+------------------------------
+
+Two failures set Rg2 and the d2 damping. On the schematic, with Rg2 at 13 ohm and the d2 damping at
 2.1 kohm, K with no inductance on vss was 0.89 at 7 GHz, because the bench feed of vss degenerates
 M2, and Rg2 was raised to 17 ohm and the d2 damping lowered to 1.5 kohm. On the extracted core with
 those values K with no inductance on vss was 0.888 at 7.8 GHz at fast_cold, and below 1 at four of
@@ -1082,4 +1378,6 @@ Simulator traps met
 bench computes a vector with ``let`` and echoes that. ``meas`` after an ``sp`` analysis crashed ngspice 45 with a segmentation fault in a design run, so
 the sp figures are reduced only by the post script from the Touchstone file. ``save none`` in the
 sp bench leaves no S-parameter data at all. In ``.control``, a vector made before ``linearize`` or a
-second analysis must be printed before that step, because the current plot changes.
+second analysis must be printed before that step, because the current plot changes. An expression in a
+subcircuit parameter cannot use pi (ngspice 45 stops on an undefined parameter), so the bond wire's
+loss is written as a number, 1.1519e9 ohm for each henry, for a Q of 30 at 5.5 GHz.

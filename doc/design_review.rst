@@ -4,7 +4,10 @@ Design review
 The plan was reviewed once, before any design work, by reviewers who had no part in it and were given
 only the requirements and the plan. They worked concrete cases by hand and against the PDK's model
 files, and ran no circuit simulation (R1 to R8). The first cut was reviewed in the same way, with
-each finding then checked by simulation of the landed netlists (R9 to R15). The table keeps each
+each finding then checked by simulation of the landed netlists (R9 to R15). The drawn core and the
+model were reviewed by reviewers who ran signoff and their own decks on scratch copies (R16 to R27).
+Of those, R17 and R19 are in the table below, and the others are listed as open in signoff/pending
+until the parts that cover them are built. The table keeps each
 finding, its fix and the test or run that covers it in this project. A row that names a later part
 is not yet covered.
 
@@ -131,3 +134,22 @@ is not yet covered.
      - low
      - The scripts that chose the values are committed under design/ with their make targets.
      - ``make recentre`` and ``make trials`` (design notes).
+   * - R17
+     - The ground limits of the datasheet came from one pin at a time at fast_cold, judged on K alone.
+       All three pins at their stated maxima together gave K of -0.046 at fast_cold, and with every
+       pin at 0.25 nH and a 1 nH bond in Lg1, K fell to 0.56 and S11 rose to -4.5 dB, because
+       vss_in carried both the return of Ls1 and the d1 tank's returns.
+     - high
+     - Ls1, the input pad and the shields of Lg1 and Ls1 return on a pin of their own, vss_ls1, and Lg1
+       and Ls1 were re-centred for the bench feed and the package together. The datasheet gives the
+       joint tolerance of every pin together.
+     - ``make ground`` (joint sweep, design notes), ``make returns``, and the package_sp and
+       package_noise benches at every corner with their rows package_s21, package_s11, package_nf,
+       package_k and package_delta. The fault ls1_on_vss_in.patch is caught by package_s11.
+   * - R19
+     - A 1 nH bond wire in series with rf_in was in no bench, and took S11 to -8.44 dB at typical.
+     - medium
+     - Lg1 is stated as the whole inductance from the package pin to the core, bond included. lna has
+       a parameter lg1_bond that draws the coil shorter by the bond.
+     - The package benches (1 nH bond of Q 30, lg1_bond=1n) at every corner, and the package table of
+       ``make ground``. The datasheet gives S11 and NF with and without the bond.

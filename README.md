@@ -21,16 +21,18 @@ rf_in-[pad]-Lg1-|Cin|-+-M1  d1 -+-|Cc|-Lg2-[29 ohm]-+-M2  d2 -+-|C2|-[pad]- rf_o
                       |  |      |                   |
                      vb1 Ls1  (ac to vss_in)       vb2
                          |
-                     vss_in + [145 ohm + 1.8 pF]     iref, pd -> lna_bias -> vb1, vb2
+                     vss_ls1  (s1 damped to vss_in)    iref, pd -> lna_bias -> vb1, vb2
 ```
 
-The core has three ground pins, so that the RF current of the output stage never flows in the
-input's return: vss_in (stage 1, the input pad and the substrate), vss (stage 2 and the output pad)
-and vss_supply (the supply decoupling and the bias block). Stage 2 carries a gate resistor and both
-drain tanks carry damping resistors, because the Cgd of each common-source device otherwise makes
-the amplifier potentially unstable. Ld1 returns to its own filtered supply node, vdd1, which lowers
-the supply ripple of stage 2 that reaches d1. The core is drawn by layout/lna_core.py and is
-223 um by 267 um. The reasons are in doc/design_notes.rst.
+The lna has four ground pins, so that the RF current of one stage never flows in the return of
+another: vss_ls1 (Ls1, the input pad and the shields of Lg1 and Ls1, which is the input loop's own
+return), vss_in (stage 1 in the core and the substrate), vss (stage 2 and the output pad) and
+vss_supply (the supply decoupling and the bias block). Every row holds in a QFN package with up to
+0.40 nH on every ground pin together and a 1 nH bond wire in Lg1. Stage 2 carries a gate resistor
+and both drain tanks carry damping resistors, because the Cgd of each common-source device
+otherwise makes the amplifier potentially unstable. Ld1 returns to its own filtered supply node,
+vdd1, which lowers the supply ripple of stage 2 that reaches d1. The core is drawn by
+layout/lna_core.py and is 223 um by 267 um. The reasons are in doc/design_notes.rst.
 
 ![lna_core layout](doc/lna_core.png)
 
@@ -84,14 +86,19 @@ own P1dB, from the input power sweep of `make linearity` outside CI, is -15.28 d
 | rf_in | input | antenna port, 50 ohm, DC at 0 V, through a pad with the kit's ESD diode pair |
 | rf_out | output | to the mixer input, and to a 50 ohm test port through a pad |
 | vdd | supply | 1.08 to 1.32 V |
-| vss_in | ground | stage 1, the input pad and the substrate; at most 0.275 nH to the board ground |
-| vss | ground | stage 2 and the output pad; at most 0.75 nH |
-| vss_supply | ground | the supply decoupling and the bias block; over 1 nH tolerated |
+| vss_ls1 | ground | Ls1, the input pad and the shields of Lg1 and Ls1 |
+| vss_in | ground | stage 1 in the core and the substrate |
+| vss | ground | stage 2 and the output pad |
+| vss_supply | ground | the supply decoupling and the bias block |
 | iref | input | 100 uA into the pin while pd is low, from a source with at least 0.3 V of compliance below vdd |
 | pd | input | power-down, 1.2 V CMOS, high is off |
 
-The largest ground inductances are those for which Rollett K stays above 1 at fast_cold with the
-other pins at 0.1 nH (`make ground`, extracted core).
+Every ground pin must reach the board ground on its own downbonds. With every pin fed through the
+same inductance, every row holds at every corner up to 0.40 nH with a 1 nH bond wire in Lg1 and up
+to 0.45 nH without it, and K stays above 1 over the same ranges (`make ground` at five corners at commit 84db679, extracted
+core).
+Lg1 is the whole inductance from the package pin to the core's lg1 port, bond wire included, so the
+coil is drawn shorter by the bond (the lna parameter lg1_bond).
 
 ## Files
 
@@ -102,7 +109,7 @@ other pins at 0.1 nH (`make ground`, extracted core).
 | ip/lna_bias.sp | reference and stage diodes, PMOS mirror, pd buffer, series switch and clamps, bias decoupling |
 | ip/lna_core.sp | the core: the three blocks, the damped supply decoupling and the vdd1 filter |
 | ip/coil.sp, ip/rf_pad.sp | coil model, pad with ESD diodes |
-| ip/lna.sp | the hard IP: core, five coils and two pads |
+| ip/lna.sp | the hard IP: core, five coils and two pads, with the parameter lg1_bond |
 | ip/fingers.py | types out the per-finger instances between `* fingers` and `* end fingers` (`make fingers`) |
 | layout/lna_core.py | klayout.db script that draws the core with the kit's PCells (`make layout`) |
 | layout/plot.py | writes doc/lna_core.png from the GDS (`make plot`) |
@@ -111,7 +118,7 @@ other pins at 0.1 nH (`make ground`, extracted core).
 | model/lna.va | the Verilog-A model of the lna for OpenVAF (`make model` compiles it to build/model/lna.osdi) |
 | model/fit.py, model/bench.py | the fit of the model to the transistors, and the model bench that signoff runs at each corner (product code) |
 | measure/ | reduction of the Touchstone file and the noise table to figures (product code) |
-| design/ | design scripts: gm/ID sweep, the searches that chose the values, the ground sweep, and the configurations of the crossings, of the linearity sweep and of the plain schematic |
+| design/ | design scripts: gm/ID sweep, the searches that chose the values, the joint ground sweep, the trials of the ground returns, and the configurations of the crossings, of the linearity sweep and of the plain schematic |
 | signoff/ | lna.toml (kind models, every locked row), lna_core.toml (kind analog, the drawn core), their locked limits, and pending |
 | tests/ | pytest suite of the measurement code, the coil model and the model fit, its inputs in tests/cases, and the planted faults in tests/faults |
 | doc/datasheet.rst | the datasheet: ports, pin conditions, modes, the changes from the published design, the results and the model |
@@ -135,7 +142,8 @@ layout/plot.py. The GDS and every extraction are built, never committed.
 | `make decoupling` | the peak and Q of the supply impedance at the chip with the bench's supply feed |
 | `make gmid` | gm/ID sweep of one finger at typical (design/gmid.png) |
 | `make recentre`, `make trials` | the coordinate search on the schematic, and the single changes tried from its result |
-| `make match` | grids of the off-core coils and two stage-2 resistors on the extracted core |
+| `make match` | grids of the off-core coils and two stage-2 resistors on the extracted core, on the bench and in the package (MATCH_ARGS passes the grid, --feeds, --bond and --jobs) |
+| `make returns` | sp on the extracted core with the returns of the input loop and of the d1 tank moved between ground pins, on the bench and in the package, in build/returns.txt |
 | `make ground` | sp and noise on the extracted core with all four ground pins at the same feed inductance, 0.1 to 0.5 nH, at typical, slow_hot and fast_cold, with rf_in on the bench and through a 1 nH bond wire: S21, S11, NF, K and \|Delta\| against their limits and the largest inductance that holds them, in build/ground.txt (GROUND_ARGS passes --jobs and --corners) |
 | `make crossings` | the short benches at the crossings of the specification's ranges (design/crossings.toml, outside CI) |
 | `make linearity` | the input power sweep at 5.5 GHz on the extracted core at typical and fast_cold, for P1dB of the transistors (design/linearity.toml, outside CI) |
