@@ -263,10 +263,11 @@ Input loop in the package
 
 With three ground pins, every pin at 0.25 nH and rf_in through a 1 nH bond wire (Lg1 shortened to
 1.25 nH), K fell to 0.69 at 6.5 GHz at typical and 0.56 at 6.4 GHz at fast_cold, and S11 rose to
--6.1 and -4.5 dB at 5.85 GHz (extracted, Lg1 2.25 nH and Ls1 0.46 nH). The bond alone, with 0.1 nH
-grounds, left K at 1.39 and S11 at -12.9 dB at fast_cold, and the grounds alone gave K of 0.90 at
-6.1 GHz there. vss_in at 0.25 nH with the other pins at 0.1 nH cost most (K 1.08 at fast_cold,
-against 1.38 for vss and 1.42 for vss_supply). The cause was that vss_in carried both the return of
+-6.1 and -4.5 dB at 5.85 GHz (extracted, design runs on a scratch copy of commit 63629d6, with Lg1
+2.25 nH and Ls1 0.46 nH). The bond alone, with 0.1 nH grounds, left K at 1.39 and S11 at -12.9 dB at
+fast_cold, and the grounds alone gave K of 0.90 at 6.1 GHz there. One pin at a time at 0.25 nH, with
+the others at 0.1 nH, vss_in cost most (K 1.08 at fast_cold, against 1.38 for vss and 1.42 for
+vss_supply, figures of the review of the drawn core that were not rerun here). The cause was that vss_in carried both the return of
 Ls1 and the returns of the d1 tank (C1, the d1 damping and the vdd1 filter, which carries the
 current of Ld1). The package inductance of that pin was common to the input loop and the output of
 stage 1, so it fed d1 back into the source of M1.
@@ -338,9 +339,9 @@ the d1 damping capacitor and both vdd1 filter capacitors of the extracted netlis
 
 Moving the d1 tank off vss_in, to vss, to vss_supply or to a pin of its own, made the package
 unstable near 7.5 GHz (K below -0.6). That loop was not traced further, because the split on the
-input side met every row. Giving Ls1 a return of its own helped, and so did each
-input return moved with it. The input pad's capacitance and the end capacitance of Lg1 (79 fF at
-each end for 1.25 nH) sit across the input loop, so their return must bounce with Ls1's and not with
+input side met every row. Giving Ls1 a return of its own helped, and S11 in the package improved
+with each input return moved with it. The input pad's capacitance and the end capacitance of Lg1 (79 fF at
+each end for 1.25 nH) sit across the input loop, so their return was moved with Ls1's, away from
 the d1 tank's. Ls1, the input pad and the shields of Lg1 and Ls1 therefore return on vss_ls1, which
 meets nothing inside the core, so the core was not redrawn. The case with the input pad left on
 vss_in has a higher K in the package (1.64 at 5.6 GHz), but every S11 is worse, and in the joint
@@ -351,8 +352,8 @@ The inductance of vss_ls1 adds to Ls1. The bond lowers the series loss before M1
 Q of 30 replaces 1 nH of a coil of Q 8, which lowers the real part at the pin. The re-centring
 therefore judged one grid of Lg1 and Ls1 on the bench and in the package with the feed inductance of
 every pin at 0.1 and 0.25 nH (``make match MATCH_ARGS="--lg1 2.25 2.45 2.55 2.65 --ls1 0.46 0.5
-0.54 --feeds 0.1 0.25 --bond 0 1 --jobs 7"``, extracted, worst of the five corners, on the netlists of commit
-03dc1f6, whose Lg1 and Ls1 were 2.25 and 0.46 nH, with the script as committed in 84db679). An
+0.54 --feeds 0.1 0.25 --bond 0 1 --jobs 7"``, extracted, worst of the five corners, on the netlists
+of commit 03dc1f6, whose Lg1 and Ls1 were 2.25 and 0.46 nH, with the script as committed in 84db679). An
 excerpt:
 
 .. list-table::
@@ -487,7 +488,7 @@ excerpt:
 
 The weakest figure of the committed values was S11 in the package with 0.1 nH grounds, -9.32 dB.
 Lg1 of 2.55 nH and Ls1 of 0.50 nH raise it to -10.43 dB and hold every other case near -13 dB or
-lower, for about 0.1 dB of noise figure and 0.1 dB of S21, so they were adopted. Lg1 then stands for
+lower, for up to 0.15 dB of noise figure and 0.34 dB of S21, so they were adopted. Lg1 then stands for
 2.55 nH from the package pin to the core's lg1, bond included, and an integrator draws the coil
 shorter by the bond (1.55 nH for a 1 nH bond). The degeneration is Ls1 plus the inductance of
 vss_ls1, 0.60 to 0.75 nH over the range of 0.1 to 0.25 nH.
@@ -777,8 +778,9 @@ LVS stayed clean.
 Results on the extracted core
 -----------------------------
 
-From one whole run, ``signoff run signoff/lna.toml``, of .ci/run on a clean clone of commit 45c38ca,
-with the extracted core and the schematic coils and pads. Every binding row is met at every corner.
+From one whole run, ``signoff run signoff/lna.toml``, of .ci/run on a clean clone of commit 1185bfb,
+with the extracted core and the schematic coils and pads. Every binding row and every own row is met
+at every corner. The package rows have every ground pin at 0.25 nH and a 1 nH bond wire in Lg1.
 
 .. list-table::
    :header-rows: 1
@@ -790,29 +792,29 @@ with the extracted core and the schematic coils and pads. Every binding row is m
      - fast_cold
      - fast_hot
    * - s21_min_db
-     - 17.47
-     - 16.03
-     - 17.04
-     - 18.54
-     - 17.59
+     - 17.50
+     - 16.00
+     - 17.02
+     - 18.67
+     - 17.71
    * - s11_max_db
-     - -17.44
-     - -19.61
-     - -18.02
-     - -14.91
-     - -16.48
+     - -17.38
+     - -17.76
+     - -16.74
+     - -16.20
+     - -17.06
    * - s12_max_db
-     - -28.74
-     - -28.77
-     - -28.98
-     - -28.81
-     - -28.54
+     - -31.52
+     - -31.65
+     - -31.96
+     - -31.54
+     - -31.18
    * - k_min (at GHz)
-     - 1.750 (4.74)
-     - 1.958 (4.71)
-     - 1.766 (4.62)
-     - 1.599 (4.77)
-     - 1.746 (4.88)
+     - 2.313 (5.09)
+     - 2.739 (5.08)
+     - 2.437 (4.99)
+     - 2.008 (5.05)
+     - 2.239 (5.17)
    * - delta_max
      - 0.973
      - 0.975
@@ -820,28 +822,55 @@ with the extracted core and the schematic coils and pads. Every binding row is m
      - 0.971
      - 0.971
    * - nf_max_db
-     - 2.42
-     - 2.88
-     - 1.99
-     - 1.93
-     - 2.80
+     - 2.60
+     - 3.07
+     - 2.14
+     - 2.10
+     - 2.99
    * - function gain_db
-     - 17.78
-     - 16.39
-     - 17.40
-     - 18.80
-     - 17.84
+     - 18.15
+     - 16.58
+     - 17.66
+     - 19.37
+     - 18.33
+   * - package s21_min_db
+     - 15.13
+     - 14.01
+     - 14.88
+     - 15.91
+     - 15.13
+   * - package s11_max_db
+     - -14.27
+     - -15.01
+     - -15.16
+     - -13.32
+     - -13.66
+   * - package k_min (at GHz)
+     - 1.255 (20)
+     - 1.227 (20)
+     - 1.218 (20)
+     - 1.265 (20)
+     - 1.262 (20)
+   * - package nf_max_db
+     - 2.67
+     - 3.16
+     - 2.18
+     - 2.14
+     - 3.09
 
-power_mw is 13.62 at typical and pd_current_ua 1.03 at fast_hot. Over the 30 mismatch samples at
-typical, power_mw runs from 13.13 to 14.24 (mean 13.62, mean plus two sigma 14.13) and s21_min_db
-from 17.33 to 17.74. S12 stays 3.5 to 4 dB above the plan's -32 dB.
+power_mw is 13.56 at typical and pd_current_ua 1.03 at fast_hot. Over the 30 mismatch samples at
+typical, power_mw runs from 13.08 to 14.18 (mean 13.56, mean plus two sigma 14.07) and s21_min_db
+from 17.38 to 17.77. S12 is 3 dB lower than with three ground pins (-28.5 dB at fast_hot, run at
+45c38ca) and stays up to 0.8 dB above the plan's -32 dB. In the package S12 rises to -27.7 dB and the
+lowest K lies at 20 GHz at every corner.
 
 Extraction against schematic
 ----------------------------
 
 The schematic column is design/schematic.toml (the blocks of ip/ as schematic, no wire loads,
-pre_layout=1), and the extracted column the whole run above, both with the final values, at typical
-and at the corner where the extracted row is worst (the schematic's own worst corner, where it
+pre_layout=1), and the extracted column the whole run at 45c38ca, both with the values of that
+commit (three ground pins, Lg1 2.25 nH, Ls1 0.46 nH). The datasheet's results give both columns for
+the committed values. The figures are at typical and at the corner where the extracted row is worst (the schematic's own worst corner, where it
 differs, is given in parentheses).
 
 .. list-table::
@@ -909,9 +938,9 @@ Crossings
 ---------
 
 ``make crossings`` runs the short benches once at each crossing of design/crossings.toml, which
-lies outside signoff/ and so outside CI. The figures below are from the extracted core with the
-final values. slow_cold at 1.08 V is a locked corner. The ss and ff crossings with the other
-passives take the temperature and supply at which their risk is largest:
+lies outside signoff/ and so outside CI. The figures below are from the extracted core, run at commit 3f27e54 (four ground
+pins, Lg1 2.55 nH, Ls1 0.50 nH). slow_cold at 1.08 V is a locked corner. The ss and ff crossings
+with the other passives take the temperature and supply at which their risk is largest:
 slow devices with bcs passives hot and at 1.08 V, where gain and noise are worst, and fast devices
 with wcs passives cold and at 1.32 V, where gain and the damping resistors are highest.
 
@@ -924,57 +953,58 @@ with wcs passives cold and at 1.32 V, where gain and the damping resistors are h
      - slow_bcs (ss, 1.08 V, 85 C, bcs)
      - fast_wcs (ff, 1.32 V, -40 C, wcs)
    * - stage1 lowest real part (ohm)
-     - 1.14
-     - 2.74
-     - 2.30
-     - 1.56
+     - 0.066
+     - 1.82
+     - 1.39
+     - 0.52
    * - bias stage currents (mA)
      - 7.08, 4.16
      - 7.37, 4.20
      - 6.41, 3.68
      - 8.08, 4.70
    * - s21_min_db
-     - 18.13
-     - 16.65
-     - 15.89
-     - 18.73
+     - 18.12
+     - 16.74
+     - 16.02
+     - 18.67
    * - s11_max_db
+     - -16.45
      - -16.19
-     - -18.55
-     - -18.93
-     - -16.35
+     - -15.99
+     - -16.66
    * - s12_max_db
-     - -29.46
-     - -28.11
-     - -27.97
-     - -29.57
+     - -32.44
+     - -30.73
+     - -30.76
+     - -32.40
    * - k_min
-     - 1.691
-     - 1.825
-     - 1.915
-     - 1.642
+     - 2.271
+     - 2.385
+     - 2.600
+     - 2.133
    * - delta_max
      - 0.974
      - 0.971
      - 0.972
      - 0.974
    * - nf_max_db
-     - 1.89
-     - 2.90
-     - 2.96
-     - 1.87
+     - 2.04
+     - 3.10
+     - 3.15
+     - 2.03
    * - power_mw
-     - 14.75
-     - 12.39
-     - 10.95
-     - 16.55 (over 16)
+     - 14.68
+     - 12.33
+     - 10.90
+     - 16.47 (over 16)
    * - pd_current_ua
      - 0.0002
      - 0.90
      - 0.034
      - 0.0047
 
-Every row that applies at every corner holds at every crossing. Supply power is over 16 mW at
+Every row that applies at every corner holds at every crossing. The lowest real part at the
+stage-1 input is smallest at slow_cold_high, 0.066 ohm at 20 GHz, still positive. Supply power is over 16 mW at
 fast_wcs, as at the locked fast_cold, where the power row does not apply, so the target exits 1 on
 that line alone. The first pass, on the schematic, also failed on pd_current at slow_cold_high,
 0.2 nA, which signoff took for a figure in the wrong unit. The crossings configuration now lists

@@ -41,43 +41,53 @@ doc/lna_core.png is generated from build/gds/lna_core.gds by layout/plot.py (`ma
 ## Results
 
 Every figure below comes from one whole run, `signoff run signoff/lna.toml`, in .ci/run on a clean
-clone of commit cd078de, and is from the extracted core (lna_core, drawn and extracted by signoff
+clone of commit 1185bfb, and is from the extracted core (lna_core, drawn and extracted by signoff
 with Magic) with the schematic coils and pads of ip/lna.sp attached, or, for p1db and model_s21,
 from the Verilog-A model fitted to it by the model bench of the same run. signoff's own table calls these
 rows "met on the schematic" because the coils and pads have no layout. Worst corner names the
-corner of the figure where the row holds at every corner. Every row at every corner with the
-schematic figure beside the extracted one, the mismatch spread, the figures without a limit and the
-plots are in doc/datasheet.rst, and the crossings are in doc/design_notes.rst.
+corner of the figure where the row holds at every corner. The package rows are the project's own:
+every ground pin at 0.25 nH and rf_in through a 1 nH bond wire of Q 30, with Lg1 drawn shorter by the
+bond. Every row at every corner with the schematic figure beside the extracted one, the mismatch
+spread, the figures without a limit and the plots are in doc/datasheet.rst, and the crossings and
+the joint ground sweep are in doc/design_notes.rst.
 
 | row | figure | worst corner | limit | netlist |
 |---|---|---|---|---|
-| s21 | 16.03 dB (16.03 to 18.54) | slow_hot | at least 12 dB | extracted |
-| nf | 2.88 dB (1.93 to 2.88) | slow_hot | at most 4.0 dB | extracted |
-| s11 | -14.91 dB (-19.61 to -14.91) | fast_cold | at most -8 dB | extracted |
-| rollett_k | 1.599 (1.599 to 1.958) | fast_cold | above 1 | extracted |
+| s21 | 16.00 dB (16.00 to 18.67) | slow_hot | at least 12 dB | extracted |
+| nf | 3.07 dB (2.10 to 3.07) | slow_hot | at most 4.0 dB | extracted |
+| s11 | -16.20 dB (-17.76 to -16.20) | fast_cold | at most -8 dB | extracted |
+| rollett_k | 2.008 (2.008 to 2.739) | fast_cold | above 1 | extracted |
 | delta | 0.975 (0.971 to 0.975) | slow_hot | below 1 | extracted |
-| power | 13.62 mW | typical | at most 16 mW | extracted |
+| power | 13.56 mW | typical | at most 16 mW | extracted |
 | pd_current | 1.03 uA | fast_hot | at most 5 uA | extracted |
-| function_typical | 17.78 dB | typical | at least 12 dB | extracted |
-| function | 16.39 dB (16.39 to 18.80) | slow_hot | at least 12 dB | extracted |
-| s21_mismatch | 17.33 dB (30 samples, 17.33 to 17.74) | typical | at least 12 dB | extracted |
-| power_mismatch | 14.24 mW (30 samples, 13.13 to 14.24) | typical | at most 16 mW | extracted |
-| p1db | -15.68 dBm (-15.68 to -15.14) | slow_cold | at least -22 dBm | model fitted to the extracted core |
-| model_s21 | 0.011 dB (0.0001 to 0.011) | fast_hot | at most 0.5 dB | model against the extracted core |
-| s11_stretch | -14.91 dB | fast_cold | at most -10 dB (stretch) | extracted |
-| nf_stretch | 2.88 dB | slow_hot | at most 3.5 dB (stretch) | extracted |
-| function_settled (own row) | 34.5 ns | slow_cold | at least 0 ns | extracted |
+| function_typical | 18.15 dB | typical | at least 12 dB | extracted |
+| function | 16.58 dB (16.58 to 19.37) | slow_hot | at least 12 dB | extracted |
+| s21_mismatch | 17.38 dB (30 samples, 17.38 to 17.77) | typical | at least 12 dB | extracted |
+| power_mismatch | 14.18 mW (30 samples, 13.08 to 14.18) | typical | at most 16 mW | extracted |
+| p1db | -16.06 dBm (-16.06 to -15.78) | slow_cold | at least -22 dBm | model fitted to the extracted core |
+| model_s21 | 0.031 dB (0.001 to 0.031) | slow_cold | at most 0.5 dB | model against the extracted core |
+| s11_stretch | -16.20 dB | fast_cold | at most -10 dB (stretch) | extracted |
+| nf_stretch | 3.07 dB | slow_hot | at most 3.5 dB (stretch) | extracted |
+| function_settled (own row) | 34.6 ns | slow_cold | at least 0 ns | extracted |
+| package_s21 (own row) | 14.01 dB (14.01 to 15.91) | slow_hot | at least 12 dB | extracted |
+| package_s11 (own row) | -13.32 dB (-15.16 to -13.32) | fast_cold | at most -8 dB | extracted |
+| package_nf (own row) | 3.16 dB (2.14 to 3.16) | slow_hot | at most 4.0 dB | extracted |
+| package_k (own row) | 1.218 (1.218 to 1.265), at 20 GHz | slow_cold | above 1 | extracted |
+| package_delta (own row) | 0.975 (0.971 to 0.975) | slow_hot | below 1 | extracted |
 
 The same run of `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero DRC markers, an LVS
 match, S21 of the lna with the extracted core of at least 12 dB at every corner, a core area of
 59,636 um2 against the plan's 60,000 um2, and the planted layout fault caught by LVS. The run of
-signoff/lna.toml ends in SIGNOFF PASS as well: its spec check passes 14 of 14 items, every row met at
-every corner, and its planted fault (Ls1 left out) is caught. Items that signoff does not judge stay open in signoff/pending, which
-CI prints, each with its figure and reason: the circuit fault of the model (no slip in ip/ has been
-found that takes the model's p1db below its limit, after 14 recorded attempts), the project's own
-measurement of two kit rules, and the plan's targets that the design misses. The transistors'
-own P1dB, from the input power sweep of `make linearity` outside CI, is -15.28 dBm at typical and
--15.29 dBm at fast_cold (extracted core, commit 226826f, whose netlists are those of cd078de).
+signoff/lna.toml ends in SIGNOFF PASS as well: its spec check passes 19 of 19 items, every row met
+at every corner, and both planted faults are caught (Ls1 returned to vss, caught by rollett_k, and
+Ls1 returned to vss_in, caught by package_s11). Items that signoff does not judge stay open in
+signoff/pending, which CI prints, each with its figure and reason: the circuit fault of the model
+(no slip in ip/ has been found that takes the model's p1db below its limit, after 14 recorded
+attempts), the project's own measurement of two kit rules, the plan's targets that the design
+misses, and the findings of the review of the drawn core that are not yet covered. The transistors'
+own P1dB, from the input power sweep of `make linearity` outside CI, was -15.28 dBm at typical and
+-15.29 dBm at fast_cold on the three-pin design (extracted core, commit 226826f, whose netlists are
+those of cd078de).
 
 ## Ports
 
@@ -152,11 +162,12 @@ layout/plot.py. The GDS and every extraction are built, never committed.
 
 The test command is `.ci/run`. It installs the Python packages of requirements.txt, checks for
 ngspice, openvaf, klayout, signoff and make, prints signoff/pending and runs `make check`.
-On a clean clone of commit cd078de with an empty HOME and 8 cores the whole of `.ci/run` took 3 min
-18 s of wall time and 19 min 48 s of user time (31 s of system time), of which the pytest suite took
-11.8 s. Its 20 min of CPU time would spread over about 10 to 11 min of wall time on 2 cores
+On a clean clone of commit 1185bfb with an empty HOME and 8 cores the whole of `.ci/run` took 4 min
+22 s of wall time and 24 min 24 s of user time (36 s of system time), of which the pytest suite took
+15.1 s. Its 24 min of CPU time would spread over about 12 to 13 min of wall time on 2 cores
 (estimated, not run), against the aim of 30 minutes on 8 cores and 100 minutes of user time. The
 model bench is the longest single run, about 50 to 60 s a corner, then the function bench, 24 to 42 s.
+A `make linearity` run on one core was running beside it on the same machine.
 
 ## Tools
 
