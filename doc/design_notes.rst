@@ -1028,7 +1028,11 @@ compression.txt in each run folder (build/signoff/linearity.CORNER), and the fig
 build/linearity.txt.
 
 The figures below are from one run of ``make linearity`` on the extracted core with the coils and
-pads of ip/lna.sp. Each corner ran on one core.
+pads of ip/lna.sp, at commit 226826f (three ground pins, Lg1 2.25 nH, Ls1 0.46 nH). Each corner ran
+on one core. The analysis of the swings further below is from the same design. With four ground
+pins, Lg1 at 2.55 nH and Ls1 at 0.50 nH (``make linearity`` at commit 3f27e54) the small-signal gain
+is 18.37 dB at typical and 19.61 dB at fast_cold, P1dB at the input -15.83 and -16.06 dBm, and P1dB
+at the output 1.54 and 2.55 dBm, in 23 min 11 s and 23 min 59 s of one core each.
 
 .. list-table::
    :header-rows: 1

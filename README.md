@@ -85,9 +85,8 @@ signoff/pending, which CI prints, each with its figure and reason: the circuit f
 (no slip in ip/ has been found that takes the model's p1db below its limit, after 14 recorded
 attempts), the project's own measurement of two kit rules, the plan's targets that the design
 misses, and the findings of the review of the drawn core that are not yet covered. The transistors'
-own P1dB, from the input power sweep of `make linearity` outside CI, was -15.28 dBm at typical and
--15.29 dBm at fast_cold on the three-pin design (extracted core, commit 226826f, whose netlists are
-those of cd078de).
+own P1dB, from the input power sweep of `make linearity` outside CI, is -15.83 dBm at typical and
+-16.06 dBm at fast_cold (extracted core, commit 3f27e54, whose netlists are those of 1185bfb).
 
 ## Ports
 
