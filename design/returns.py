@@ -36,8 +36,7 @@ def tank_on(net):
         edits += [("ip/lna_core.spice", r"^(\.subckt lna_core .*)$", r"\g<1> vss_tank"),
                   lna(r"(xcore .*) lna_core$", r"\g<1> vss_tank lna_core"),
                   lna(r"(\.subckt lna .*) lg1_bond=0$", r"\g<1> vss_tank lg1_bond=0")]
-        edits += [(deck, r"^(xdut .*) (vss_supply iref pd) lna$", r"\g<1> \g<2> vss_tank lna\nxground_tank vss_tank 0 ground_feed")
-                  for deck in ("bench/sp.sp",)]
+        edits.append(("bench/sp.sp", r"^(xdut .* pd) lna$", r"\g<1> vss_tank lna\nxground_tank vss_tank 0 ground_feed"))
     return edits
 
 
