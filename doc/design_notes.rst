@@ -191,8 +191,8 @@ On the bench:
 
 .. list-table::
    :header-rows: 1
-In the package:
 
+   * - Inductance (nH)
      - S21 min (dB)
      - S11 max (dB)
      - NF max (dB)
@@ -252,6 +252,73 @@ In the package:
      - 3.38 (slow_hot)
      - 0.589 (slow_hot, 11.48 GHz)
      - 0.975
+
+In the package:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductance (nH)
+     - S21 min (dB)
+     - S11 max (dB)
+     - NF max (dB)
+     - K min
+     - abs(Delta) max
+   * - 0.10
+     - 15.96 (slow_hot)
+     - -10.43 (fast_hot)
+     - 3.08 (slow_hot)
+     - 2.011 (fast_cold, 5.04 GHz)
+     - 0.975
+   * - 0.15
+     - 15.26 (slow_hot)
+     - -12.02 (slow_hot)
+     - 3.09 (slow_hot)
+     - 1.950 (fast_cold, 5.02 GHz)
+     - 0.975
+   * - 0.20
+     - 14.60 (slow_hot)
+     - -13.93 (slow_hot)
+     - 3.12 (slow_hot)
+     - 1.372 (slow_hot, 20.00 GHz)
+     - 0.975
+   * - 0.25
+     - 14.01 (slow_hot)
+     - -13.32 (fast_cold)
+     - 3.16 (slow_hot)
+     - 1.218 (slow_cold, 20.00 GHz)
+     - 0.975
+   * - 0.30
+     - 13.48 (slow_hot)
+     - -12.46 (fast_cold)
+     - 3.21 (slow_hot)
+     - 1.195 (slow_cold, 20.00 GHz)
+     - 0.975
+   * - 0.35
+     - 12.99 (slow_hot)
+     - -11.80 (fast_cold)
+     - 3.25 (slow_hot)
+     - 1.195 (slow_cold, 20.00 GHz)
+     - 0.975
+   * - 0.40
+     - 12.52 (slow_hot)
+     - -11.30 (fast_cold)
+     - 3.30 (slow_hot)
+     - 1.199 (slow_cold, 20.00 GHz)
+     - 0.975
+   * - 0.45
+     - 12.07 (slow_hot)
+     - -10.89 (fast_cold)
+     - 3.35 (slow_hot)
+     - 0.938 (slow_hot, 11.33 GHz)
+     - 0.975
+   * - 0.50
+     - 11.64 (slow_hot)
+     - -10.56 (fast_cold)
+     - 3.40 (slow_hot)
+     - 0.489 (slow_hot, 11.31 GHz)
+     - 0.975
+
 Every row holds at every corner up to 0.45 nH on every pin together on the bench and up to 0.40 nH
 in the package. K is the first row to fail, at 0.50 nH on the bench (0.589 at 11.5 GHz at slow_hot)
 and at 0.45 nH in the package (0.938 at 11.3 GHz at slow_hot). S21 follows at 0.50 nH (11.64 dB at

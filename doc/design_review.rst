@@ -6,8 +6,7 @@ only the requirements and the plan. They worked concrete cases by hand and again
 files, and ran no circuit simulation (R1 to R8). The first cut was reviewed in the same way, with
 each finding then checked by simulation of the landed netlists (R9 to R15). The drawn core and the
 model were reviewed by reviewers who ran signoff and their own decks on scratch copies (R16 to R27).
-Of those, R17 and R19 are in the table below, and the others are listed as open in signoff/pending
-until the parts that cover them are built. The table keeps each
+R17 and R19 are covered. The others have no test or run yet and stay open in signoff/pending. The table keeps each
 finding, its fix and the test or run that covers it in this project. A row that names a later part
 is not yet covered.
 
@@ -134,6 +133,11 @@ is not yet covered.
      - low
      - The scripts that chose the values are committed under design/ with their make targets.
      - ``make recentre`` and ``make trials`` (design notes).
+   * - R16
+     - M2's drain passes the PDK's 1.6 V limit for Vds inside the high-gain input range (1.619 V at -25 dBm at fast_cold).
+     - high
+     - A stated operating input range and a stress bench of peak device voltages (planned).
+     - None yet.
    * - R17
      - The ground limits of the datasheet came from one pin at a time at fast_cold, judged on K alone.
        All three pins at their stated maxima together gave K of -0.046 at fast_cold, and with every
@@ -146,6 +150,11 @@ is not yet covered.
      - ``make ground`` (joint sweep, design notes), ``make returns``, and the package_sp and
        package_noise benches at every corner with their rows package_s21, package_s11, package_nf,
        package_k and package_delta. The fault ls1_on_vss_in.patch is caught by package_s11.
+   * - R18
+     - The stage currents follow the supply, 10.41 to 12.02 mA from 1.08 to 1.32 V at typical.
+     - medium
+     - Longer mirror PMOS sources and the diodes' Vds brought toward the stages' (planned).
+     - None yet.
    * - R19
      - A 1 nH bond wire in series with rf_in was in no bench, and took S11 to -8.44 dB at typical.
      - medium
@@ -153,3 +162,43 @@ is not yet covered.
        a parameter lg1_bond that draws the coil shorter by the bond.
      - The package benches (1 nH bond of Q 30, lg1_bond=1n) at every corner, and the package table of
        ``make ground``. The datasheet gives S11 and NF with and without the bond.
+   * - R20
+     - A bias comment states 330 uA where the circuit gives 376 uA, and M2 conducts 3.1 mA for a moment during the supply ramp with pd high.
+     - low
+     - Correct the comment from a run and record or remove the glitch (planned).
+     - None yet.
+   * - R21
+     - The IP cannot be set up, built or placed from its README as a new user would.
+     - high
+     - A virtual environment in .ci/run, a set-up section, layout prerequisites in the Makefile, then a pin table, abstract and symbol (planned).
+     - None yet.
+   * - R22
+     - The model's fault has no slip that reaches its P1dB limit.
+     - medium
+     - Own rows on the model's S11 and noise figure, and a coil slip caught by model_s11 (planned).
+     - None yet.
+   * - R23
+     - The model cannot be used as delivered (elided instance line, parameters only in build/, no noise parameters).
+     - medium
+     - Parameters and Touchstone files at each corner as built deliverables, a full instance line and noise parameters (planned).
+     - None yet.
+   * - R24
+     - The gain step was sized from the wrong impedance at d1, and a 2 pF DC block would set the step near 14 dB.
+     - high
+     - Size Rstep from the stage-1 bench's admittance and Cstep for 7.7 pF or more (planned).
+     - None yet.
+   * - R25
+     - The step switch's off capacitance is as large as C1 and moves with bias.
+     - medium
+     - Keep C1, retune Ld1 and rerun every locked row, or a narrower switch (planned).
+     - None yet.
+   * - R26
+     - A bleed to vdd would break power-down and kick the supply at each mode change.
+     - high
+     - Drive the switch by low_gain AND NOT pd and bleed the switch node to its ground (planned).
+     - None yet.
+   * - R27
+     - Nothing measures what the step costs in high gain, and the planned fault was caught by other rows.
+     - medium
+     - A recorded P1dB comparison, power in both modes, and a fault that fails step_db alone (planned).
+     - None yet.
