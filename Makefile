@@ -15,14 +15,28 @@ GROUND_ARGS ?=
 MATCH_ARGS ?=
 RETURNS_ARGS ?=
 COMMIT ?= $(shell git rev-parse --short HEAD)
+JOBS ?= $(shell nproc)
 
-.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity schematic datasheet cases fingers clean
+# the project's own python, ahead of the system's in every recipe and in the runs that signoff starts
+VENV := build/venv
+PYTHON := $(VENV)/.installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: check venv test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity schematic datasheet cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 check: test signoff
 
-test:
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: $(PYTHON)
 	python3 -m pytest -q tests
 
 layout:
@@ -37,13 +51,13 @@ build/model/lna.osdi: model/lna.va
 	mkdir -p build/model
 	openvaf model/lna.va -o $@
 
-signoff: layout model
+signoff: layout model $(PYTHON)
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
-sim:
+sim: layout $(PYTHON)
 	for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
@@ -51,42 +65,42 @@ sim:
 	  echo; echo "$$bench"; cat build/signoff/lna.sim.$$bench/spec/table.md || exit 1; \
 	done
 
-stage1:
+stage1: layout
 	for corner in fast_cold slow_cold; do \
 	  signoff sim $(CONFIG) stage1 --corner $$corner || exit 1; \
 	done
 
-decoupling:
+decoupling: layout
 	signoff sim $(CONFIG) decoupling --corner $(CORNER)
 
-gmid:
+gmid: $(PYTHON)
 	python3 design/gmid.py
 
-recentre:
-	python3 design/recentre.py --write
+recentre: $(PYTHON)
+	python3 design/recentre.py --write --jobs $(JOBS)
 
-trials:
-	python3 design/trials.py
+trials: $(PYTHON)
+	python3 design/trials.py --jobs $(JOBS)
 
 extracted: layout
 	signoff extract signoff/lna_core.toml lna_core
 
-match: extracted
-	python3 design/match.py $(MATCH_ARGS)
+match: extracted $(PYTHON)
+	python3 design/match.py --jobs $(JOBS) $(MATCH_ARGS)
 
 # the whole output is recorded, a failing run's too, and the target fails with the sweep
 ground: SHELL := /bin/bash
-ground: extracted
+ground: extracted $(PYTHON)
 	mkdir -p build
-	set -o pipefail; python3 design/ground_sweep.py $(GROUND_ARGS) 2>&1 | tee build/ground.txt
+	set -o pipefail; python3 design/ground_sweep.py --jobs $(JOBS) $(GROUND_ARGS) 2>&1 | tee build/ground.txt
 
 returns: SHELL := /bin/bash
-returns: extracted
+returns: extracted $(PYTHON)
 	mkdir -p build
-	set -o pipefail; python3 design/returns.py $(RETURNS_ARGS) 2>&1 | tee build/returns.txt
+	set -o pipefail; python3 design/returns.py --jobs $(JOBS) $(RETURNS_ARGS) 2>&1 | tee build/returns.txt
 
 # every run is recorded, failures too, and the target fails if any run did
-crossings: layout
+crossings: layout $(PYTHON)
 	mkdir -p build
 	: > build/crossings.txt
 	status=0; \
@@ -100,7 +114,7 @@ crossings: layout
 
 # bash for its time keyword, which puts the wall and cpu time of each run in its log
 linearity: SHELL := /bin/bash
-linearity: layout
+linearity: layout $(PYTHON)
 	mkdir -p build
 	: > build/linearity.txt
 	status=0; \
@@ -112,7 +126,7 @@ linearity: layout
 	done; \
 	exit $$status
 # one run folder a bench and corner, since each signoff sim empties its folder
-schematic: model
+schematic: model $(PYTHON)
 	rm -rf $(SCHEMATIC_RUNS)
 	for bench in sp noise package_sp package_noise function model; do \
 	  for corner in $(CORNERS); do \
@@ -124,13 +138,13 @@ schematic: model
 	done
 	signoff sim design/schematic.toml pd --corner fast_hot --samples 0 --out $(SCHEMATIC_RUNS)/pd.fast_hot
 
-datasheet:
+datasheet: $(PYTHON)
 	python3 doc/plots.py --run $(RUN) --commit $(COMMIT) \
 	  $(if $(strip $(SCHEMATIC)),--schematic $(SCHEMATIC)) \
 	  $(if $(strip $(MODEL)),--model $(MODEL)) \
 	  $(if $(strip $(LINEARITY)),--linearity $(LINEARITY))
 
-cases:
+cases: $(PYTHON)
 	python3 tests/cases/make_cases.py
 
 fingers:

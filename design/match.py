@@ -15,7 +15,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ground_sweep import package  # noqa: E402
-from runs import Variant, coil, corners, extracted_core, run_all  # noqa: E402
+from runs import Variant, add_jobs, coil, corners, extracted_core, run_all  # noqa: E402
 
 COILS = ("lg1", "ls1", "ld1", "lg2", "ld2")
 
@@ -50,7 +50,7 @@ def main():
     parser.add_argument("--feeds", type=float, nargs="+", default=[0.1], help="nH on every ground pin")
     parser.add_argument("--bond", type=int, nargs="+", choices=(0, 1), default=[0],
                         help="1 for the bond wire before rf_in")
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    add_jobs(parser)
     args = parser.parse_args()
 
     table = corners()

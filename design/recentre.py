@@ -10,7 +10,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from runs import Variant, corners, run_all  # noqa: E402
+from runs import Variant, add_jobs, corners, run_all  # noqa: E402
 
 GRID_UM = 0.005
 GRID_NH = 0.01
@@ -85,12 +85,12 @@ def score(results):
     return worst + 0.01 * results["typical"]["s21_min_db"]
 
 
-def evaluate(states, table, label):
+def evaluate(states, table, label, workers):
     variants = [Variant(f"recentre/{label}_{index}", [edit(knob, state[knob[0]]) for knob in KNOBS])
                 for index, state in enumerate(states)]
     jobs = [(variant, bench, corner, "") for variant in variants for bench in ("sp", "noise")
             for corner in table.values()]
-    flat = run_all(jobs)
+    flat = run_all(jobs, workers)
     outcomes = []
     for index in range(len(states)):
         results = {name: {} for name in table}
@@ -107,11 +107,12 @@ def main():
     parser.add_argument("--step", type=float, default=0.15)
     parser.add_argument("--knobs", help="comma-separated subset of knob names")
     parser.add_argument("--write", action="store_true", help="write the chosen values into ip/")
+    add_jobs(parser)
     args = parser.parse_args()
     table = corners()
     knobs = [knob for knob in KNOBS if not args.knobs or knob[0] in args.knobs.split(",")]
     state = {knob[0]: read(knob) for knob in KNOBS}
-    best, results = evaluate([state], table, "start")[0]
+    best, results = evaluate([state], table, "start", args.jobs)[0]
     print(f"start score {best:.3f}", flush=True)
     used = 1
     step = args.step
@@ -129,7 +130,7 @@ def main():
                     trials.append(trial)
             if not trials:
                 continue
-            outcomes = evaluate(trials, table, f"{rounds}_{knob[0]}")
+            outcomes = evaluate(trials, table, f"{rounds}_{knob[0]}", args.jobs)
             used += len(trials)
             for trial, (value, trial_results) in zip(trials, outcomes):
                 if value > best + 1e-3:

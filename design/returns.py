@@ -12,7 +12,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ground_sweep import package  # noqa: E402
-from runs import Variant, corners, extracted_core, run_all  # noqa: E402
+from runs import Variant, add_jobs, corners, extracted_core, run_all  # noqa: E402
 
 CORNERS = ("typical", "slow_hot", "fast_cold")
 CONDITIONS = (("bench", 0.1, False), ("package", 0.25, True))
@@ -54,7 +54,7 @@ CASES = {
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    add_jobs(parser)
     args = parser.parse_args()
     table = corners()
     points = [(case, condition) for case in CASES for condition in CONDITIONS]

@@ -8,20 +8,25 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
-JOBS = 4
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "lna_core.spice")
 
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {OSDI}/mosvar.osdi
-osdi {OSDI}/psp103.osdi
-osdi {OSDI}/psp103_nqs.osdi
-osdi {OSDI}/r3_cmc.osdi
-"""
+
+def kit():
+    """The kit's ngspice folder under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+    folder = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice")
+    if not os.path.isdir(folder):
+        raise SystemExit(f"{folder} is missing: PDK_ROOT holds no ihp-sg13g2 kit")
+    return folder
+
+
+def spiceinit():
+    osdi = os.path.join(kit(), "osdi")
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+                     + [f"osdi {osdi}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]) + "\n"
+
 
 POST = {
     "sp": ["measure/sparams.py", "--file", "lna.s2p"],
@@ -48,19 +53,20 @@ def coil(name, value):
 
 
 def header(corner, options="reltol=1e-4 method=gear"):
+    models = os.path.join(kit(), "models")
     process = corner["process"]
     res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")
     hbt = corner.get("hbt", "typ")
     return "\n".join([
         f"* {corner['name']}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib res_{res}",
-        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
-        f".lib {MODELS}/cornerDIO.lib dio_{'tt' if process in ('sf', 'fs') else process}",
-        f".include {MODELS}/sg13g2_bondpad.lib",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{'tt' if process in ('sf', 'fs') else process}",
+        f".include {models}/sg13g2_bondpad.lib",
         f".option seed=1 {options}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
@@ -104,7 +110,7 @@ class Variant:
         folder = os.path.join(self.folder, "run", f"{bench}{tag}.{corner['name']}")
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
+            handle.write(spiceinit())
         with open(os.path.join(folder, "run.sp"), "w") as handle:
             handle.write(self.deck(bench, corner))
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -127,7 +133,13 @@ class Variant:
         return values
 
 
-def run_all(jobs, workers=JOBS):
+def add_jobs(parser):
+    parser.add_argument("--jobs", type=int, required=True, help="ngspice runs at once")
+
+
+def run_all(jobs, workers):
     """jobs: list of (variant, bench, corner, tag); results in the same order."""
+    if workers < 1:
+        raise SystemExit(f"--jobs must be at least 1, not {workers}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: job[0].run(*job[1:]), jobs))

@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from runs import ROOT, Variant, coil, corners, run_all  # noqa: E402
+from runs import ROOT, Variant, add_jobs, coil, corners, run_all  # noqa: E402
 
 
 def square(instance, path, side):
@@ -42,6 +42,7 @@ TRIALS = {
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("names", nargs="*", help="trials to run (default: all)")
+    add_jobs(parser)
     args = parser.parse_args()
     table = corners()
     names = args.names or list(TRIALS)
@@ -51,7 +52,7 @@ def main():
         subprocess.run([sys.executable, os.path.join(ROOT, "ip", "fingers.py"), *files], check=True)
     jobs = [(variant, bench, corner, "") for variant in variants for bench in ("sp", "noise")
             for corner in table.values()]
-    flat = run_all(jobs)
+    flat = run_all(jobs, args.jobs)
     print(f"{'trial':28s} {'corner':10s} {'s21_min':>7s} {'s11_max':>7s} {'k_min':>6s} {'at_ghz':>6s} "
           f"{'s12_max':>7s} {'nf_max':>6s}")
     for name, variant in zip(names, variants):
