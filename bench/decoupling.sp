@@ -26,11 +26,15 @@ set num_threads=1
 save vdd
 ac dec 400 0.1e9 10e9
 let impedance = mag(v(vdd))
-meas ac supply_peak_ohm max impedance
+
+* the feed resonance lies near 1 GHz, and above 5 GHz the decoupling's own resistance
+* rises past its peak, so the peak is sought below 3 GHz
+meas ac supply_peak_ohm max impedance from=0.1e9 to=3e9
+meas ac band_ohm find impedance at=5.5e9
 let half_power = supply_peak_ohm / sqrt(2)
 meas ac lower when impedance=$&half_power rise=1
 meas ac upper when impedance=$&half_power fall=1
-let peak = impedance ge supply_peak_ohm - 1e-9
+let peak = (impedance ge supply_peak_ohm - 1e-9) * (frequency le 3e9)
 let centre = mean(real(frequency) * peak) / mean(peak)
 let q = centre / (upper - lower)
 let ghz = centre / 1e9
