@@ -202,3 +202,67 @@ is not yet covered.
      - medium
      - A recorded P1dB comparison, power in both modes, and a fault that fails step_db alone (planned).
      - None yet.
+   * - R28
+     - One shunt at d1 cannot give the planned step. The driving-point impedance at d1 is 38.5 - j19.7
+       ohm at 5.5 GHz at typical, and a shunt that steps 16 dB there leaves S11 in low gain at -8.6 to
+       -9.2 dB in the package.
+     - high
+     - Split the step between a shunt at d1 and one at d2, each sized for about 9 dB from the
+       impedance that a bench prints at its node (planned).
+     - None yet.
+   * - R29
+     - Power-down current is 8.94 uA at fast_hot with vdd at 1.08 V and the reference source on 1.32 V,
+       because the PMOS half of the series switch conducts once iref rises above vdd.
+     - medium
+     - Hold the series switch off whatever iref does.
+     - None yet.
+   * - R30
+     - Reverse isolation in the package is -27.3 to -28.0 dB, while the record quoted only the bench's
+       -31.2 dB.
+     - medium
+     - State the package figure and the pin that carries the coupling.
+     - None yet.
+   * - R31
+     - The supply power depends on the coil model's loss resistor carrying DC (14.40 mW at typical with
+       Ls1, Ld1 and Ld2 at zero DC resistance, against 13.56 mW).
+     - medium
+     - A DC resistance in the coil model apart from its loss at 5 GHz, the range the integrator must
+       meet, and the power rows at its lowest.
+     - None yet.
+   * - R32
+     - The ground tolerance holds only with the bench's supply feed and no output bond. With a bonded
+       supply and a 1 nH bond on rf_out, S21 is 11.65 dB at slow_hot at 0.40 nH a pin, and K is 0.69
+       at 0.45 nH.
+     - medium
+     - State the tolerance with the supply and output conditions it was found with, and sweep a test
+       package as well.
+     - None yet.
+   * - R33
+     - With the gate voltage held the stage devices alone move 8.6% (M1) and 5.5% (M2) from 1.08 to
+       1.32 V, so longer mirror sources cannot reach the 3% target.
+     - low
+     - Bring the reference diodes' Vds toward the stages', or hold the current by a loop whose
+       stability and start-up are shown.
+     - None yet.
+   * - R34
+     - The differential pair's common mode is unstable in the package: with 0.25 nH a pin and the bond,
+       the common-mode K is 0.26 at slow_hot and 0.57 at fast_cold.
+     - high
+     - Make the common mode stable by design (tail source, common-mode damping or neutralisation),
+       chosen by the common-mode K in the package at every corner (planned with the differential
+       version).
+     - None yet.
+   * - R35
+     - Package rows of the differential figures cannot fail, because the pins are virtual grounds for
+       that mode.
+     - high
+     - Judge the common-mode K and abs(Delta) in the package sweep and in a kick transient at slow_hot
+       and fast_cold (planned with the differential version).
+     - None yet.
+   * - R36
+     - A half of the differential pair is not the lna: its Sdd21 is 4.2 to 4.9 dB higher and its Sdd11
+       is -9.58 dB at slow_hot in the package.
+     - medium
+     - Re-centre the half for virtual-ground taps and take the differential P1dB and stress limits from
+       the differential half (planned with the differential version).
+     - None yet.
