@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fit import (TONE_HZ, FitError, available_dbm, compression_point, fit,  # noqa: E402
                  read_tone, read_value, source_amplitude, tone_amplitude)
 from noise_figure import check_resistor_noise, noise_figure_db  # noqa: E402
-from reading import MeasureError, read_table, read_touchstone  # noqa: E402
+from reading import MeasureError, band, read_table, read_touchstone  # noqa: E402
 
 MODEL_OSDI = os.path.join(ROOT, "build", "model", "lna.osdi")
 BAND = (5.15e9, 5.85e9, 71)
@@ -312,6 +312,31 @@ def db(value):
     return float(20 * np.log10(np.abs(value)))
 
 
+def band_worst(freq, values_db, low=BAND[0], high=BAND[1]):
+    """Highest value in dB over low to high, and its frequency."""
+    freq = np.asarray(freq, dtype=float)
+    values_db = np.asarray(values_db, dtype=float)
+    if freq.shape != values_db.shape:
+        raise FitError(f"{len(freq)} frequencies against {len(values_db)} values")
+    if not np.all(np.isfinite(values_db)):
+        raise FitError("a value in the band is not finite")
+    inside = band(freq, low, high, "model band")
+    worst = int(np.argmax(np.where(inside, values_db, -np.inf)))
+    return float(values_db[worst]), float(freq[worst])
+
+
+def band_figures(network, noise_freq, nf_db):
+    """The model's worst S11 and noise figure over the band, each with its frequency."""
+    s11_max, s11_freq = band_worst(network.f, 20 * np.log10(np.abs(network.s[:, 0, 0])))
+    nf_max, nf_freq = band_worst(noise_freq, nf_db)
+    return {
+        "model_s11_max_db": s11_max,
+        "model_s11_max_ghz": s11_freq / 1e9,
+        "model_nf_max_db": nf_max,
+        "model_nf_max_ghz": nf_freq / 1e9,
+    }
+
+
 def characterise(bench):
     bench.spiceinit()
     bench.write_lna()
@@ -348,6 +373,7 @@ def characterise(bench):
         "lna_s11_db": db(at_tone(lna.f, s[:, 0, 0])),
         "model_nf_db": float(at_tone(noise_freq, model_nf)),
         "lna_nf_db": float(at_tone(noise_freq, lna_nf)),
+        **band_figures(model, noise_freq, model_nf),
     }
 
 
