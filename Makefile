@@ -4,6 +4,7 @@ CORNER ?= typical
 CROSSINGS := slow_cold_high fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := stage1 bias sp noise power pd
 LINEARITY_CORNERS := typical fast_cold
+IIP3_BENCHES := iip3 package_iip3
 CORNERS := typical slow_hot slow_cold fast_cold fast_hot
 SCHEMATIC_RUNS := build/datasheet/schematic
 
@@ -16,7 +17,7 @@ MATCH_ARGS ?=
 RETURNS_ARGS ?=
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity schematic datasheet cases fingers clean
+.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity iip3 schematic datasheet cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -111,6 +112,22 @@ linearity: layout
 	  grep -E "^linearity $$corner:|^(real|user)" build/linearity.$$corner.log | tee -a build/linearity.txt; \
 	done; \
 	exit $$status
+
+iip3: SHELL := /bin/bash
+iip3: layout
+	mkdir -p build
+	: > build/iip3.txt
+	status=0; \
+	for bench in $(IIP3_BENCHES); do \
+	  { time signoff sim design/iip3.toml $$bench --corner typical --samples 0 \
+	      --out build/signoff/$$bench; } > build/$$bench.log 2>&1 || status=1; \
+	  grep -q "[ :]iip3_dbm=" build/$$bench.log || status=1; \
+	  { grep -E "^$$bench typical:" build/$$bench.log; \
+	    grep -hE "^(level |iip3: )" build/signoff/$$bench/spec/$$bench/typical/post.log; \
+	    grep -E "^(real|user)" build/$$bench.log; } | tee -a build/iip3.txt; \
+	done; \
+	exit $$status
+
 # one run folder a bench and corner, since each signoff sim empties its folder
 schematic: model
 	rm -rf $(SCHEMATIC_RUNS)
