@@ -1226,20 +1226,132 @@ run.log and post.log, while a command bench such as the model bench writes its o
 command.log. It now reads command.log as well. Its two-decimal tables also showed the model's S21
 error as 0.00 dB at four corners, so that row now has four decimals.
 
+The model bench also prints the model's own S11 and noise figure at their worst from 5.15 to
+5.85 GHz (model_s11_max_db and model_nf_max_db, each with its frequency), read from the model's sp
+and noise analyses on the 71 points of the fit. The own rows model_s11 and model_nf hold them to the
+specification's limits of -8 dB and 4.0 dB at every corner. Both are met with a wide margin, and
+the worst of the model lies within 0.05 dB of the transistors' worst in S11 (0.22 dB at any one
+frequency, at fast_hot) and within 0.03 dB in noise figure. The figures below come from
+``signoff sim signoff/lna.toml model --corner CORNER --samples 0`` at commit 6091078 on the
+extracted core. The transistors' columns are the lna alone between 50 ohm ports, as the model is
+fitted, without the mixer input of the sp bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_s11_max_db (GHz)
+     - S11 of the transistors, worst (dB)
+     - model_nf_max_db (GHz)
+     - NF of the transistors, worst (dB)
+   * - typical
+     - -17.46 (5.53)
+     - -17.47
+     - 2.58 (5.85)
+     - 2.60
+   * - slow_hot
+     - -17.66 (5.66)
+     - -17.70
+     - 3.04 (5.85)
+     - 3.07
+   * - slow_cold
+     - -16.72 (5.54)
+     - -16.74
+     - 2.12 (5.85)
+     - 2.14
+   * - fast_cold
+     - -16.47 (5.38)
+     - -16.43
+     - 2.07 (5.85)
+     - 2.10
+   * - fast_hot
+     - -17.16 (5.15)
+     - -17.21
+     - 2.97 (5.85)
+     - 2.99
+
 Model fault
 -----------
 
-The specification asks for one circuit fault that moves a figure of the model. The one sought is a
-slip in ip/ that takes the model's p1db below its limit of -22 dBm. None has been found, so the
-fault stays in signoff/pending. The design's p1db is -15.2 to -15.7 dBm, so a slip must lower it by at least
-6.5 dB. Compression is set by the gate swing of M2, so the slip must double the voltage gain from
-rf_in to the gate of M2, or halve the overdrive of M2. The overdrive and the interstage damping
-belong to the core, which is simulated from its layout, so a slip in its schematic alone changes
-nothing that is simulated. The files that stay schematic are ip/lna.sp, ip/coil.sp and
-ip/rf_pad.sp, and they hold only linear coils and the pad diodes. Each attempt below was a patch
-on a scratch copy of the project, measured by the model bench (``signoff sim signoff/lna.toml model
---samples 0``) or by the compression of the transistor tone at -22 dBm (0.23 dB in the design at
-typical).
+The model's circuit fault is tests/faults/lg1_decimal.patch, which types Lg1 as 0.255 nH in place
+of 2.55 nH in ip/lna.sp. The series resonance of the input with the gate of M1 then lies far above
+the band, and the model fitted to the faulty lna follows its S11, so the own row model_s11 fails at
+every corner. The model bench ran on a copy of the project at commit 2f12a7a with the patch
+applied (``signoff sim signoff/lna.toml model --corner CORNER --samples 0``, extracted core). Each
+corner took about 1 min of one core. The faults check of a whole ``signoff run`` has not yet been
+run with this entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_s11_max_db (GHz)
+     - S11 of the transistors at 5.5 GHz (dB)
+     - model p1db (dBm)
+     - model S21 at 5.5 GHz (dB)
+   * - typical
+     - -1.86 (5.85)
+     - -2.14
+     - -11.91
+     - 14.46
+   * - slow_hot
+     - -1.84 (5.15)
+     - -2.08
+     - -11.84
+     - 12.83
+   * - slow_cold
+     - -1.94 (5.85)
+     - -2.19
+     - -11.92
+     - 14.08
+   * - fast_cold
+     - -1.79 (5.85)
+     - -2.19
+     - -11.94
+     - 15.80
+   * - fast_hot
+     - -1.81 (5.85)
+     - -2.12
+     - -11.94
+     - 14.61
+
+Five slips of the two coils of the input loop were tried at typical, each as an edit of the .param
+line on a scratch copy of commit 6091078, with the same bench. Every one fails model_s11. The decimal slip in Lg1
+was kept because it fails by about 6 dB at every corner and the fit still runs. Ls1 of 0.05 nH
+fails by 1.3 dB at typical only, and the s1 port tied to vss (below) made the input active at the
+fast corners, where no passive network fits and the bench stops, which is not a catch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - model_s11_max_db at typical
+     - model p1db at typical (dBm)
+   * - Lg1 of 0.255 nH in place of 2.55 nH
+     - -1.86
+     - -11.91
+   * - Lg1 of 25.5 nH
+     - -0.19
+     - -0.24 (S21 0.84 dB)
+   * - Ls1 of 5.0 nH in place of 0.50 nH
+     - -5.70
+     - -7.95
+   * - Ls1 of 0.05 nH
+     - -6.69
+     - -18.77
+   * - values of Lg1 and Ls1 swapped (0.50 and 2.55 nH)
+     - -1.18
+     - -5.25
+
+A slip that takes the model's p1db below its limit of -22 dBm was sought first, and none was
+found. The design's p1db is -15.2 to -15.7 dBm, so a slip must lower it by at least 6.5 dB.
+Compression is set by the gate swing of M2, so the slip must double the voltage gain from rf_in to
+the gate of M2, or halve the overdrive of M2. The overdrive and the interstage damping belong to
+the core, which is simulated from its layout, so a slip in its schematic alone changes nothing that
+is simulated. The files that stay schematic are ip/lna.sp, ip/coil.sp and ip/rf_pad.sp, and they
+hold only linear coils and the pad diodes. Each attempt below was a patch on a scratch copy of the
+project, measured by the model bench (``signoff sim signoff/lna.toml model --samples 0``) or by the
+compression of the transistor tone at -22 dBm (0.23 dB in the design at typical).
 
 .. list-table::
    :header-rows: 1

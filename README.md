@@ -80,11 +80,12 @@ match, S21 of the lna with the extracted core of at least 12 dB at every corner,
 59,636 um2 against the plan's 60,000 um2, and the planted layout fault caught by LVS. The run of
 signoff/lna.toml ends in SIGNOFF PASS as well: its spec check passes 19 of 19 items, every row met
 at every corner, and both planted faults are caught (Ls1 returned to vss, caught by rollett_k, and
-Ls1 returned to vss_in, caught by package_s11). Items that signoff does not judge stay open in
-signoff/pending, which CI prints, each with its figure and reason: the circuit fault of the model
-(no slip in ip/ has been found that takes the model's p1db below its limit, after 14 recorded
-attempts), the project's own measurement of two kit rules, the plan's targets that the design
-misses, and the findings of the review of the drawn core that are not yet covered. The transistors'
+Ls1 returned to vss_in, caught by package_s11). The model's circuit fault came after that run: Lg1
+typed as 0.255 nH in place of 2.55 nH fails the own row model_s11 (the model's worst S11 in band,
+at most -8 dB) at every corner, with -1.79 to -1.94 dB in `signoff sim` of the model bench on a
+patched copy of commit 2f12a7a, and no whole run has judged it yet. Items that signoff does not
+judge stay open in signoff/pending, which CI prints, each with its figure and reason: the
+project's own measurement of two kit rules, the plan's targets that the design misses, and the findings of the review of the drawn core that are not yet covered. The transistors'
 own P1dB, from the input power sweep of `make linearity` outside CI, is -15.83 dBm at typical and
 -16.06 dBm at fast_cold (extracted core, commit 3f27e54, whose netlists are those of 1185bfb).
 
