@@ -1177,6 +1177,94 @@ scalar, so the step checks ran two levels each. ``signoff sim`` on design/linear
 bench's figures and an empty row table, without listing the locked rows that this bench does not
 feed.
 
+Intermodulation of the transistors
+----------------------------------
+
+``make iip3`` measures the third-order intercept of the transistors at typical with two-tone
+transients, on the bench feed (bench/iip3.sp) and in the QFN package (bench/package_iip3.sp, with
+0.25 nH on every ground pin and rf_in through the 1 nH bond wire in Lg1, as in bench/package_sp.sp).
+Both benches belong to design/iip3.toml, which lies outside signoff/ and so outside CI. Two tones of
+equal available power at 5.50 and 5.52 GHz drive rf_in from one 50 ohm source, and rf_out is loaded
+by the mixer input and 50 ohm, as in the sp bench. A window of 50 ns holds 275 cycles of f1, 276 of
+f2 and one of their difference, so every tone and product lies on the window's frequency grid. Each
+level is one transient from the operating point at a fixed step of 2.5 ps, with 10 ns of ring-in
+and then two windows. The deck writes the source voltage and rf_out of each level and a table of
+the levels.
+
+measure/iip3.py fits a constant and the tones at f1, f2, 2f1 - f2, 2f2 - f1, 3f1 - 2f2 and
+3f2 - 2f1 to each window by linear least squares. The run fails unless the last two windows agree
+within 0.05 dB on the fundamentals and 0.2 dB on the products, and the fitted source tones match
+the level asked for within 0.05 dB. The intercept of the lower product is Pin + (P(f1) -
+P(2f1 - f2)) / 2, that of the upper product uses f2 and 2f2 - f1, and iip3_dbm is the lower of the
+two at the lowest level. The fitted slope of each product over the levels must lie within 2.7 to
+3.3 dB per dB, and that of each fundamental within 0.9 to 1.1, or the levels are not in the
+third-order region and the run fails. The levels are -35 and -30 dBm a tone, where the fundamentals
+compress by less than 0.1 dB.
+
+The figures below come from one run of ``make iip3`` at commit db3c837 on the extracted core with the
+coils and pads of ip/lna.sp, each bench on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - bench feed
+     - package
+   * - iip3_dbm
+     - -7.41
+     - -3.76
+   * - iip3_lower_dbm (2f1 - f2)
+     - -7.40
+     - -3.73
+   * - iip3_upper_dbm (2f2 - f1)
+     - -7.41
+     - -3.76
+   * - oip3_dbm
+     - 10.91
+     - 11.95
+   * - gain_db (at -35 dBm)
+     - 18.31
+     - 15.71
+   * - lower_slope, upper_slope (dB per dB)
+     - 2.949, 2.949
+     - 2.987, 2.987
+   * - f1_slope, f2_slope (dB per dB)
+     - 0.983, 0.983
+     - 0.992, 0.991
+   * - wall time
+     - 12 min 49 s
+     - 13 min 17 s
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed
+     - Input a tone (dBm)
+     - f1, f2 at rf_out (dBm)
+     - 2f1 - f2, 2f2 - f1 at rf_out (dBm)
+   * - bench
+     - -35
+     - -16.67, -16.72
+     - -71.88, -71.91
+   * - bench
+     - -30
+     - -11.75, -11.81
+     - -57.13, -57.16
+   * - package
+     - -35
+     - -19.28, -19.31
+     - -81.81, -81.79
+   * - package
+     - -30
+     - -14.32, -14.35
+     - -66.88, -66.86
+
+On the bench feed the intercept lies 8.4 dB above the single-tone P1dB of the transistors (-15.83 dBm
+at typical, Linearity of the transistors), less than the 9.6 dB of a pure cubic, so the gain falls
+faster than a cubic near P1dB, where M2 is cut off near the trough. In the package the gain is
+2.6 dB lower and the input intercept 3.6 dB higher, while the output intercept moves by only
+1.0 dB, which fits distortion that arises in the output stage.
+
 Circuit fault
 -------------
 
