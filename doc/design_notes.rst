@@ -1259,6 +1259,10 @@ coils and pads of ip/lna.sp, each bench on one core.
      - -14.32, -14.35
      - -66.88, -66.86
 
+Halving the step to 1.25 ps on the bench feed (``signoff sim design/iip3.toml iip3 --corner typical
+--samples 0 --at tstep=1.25p`` at the same commit, 24 min 28 s of one core) moved iip3_dbm by
+-0.08 dB to -7.49 dBm, the gain by +0.04 dB and the product slopes by under 0.01.
+
 On the bench feed the intercept lies 8.4 dB above the single-tone P1dB of the transistors (-15.83 dBm
 at typical, Linearity of the transistors), less than the 9.6 dB of a pure cubic, so the gain falls
 faster than a cubic near P1dB, where M2 is cut off near the trough. In the package the gain is
