@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Inductance, Q and self-resonance of a coil from Y11 of its two-port, the far end shorted.
+"""Inductance, Q, series resistance and self-resonance of a coil from Y11 of its two-port, the far
+end shorted.
 
 L = Im(1/Y11) / (2 pi f) and Q = Im(1/Y11) / Re(1/Y11), equations (1) and (2) of "Design of
 Integrated CMOS LNA using Suspended MEMS Inductor for Wireless Applications" (section 2).
@@ -27,6 +28,7 @@ def coil_figures(freq, y11, at_hz):
     return {
         "l_nh": float(np.interp(at_hz, freq, inductance) * 1e9),
         "q": float(np.interp(at_hz, freq, quality)),
+        "r_ohm": float(np.interp(at_hz, freq, impedance.real)),
         "srf_ghz": float(resonance / 1e9),
     }
 

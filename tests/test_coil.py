@@ -5,11 +5,12 @@ from coil import coil_figures
 from conftest import figures, run_ngspice, run_script
 from reading import MeasureError
 
-GRID = ("--start", "1e9", "--stop", "30e9", "--points", "2901")
+GRID = ("--start", "1e7", "--stop", "30e9", "--points", "3000")
 
 
-def test_coil_model_meets_its_figures(tmp_path):
-    path = run_ngspice("coil.sp", tmp_path)
+@pytest.mark.parametrize("deck, ohm_per_nh", [("coil.sp", 0.3), ("coil_high.sp", 1.5)])
+def test_coil_model_meets_its_figures(tmp_path, deck, ohm_per_nh):
+    path = run_ngspice(deck, tmp_path)
     at_five = run_script("coil.py", "--file", path, *GRID, "--at", "5e9")
     assert at_five.returncode == 0, at_five.stderr
     result = figures(at_five.stdout)
@@ -18,6 +19,11 @@ def test_coil_model_meets_its_figures(tmp_path):
 
     at_one = figures(run_script("coil.py", "--file", path, *GRID, "--at", "1e9").stdout)
     assert at_one["l_nh"] == pytest.approx(1.5, rel=0.01)
+
+    # the dc resistance is the integrator's figure, well below the resistance at 5 GHz
+    near_dc = figures(run_script("coil.py", "--file", path, *GRID, "--at", "1e7").stdout)
+    assert near_dc["r_ohm"] == pytest.approx(1.5 * ohm_per_nh, rel=0.01)
+    assert result["r_ohm"] > 2 * near_dc["r_ohm"]
 
 
 def parallel_coil(freq, inductance, resistance, capacitance):
@@ -34,6 +40,7 @@ def test_known_coil():
     impedance = 1 / parallel_coil(np.array([1e9]), inductance, resistance, capacitance)[0]
     assert result["l_nh"] == pytest.approx(impedance.imag / omega * 1e9, rel=1e-3)
     assert result["q"] == pytest.approx(impedance.imag / impedance.real, rel=1e-3)
+    assert result["r_ohm"] == pytest.approx(impedance.real, rel=1e-3)
     exact = np.sqrt(1 / (inductance * capacitance) - (resistance / inductance) ** 2) / (2 * np.pi)
     assert result["srf_ghz"] == pytest.approx(exact / 1e9, abs=0.01)
 

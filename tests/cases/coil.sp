@@ -6,7 +6,7 @@ xcoil a b 0 coil l=1.5n
 
 .control
 set num_threads=1
-sp lin 2901 1e9 30e9
+sp lin 3000 10e6 30e9
 let Rbase = 50
 wrs2p case.s2p
 .endc
