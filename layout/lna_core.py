@@ -25,6 +25,12 @@ OFF = "off"
 REFERENCE = "reference"
 MIRROR = "mirror"
 DECOUPLE = "decouple"
+LIFTED = "lifted"
+TAIL = "tail"
+SHIFT = "shift"
+DRAIN1 = "drain1"
+DRAIN2 = "drain2"
+BLOCK = "block"
 
 # the one ground that ties the p-substrate and every nmos body
 SUBSTRATE = VSS_IN
@@ -58,15 +64,25 @@ REFERENCE_W = 8.0
 REFERENCE_L = 2.0
 REFERENCE_COUNT = 5
 SINK_COUNT = 1
+HOLD_COUNT = 1
+CASCODE_W = 8.0
+CASCODE_L = 0.5
+LIFT = ("rppd", "0.5u", "3.1u")
+SHIFT_RESISTOR = ("rppd", "0.5u", "14.4u")
 
 # bias mirror row
 PDIODE_W = 2.0
 PDIODE_COUNT = 2
 SOURCE_L = 0.5
-SOURCE1_W = 1.835
+SOURCE1_W = 2.465
 SOURCE1_COUNT = 38
-SOURCE2_W = 1.83
+SOURCE2_W = 2.45
 SOURCE2_COUNT = 50
+
+# feedback to the stage-diode gates
+FEEDBACK_W = 2.0
+FEEDBACK_L = 0.5
+FEEDBACK_COUNT = 16
 
 # bias switch, buffer and clamps
 SWITCH_W = 16.0
@@ -74,6 +90,7 @@ SWITCH_FINGERS = 4
 LOGIC_L = 0.13
 INVERTER_N_W = 1.0
 INVERTER_P_W = 2.0
+BLOCK_W = 1.0
 BIAS_CLAMP_W = 1.0
 
 # bias decoupling
@@ -91,6 +108,9 @@ FILTER_CAP_COUNT = 2
 
 # bias drawing pitches
 GRID = 0.005
+RESISTOR_PAD = 0.63
+RESISTOR_GAP = 2.0
+RESISTOR_CLEARANCE = 1.5
 DEVICE_GAP = 0.5
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
@@ -102,18 +122,20 @@ RING_CLEARANCE = 0.6
 ROW_GAP = 2.6
 
 # wider Metal2 for the mirror outputs and their supply
-TRACK_WIDTHS = {VDD: 1.0, VB1: 0.8, VB2: 0.8}
+TRACK_WIDTHS = {VDD: 1.0, DRAIN1: 0.8, DRAIN2: 0.8}
 
 # spines: net, channel (left or right), width
 SPINES = [
-    (VB1, "left", 1.2), (IREF, "left", SPINE_WIDTH), (PD, "left", SPINE_WIDTH),
-    (ON, "left", SPINE_WIDTH), (OFF, "left", SPINE_WIDTH), (REFERENCE, "left", SPINE_WIDTH),
-    (BIAS_GROUND, "left", 1.2), (SUBSTRATE, "left", 1.2),
-    (MIRROR, "right", SPINE_WIDTH), (VB2, "right", 1.2), (VDD, "right", 1.6),
+    (VB1, "left", 1.2), (DRAIN1, "left", 1.2), (IREF, "left", SPINE_WIDTH), (PD, "left", SPINE_WIDTH),
+    (ON, "left", SPINE_WIDTH), (OFF, "left", SPINE_WIDTH), (BLOCK, "left", SPINE_WIDTH),
+    (REFERENCE, "left", SPINE_WIDTH), (LIFTED, "left", SPINE_WIDTH), (TAIL, "left", SPINE_WIDTH),
+    (SHIFT, "left", SPINE_WIDTH), (BIAS_GROUND, "left", 1.2), (SUBSTRATE, "left", 1.2),
+    (MIRROR, "right", SPINE_WIDTH), (VB2, "right", 1.2), (DRAIN2, "right", 1.2), (VDD, "right", 1.6),
 ]
 SPINES = list({net: (net, side, width) for net, side, width in SPINES}.values())
-SD_ORDER = list(dict.fromkeys([SUBSTRATE, BIAS_GROUND, VDD, IREF, REFERENCE, MIRROR, VB1, VB2, ON, OFF]))
-GATE_ORDER = [REFERENCE, MIRROR, ON, OFF, PD, BIAS_GROUND, VDD]
+SD_ORDER = list(dict.fromkeys([SUBSTRATE, BIAS_GROUND, VDD, IREF, REFERENCE, LIFTED, TAIL, SHIFT, MIRROR,
+                               DRAIN1, DRAIN2, VB1, VB2, ON, OFF, BLOCK]))
+GATE_ORDER = [REFERENCE, LIFTED, MIRROR, SHIFT, ON, OFF, BLOCK, PD, BIAS_GROUND, VDD]
 
 # room left of a MIM for its top plate tap: the TopMetal1 island keeps 1.64 um from the
 # plates on both sides, and a large cmim draws its plate only 0.02 um inside the MIM edge
@@ -175,6 +197,8 @@ VB1_LEVEL = 71.0
 VSS_IN_LEVEL = 78.0
 PD_LEVEL = 98.0
 VB2_LEVEL = 101.5
+DRAIN1_LEVEL = 88.0
+DRAIN2_LEVEL = 95.0
 VSS_EXIT_LEVEL = 76.0
 GAP_X = 102.5
 
@@ -319,9 +343,9 @@ def gate_contact(cell, x, y):
     rect(cell, "Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
 
 
-def place(cell, pcell, params, x, y):
+def place(cell, pcell, params, x, y, rotation=0):
     device = cell.layout().create_cell(pcell, "SG13_dev", params)
-    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(rotation, False, db.DVector(snap(x), snap(y)))))
     return device
 
 
@@ -349,7 +373,8 @@ def tie_ring(cell, box, kind):
         count = int((stop - start - 0.16) / pitch) + 1
         offset = (stop - start - 0.16 - (count - 1) * pitch) / 2
         for index in range(count):
-            low = start + offset + index * pitch
+            # snapped before the size is added, so that rounding never draws a contact bar
+            low = snap(start + offset + index * pitch)
             if horizontal:
                 rect(cell, "Cont", low, coordinate - 0.08, low + 0.16, coordinate + 0.08)
             else:
@@ -458,17 +483,19 @@ def amplifier_row(cell, x0, y0, finger_w, fingers, drain_bus_top):
 
 
 def diode_row(cell, x0, y0, finger_w, fingers):
+    # the drains leave on Metal3 for the bias block's feedback, which holds them near vdd
     total = finger_row(cell, x0, y0, finger_w, fingers)
     top = y0 + finger_w
-    for k in range(2, total, 2):
-        rect(cell, "Metal1", strip(x0, k) - STRIP_HALF, top, strip(x0, k) + STRIP_HALF,
-             top + GATE_GAP + 0.1)
+    drains = list(range(2, total, 2))
+    for k in drains:
+        strip_vias(cell, x0, y0, finger_w, k, "Metal3")
     for k in range(1, total, 2):
         rect(cell, "Metal1", strip(x0, k) - STRIP_HALF, y0 - 1.2, strip(x0, k) + STRIP_HALF, y0)
     bar = (strip(x0, 0) - STRIP_HALF, y0 - 1.2, strip(x0, total) + STRIP_HALF, y0 - 0.6)
     rect(cell, "Metal1", *bar)
     gate = (poly(x0, 1), top + GATE_GAP, poly(x0, fingers) + 0.13, top + GATE_GAP + 1.0)
-    return bar, gate
+    drain = (strip(x0, drains[0]) - STRIP_HALF, strip(x0, drains[-1]) + STRIP_HALF)
+    return bar, gate, drain
 
 
 def diode_return(cell, bar, x):
@@ -492,16 +519,19 @@ def clamp(cell, x0, y0, drain_metal="Metal2"):
     return strip(x0, 0), strip(x0, 1), gate_pad
 
 
-def amplifier_and_diode(d, row_x, row_y, w, fingers, ring, return_x, return_width, top):
-    """Stage fingers, their diode beside them in the same row, the ring, and the diode's return."""
-    amplifier_row(d.cell, row_x, row_y, w, fingers, 4.0)
+def amplifier_and_diode(d, row_x, row_y, w, fingers, ring, return_x, return_width, top, drain_net, drain_level):
+    """Stage fingers, their diode beside them in the same row, the ring, and the diode's return
+    and drain."""
+    plate = amplifier_row(d.cell, row_x, row_y, w, fingers, 4.0)
     diode_x = strip(row_x, fingers + 2) + 1.6
-    bar, diode_gate = diode_row(d.cell, diode_x, row_y, w, DIODE_FINGERS)
+    bar, diode_gate, drain = diode_row(d.cell, diode_x, row_y, w, DIODE_FINGERS)
     tie_ring(d.cell, ring, "ptap")
     diode_return(d.cell, bar, return_x)
     rect(d.cell, "Metal3", return_x - return_width / 2, bar[1], return_x + return_width / 2, top)
     d.port("Metal3", return_x, top, BIAS_GROUND)
-    return diode_gate
+    rect(d.cell, "Metal3", drain[0], row_y, drain[1], drain_level + 1.0)
+    d.port("Metal3", (drain[0] + drain[1]) / 2, drain_level, drain_net)
+    return diode_gate, plate
 
 
 def lna_stage1(layout):
@@ -512,8 +542,8 @@ def lna_stage1(layout):
     right, top = STAGE1_SIZE
 
     # m1 and the stage-1 diode
-    diode_gate = amplifier_and_diode(d, row_x, row_y, w, M1_FINGERS, db.DBox(47.0, 5.5, 91.5, 18.5),
-                                     91.7, 1.0, top)
+    diode_gate, _ = amplifier_and_diode(d, row_x, row_y, w, M1_FINGERS, db.DBox(47.0, 5.5, 91.5, 18.5),
+                                        91.7, 1.0, top, DRAIN1, DRAIN1_LEVEL)
 
     # gate strap over the bar, fed from the cin end
     rect(cell, "Metal2", 43.0, gate_y, poly(row_x, M1_FINGERS) + 0.13, gate_y + 2.0)
@@ -589,8 +619,8 @@ def lna_stage2(layout):
     right, top = STAGE2_SIZE
 
     # m2 and the stage-2 diode
-    diode_gate = amplifier_and_diode(d, row_x, row_y, w, M2_FINGERS, db.DBox(66.5, 5.5, 96.5, 17.0),
-                                     97.9, 0.8, top)
+    diode_gate, plate = amplifier_and_diode(d, row_x, row_y, w, M2_FINGERS, db.DBox(66.5, 5.5, 96.5, 17.0),
+                                            97.9, 0.8, top, DRAIN2, DRAIN2_LEVEL)
 
     # d2 bus to the bottom edge and c2
     stack(cell, "Metal2", "Metal4", row_x, 0.0, 105.0, 4.0)
@@ -655,7 +685,9 @@ def lna_stage2(layout):
     d.port("Metal3", 99.75, VB2_LEVEL, VB2)
 
     # source plate and its ground strap, with the exit to the right edge
-    stack(cell, "Metal3", "Metal4", row_x, row_y, 97.0, row_y + w + 1.6)
+    # Metal4 alone over the diode, whose drain rises on Metal3
+    stack(cell, "Metal3", "Metal4", row_x, row_y, plate[2], row_y + w + 1.6)
+    rect(cell, "Metal4", plate[2], row_y, 97.0, row_y + w + 1.6)
     stack(cell, "Metal3", "Metal4", 93.0, row_y, 97.0, 90.0)
     d.port("Metal4", 95.0, VSS_EXIT_LEVEL, VSS)
 
@@ -796,10 +828,14 @@ def interleave(first, second):
 def reference_devices():
     dummy = Device("nmos", REFERENCE_W, REFERENCE_L, [BIAS_GROUND, BIAS_GROUND], BIAS_GROUND)
     reference = Device("nmos", REFERENCE_W, REFERENCE_L, [BIAS_GROUND, REFERENCE], REFERENCE)
-    sink = Device("nmos", REFERENCE_W, REFERENCE_L, [BIAS_GROUND, MIRROR], REFERENCE)
+    sink = Device("nmos", REFERENCE_W, REFERENCE_L, [BIAS_GROUND, TAIL], REFERENCE)
+    hold1 = Device("nmos", REFERENCE_W, REFERENCE_L, [BIAS_GROUND, VB1], REFERENCE)
+    hold2 = Device("nmos", REFERENCE_W, REFERENCE_L, [BIAS_GROUND, VB2], REFERENCE)
+    cascode = Device("nmos", CASCODE_W, CASCODE_L, [TAIL, SHIFT], LIFTED)
     half = REFERENCE_COUNT // 2
-    middle = [reference] * half + [sink] * SINK_COUNT + [reference] * (REFERENCE_COUNT - half)
-    return [dummy] + middle + [dummy]
+    middle = ([hold1] * HOLD_COUNT + [reference] * half + [sink] * SINK_COUNT
+              + [reference] * (REFERENCE_COUNT - half) + [hold2] * HOLD_COUNT)
+    return [dummy] + middle + [dummy, cascode]
 
 
 def mirror_devices():
@@ -811,10 +847,10 @@ def mirror_devices():
         return Device("pmos", finger_w, SOURCE_L, [VDD, net], MIRROR)
 
     dummy = Device("pmos", SOURCE1_W, SOURCE_L, [VDD, VDD, VDD], VDD)
-    source1 = [pair(VB1, SOURCE1_W)] * (SOURCE1_COUNT // 2)
-    source2 = [pair(VB2, SOURCE2_W)] * (SOURCE2_COUNT // 2)
-    odd1 = [single(VB1, SOURCE1_W)] * (SOURCE1_COUNT % 2)
-    odd2 = [single(VB2, SOURCE2_W)] * (SOURCE2_COUNT % 2)
+    source1 = [pair(DRAIN1, SOURCE1_W)] * (SOURCE1_COUNT // 2)
+    source2 = [pair(DRAIN2, SOURCE2_W)] * (SOURCE2_COUNT // 2)
+    odd1 = [single(DRAIN1, SOURCE1_W)] * (SOURCE1_COUNT % 2)
+    odd2 = [single(DRAIN2, SOURCE2_W)] * (SOURCE2_COUNT % 2)
     diode = [pair(MIRROR, PDIODE_W)] * (PDIODE_COUNT // 2) + [single(MIRROR, PDIODE_W)] * (PDIODE_COUNT % 2)
     left = interleave(source1[:len(source1) // 2], source2[:len(source2) // 2])
     right = interleave(source1[len(source1) // 2:], source2[len(source2) // 2:])
@@ -822,9 +858,11 @@ def mirror_devices():
 
 
 def switch_devices(kind):
-    gate = ON if kind == "nmos" else OFF
-    stripes = [REFERENCE if index % 2 == 0 else IREF for index in range(SWITCH_FINGERS + 1)]
-    return [Device(kind, SWITCH_W / SWITCH_FINGERS, LOGIC_L, stripes, gate)]
+    gate = ON if kind == "nmos" else BLOCK
+    stripes = [LIFTED if index % 2 == 0 else IREF for index in range(SWITCH_FINGERS + 1)]
+    drive = (Device("nmos", BLOCK_W, LOGIC_L, [BIAS_GROUND, BLOCK], ON) if kind == "nmos"
+             else Device("pmos", BLOCK_W, LOGIC_L, [IREF, BLOCK], ON))
+    return [Device(kind, SWITCH_W / SWITCH_FINGERS, LOGIC_L, stripes, gate), drive]
 
 
 def logic_devices(kind):
@@ -838,7 +876,59 @@ def logic_devices(kind):
 def clamp_devices(kind):
     if kind == "nmos":
         return [Device("nmos", BIAS_CLAMP_W, LOGIC_L, [BIAS_GROUND, net], OFF) for net in (REFERENCE, VB1, VB2)]
-    return [Device("pmos", BIAS_CLAMP_W, LOGIC_L, [VDD, MIRROR], ON)]
+    feedback = [Device("pmos", FEEDBACK_W, FEEDBACK_L, [source, drain] * (FEEDBACK_COUNT // 2) + [source], SHIFT)
+                for source, drain in ((DRAIN1, VB1), (DRAIN2, VB2))]
+    return [Device("pmos", BIAS_CLAMP_W, LOGIC_L, [VDD, MIRROR], ON)] + feedback
+
+
+def resistor_devices():
+    return [(LIFT, LIFTED, REFERENCE), (SHIFT_RESISTOR, MIRROR, SHIFT)]
+
+
+def resistor_nets(resistors, ring_net):
+    nets = {net for _, low, high in resistors for net in (low, high)} | {ring_net}
+    return [net for net in SD_ORDER if net in nets]
+
+
+def resistor_floor(resistors, ring_net):
+    nets = resistor_nets(resistors, ring_net)
+    return -0.6 - sum(TRACK_SPACE + track_width(net) for net in nets) - RESISTOR_CLEARANCE - RING_WIDTH
+
+
+def resistor_row(cell, resistors, x, y, ring_net):
+    """Poly resistors laid along the row, each pad taken down to its net's Metal2 track below.
+
+    Returns the ring box and the tracks of each net as (y, width), as mos_row does."""
+    level = y - 0.6
+    track = {}
+    for net in resistor_nets(resistors, ring_net):
+        level -= TRACK_SPACE + track_width(net) / 2
+        track[net] = level
+        level -= track_width(net) / 2
+
+    # turned a quarter, the upper head lies on the left and the lower head on the right
+    cursor = x + RESISTOR_PAD
+    height = 0.0
+    for (pcell, w, l), left_net, right_net in resistors:
+        width = float(w.rstrip("u"))
+        length = snap(float(l.rstrip("u")))
+        place(cell, pcell, {"w": w, "l": f"{length:.3f}u"}, cursor + length, y, rotation=1)
+        for net, inner, outer in ((left_net, cursor - 0.13, cursor - RESISTOR_PAD),
+                                  (right_net, cursor + length + 0.13, cursor + length + RESISTOR_PAD)):
+            rect(cell, "Metal1", inner, y + 0.02, outer, y + width - 0.02)
+            centre = (inner + outer) / 2
+            rect(cell, "Metal1", centre - 0.08, track[net], centre + 0.08, y + 0.1)
+            rect(cell, "Metal1", centre - 0.105, track[net] - 0.145, centre + 0.105, track[net] + 0.145)
+            rect(cell, "Via1", centre - 0.095, track[net] - 0.095, centre + 0.095, track[net] + 0.095)
+        height = max(height, width)
+        cursor += length + 2 * RESISTOR_PAD + RESISTOR_GAP
+    right = cursor - RESISTOR_GAP - RESISTOR_PAD
+
+    margin = RESISTOR_CLEARANCE + RING_WIDTH
+    ring = db.DBox(snap(x - margin), snap(y + resistor_floor(resistors, ring_net)),
+                   snap(right + margin), snap(y + height + 0.2 + margin))
+    tie_ring(cell, ring, "ptap")
+    return ring, {net: [(level, track_width(net))] for net, level in track.items()}
 
 
 # rows from the bottom: devices, tie kind, ring net
@@ -851,6 +941,7 @@ ROWS = [
     ("clamp_p", lambda: clamp_devices("pmos"), "ntap", VDD),
     ("logic_n", lambda: logic_devices("nmos"), "ptap", SUBSTRATE),
     ("logic_p", lambda: logic_devices("pmos"), "ntap", VDD),
+    ("resistors", lambda: resistor_devices(), "rppd", SUBSTRATE),
 ]
 
 
@@ -866,8 +957,12 @@ def lna_bias(layout):
     placed = []
     for row_name, devices, kind, ring_net in ROWS:
         devices = devices()
-        y = cursor - row_floor(devices, ring_net)
-        ring, tracks = mos_row(cell, devices, row_x, y, kind, ring_net)
+        if kind == "rppd":
+            y = cursor - resistor_floor(devices, ring_net)
+            ring, tracks = resistor_row(cell, devices, row_x, y, ring_net)
+        else:
+            y = cursor - row_floor(devices, ring_net)
+            ring, tracks = mos_row(cell, devices, row_x, y, kind, ring_net)
         placed.append((row_name, ring, kind, ring_net, tracks))
         cursor = ring.top + ROW_GAP
     rows_right = max(row[1].right for row in placed)
@@ -907,14 +1002,14 @@ def lna_bias(layout):
     top = max(top, max(reach[VB1]) + 1.0, max(reach[BIAS_GROUND]) + 1.0)
     for net, (x, width) in spine_x.items():
         low, high = min(reach[net]), max(reach[net])
-        if net in (VB1, VB2, PD, VDD, BIAS_GROUND):
+        if net in (VB1, VB2, DRAIN1, DRAIN2, PD, VDD, BIAS_GROUND):
             low = bottom
         if net in (IREF, PD, VDD, BIAS_GROUND, SUBSTRATE):
             high = top
         rect(cell, "Metal3", x - width / 2, low - 0.2, x + width / 2, high + 0.2)
 
     # ports
-    for net in (VB1, VB2):
+    for net in (VB1, VB2, DRAIN1, DRAIN2):
         d.port("Metal3", spine_x[net][0], bottom, net)
     for net in dict.fromkeys((IREF, PD, VDD, BIAS_GROUND, SUBSTRATE)):
         d.port("Metal3", spine_x[net][0], top, net)
@@ -1145,6 +1240,14 @@ def lna_core(layout):
     rect(cell, "Metal3", vb1_x - 0.6, y - 1.0, vb1_x + 0.6, bias_bottom + 0.5)
     via(cell, vb1_x, y, "Metal3", "Metal4", columns=2, rows=3)
 
+    # stage-1 diode drain across the channel on Metal4
+    _, x, y = shifted(stage1.ports, DRAIN1, STAGE1_ORIGIN)
+    drain1_x = spine(DRAIN1)
+    rect(cell, "Metal4", drain1_x - 0.6, y - 1.0, x + 0.65, y + 1.0)
+    rect(cell, "Metal3", drain1_x - 0.6, y - 1.0, drain1_x + 0.6, bias_bottom + 0.5)
+    via(cell, drain1_x, y, "Metal3", "Metal4", columns=2, rows=3)
+    via(cell, x, y, "Metal3", "Metal4", columns=2, rows=3)
+
     # pd to both clamps on Metal2, under the bias cell
     _, x1, y = shifted(stage1.ports, PD, STAGE1_ORIGIN)
     _, x2, _ = shifted(stage2.ports, PD, STAGE2_ORIGIN)
@@ -1160,6 +1263,14 @@ def lna_core(layout):
     rect(cell, "Metal3", vb2_x - 0.6, y - 0.5, vb2_x + 0.6, bias_bottom + 0.5)
     via(cell, vb2_x, y, "Metal2", "Metal3", columns=2)
     stack(cell, "Metal2", "Metal3", x - 0.75, y - 0.5, x + 0.75, y + 0.5)
+
+    # stage-2 diode drain across the top of stage 2 on Metal2
+    _, x, y = shifted(stage2.ports, DRAIN2, STAGE2_ORIGIN)
+    drain2_x = spine(DRAIN2)
+    rect(cell, "Metal2", drain2_x - 0.6, y - 0.5, x + 0.65, y + 0.5)
+    rect(cell, "Metal3", drain2_x - 0.6, y - 0.5, drain2_x + 0.6, bias_bottom + 0.5)
+    via(cell, drain2_x, y, "Metal2", "Metal3", columns=2)
+    via(cell, x, y, "Metal2", "Metal3", columns=2)
 
     # vdd1 from the supply down the gap between the stages on Metal5
     rect(cell, "Metal3", VDD1_X - WIRE / 2, 92.0, VDD1_X + WIRE / 2, bias_bottom + 0.5)
