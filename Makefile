@@ -5,6 +5,7 @@ CROSSINGS := slow_cold_high fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := stage1 bias sp noise power pd
 LINEARITY_CORNERS := typical fast_cold
 CORNERS := typical slow_hot slow_cold fast_cold fast_hot
+SUPPLY_CORNERS := typical fast_hot
 SCHEMATIC_RUNS := build/datasheet/schematic
 
 RUN ?= build/signoff/lna
@@ -14,9 +15,10 @@ LINEARITY ?=
 GROUND_ARGS ?=
 MATCH_ARGS ?=
 RETURNS_ARGS ?=
+LOOP_ARGS ?=
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity schematic datasheet cases fingers clean
+.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity supply loop schematic datasheet cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -111,6 +113,36 @@ linearity: layout
 	  grep -E "^linearity $$corner:|^(real|user)" build/linearity.$$corner.log | tee -a build/linearity.txt; \
 	done; \
 	exit $$status
+# supply current (vdd and iref) at three supplies; every run is recorded, and the change is
+# taken against the current at 1.2 V
+supply: SHELL := /bin/bash
+supply: layout
+	mkdir -p build
+	: > build/supply.txt
+	status=0; \
+	for corner in $(SUPPLY_CORNERS); do \
+	  signoff sim $(CONFIG) power --corner $$corner --samples 0 --at vdd=1.08,1.2,1.32 \
+	    --out build/signoff/supply.$$corner > build/supply.$$corner.log 2>&1 || status=1; \
+	  grep -E "^power $$corner vdd=" build/supply.$$corner.log | tee -a build/supply.txt; \
+	  grep -E "^power $$corner vdd=" build/supply.$$corner.log | grep -q "vdd=1.32" || status=1; \
+	done; \
+	awk '{ split($$3, at, "="); corner = $$2; \
+	       for (i = 4; i <= NF; i++) { split($$i, pair, "="); sub(",", "", pair[2]); value[pair[1]] = pair[2] } \
+	       current[corner, at[2]] = value["supply_ma"] + value["iref_ua"] / 1000 } \
+	     END { n = split("$(SUPPLY_CORNERS)", names, " "); \
+	       for (k = 1; k <= n; k++) { c = names[k]; \
+	         printf "%s: %.3f, %.3f and %.3f mA at 1.08, 1.20 and 1.32 V, change %.2f%% of the current at 1.20 V\n", \
+	           c, current[c, "1.08:"], current[c, "1.2:"], current[c, "1.32:"], \
+	           100 * (current[c, "1.32:"] - current[c, "1.08:"]) / current[c, "1.2:"] } }' build/supply.txt \
+	  | tee -a build/supply.txt; \
+	exit $$status
+
+# the bias loops broken on the extracted core at every corner
+loop: SHELL := /bin/bash
+loop: extracted
+	mkdir -p build
+	set -o pipefail; python3 design/loop.py $(LOOP_ARGS) 2>&1 | tee build/loop.txt
+
 # one run folder a bench and corner, since each signoff sim empties its folder
 schematic: model
 	rm -rf $(SCHEMATIC_RUNS)
