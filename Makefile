@@ -6,6 +6,7 @@ CROSSING_BENCHES := stage1 bias sp noise power pd
 LINEARITY_CORNERS := typical fast_cold
 CORNERS := typical slow_hot slow_cold fast_cold fast_hot
 SUPPLY_CORNERS := typical fast_hot
+COIL_BENCHES := sp noise power function
 SCHEMATIC_RUNS := build/datasheet/schematic
 
 RUN ?= build/signoff/lna
@@ -18,7 +19,7 @@ RETURNS_ARGS ?=
 LOOP_ARGS ?=
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity supply loop schematic datasheet cases fingers clean
+.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity supply loop coils schematic datasheet cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -142,6 +143,23 @@ loop: SHELL := /bin/bash
 loop: extracted
 	mkdir -p build
 	set -o pipefail; python3 design/loop.py $(LOOP_ARGS) 2>&1 | tee build/loop.txt
+
+# the main rows with every coil at the highest dc resistance that the datasheet allows, every run
+# recorded, failures too
+coils: layout
+	mkdir -p build/coil_high
+	sed 's/^\(\.subckt coil a b sub l=1n\) rdc=0.3$$/\1 rdc=1.5/' ip/coil.sp > build/coil_high/coil.sp
+	grep -q "rdc=1.5$$" build/coil_high/coil.sp
+	: > build/coils.txt
+	status=0; \
+	for bench in $(COIL_BENCHES); do \
+	  for corner in $(CORNERS); do \
+	    signoff sim design/coil_high.toml $$bench --corner $$corner --samples 0 \
+	      --out build/signoff/coil_high.$$bench.$$corner > build/coils.$$bench.$$corner.log 2>&1 || status=1; \
+	    grep -E "^$$bench $$corner:|^row " build/coils.$$bench.$$corner.log | tee -a build/coils.txt; \
+	  done; \
+	done; \
+	exit $$status
 
 # one run folder a bench and corner, since each signoff sim empties its folder
 schematic: model

@@ -20,8 +20,8 @@ xblock_n block on vss vss_in sg13_lv_nmos w=1u l=0.13u
 xblock_p block on iref iref sg13_lv_pmos w=1u l=0.13u
 
 * reference diode
-* 2 um for output resistance, and wide enough to keep iref under 0.5 V at slow_cold
-* 1.6 kohm lifts the cascode gate about 0.17 V above the diode and keeps 0.3 V of compliance at slow_cold and 1.08 V
+* 2 um for output resistance, and wide enough to keep the diode under 0.5 V at slow_cold
+* 1.6 kohm lifts the cascode gate about 0.16 V above the diode and keeps 0.3 V of compliance at slow_cold and 1.08 V
 xlift lifted reference vss_in rppd w=0.5u l=3.1u
 * fingers reference d=reference g=reference s=vss b=vss_in w=8u l=2u count=5 rfmode=0
 xreference_1 reference reference vss vss_in sg13_lv_nmos w=8u l=2u ng=1 rfmode=0
@@ -54,7 +54,7 @@ xpdiode_2 mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 rfmode=0
 xshift mirror shift vss_in rppd w=0.5u l=14.4u
 
 * sources into the stage diodes
-* their drains follow vdd about 0.3 V below it, so their current does not follow the supply
+* their drains stay about 0.27 V below vdd, so their current does not follow the supply
 * fingers source1 d=drain1 g=mirror s=vdd b=vdd w=2.465u l=0.5u count=38 rfmode=0 model=sg13_lv_pmos
 xsource1_1 drain1 mirror vdd vdd sg13_lv_pmos w=2.465u l=0.5u ng=1 rfmode=0
 xsource1_2 drain1 mirror vdd vdd sg13_lv_pmos w=2.465u l=0.5u ng=1 rfmode=0
@@ -189,6 +189,8 @@ xfeedback2_16 vb2 shift drain2 vdd sg13_lv_pmos w=2u l=0.5u ng=1 rfmode=0
 * end fingers
 
 * stage diodes
+* at typical they carry 382 and 505 uA, and a finger of m1 or m2 carries 1.06 or 1.07 times a diode
+* finger (power bench operating point on the schematic)
 * fingers diode1 d=drain1 g=vb1 s=vss b=vss_in w=4u l=0.13u count=4
 xdiode1_1 drain1 vb1 vss vss_in sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 xdiode1_2 drain1 vb1 vss vss_in sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
