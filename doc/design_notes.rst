@@ -1367,12 +1367,272 @@ Mirror ratio and bias current
 -----------------------------
 
 The gm/ID sweep (``make gmid``) shows that a 4 um finger near Vgs = 0.50 V carries 1.60 times its
-diode current at Vds = vdd, not 1.2 to 1.3. At the chosen bias the ratio is 1.31 for the stage-1
-finger and 1.14 for the stage-2 finger. The stage currents are also lowered by the DC drop of Ls1
-(1.9 ohm) and of the vdd1 filter. The PMOS source counts were therefore set from the bias bench at
-typical, which loads the diodes with the stage fingers. Stage 1 has 38 source fingers and stage 2
-has 50. Because each reference diode is four fingers at the stage's own current density, the bias
-block draws 0.99 mA with the reference (bias, typical), against 0.3 mA in the budget.
+diode current at Vds = vdd, not 1.2 to 1.3. One finger at Vds = vdd against one at Vds = Vgs gave
+1.31 for stage 1 and 1.14 for stage 2, and the first bias block quoted these as the ratios in the
+amplifier, with diode currents of 330 and 490 uA. That comment was false. An operating point of the
+power bench on that block (schematic, typical, netlists of commit 4ce81f7) gives 376 and 486 uA in
+the diodes, and a stage finger carries 1.10 (M1) and 1.13 (M2) times a diode finger, because the DC
+drop of Ls1 degenerates M1 and the vdd1 filter and Ld1 lower its Vds. The PMOS source counts were
+set from the bias bench at typical, 38 fingers for stage 1 and 50 for stage 2.
+
+With the bias loops below, the diodes carry 382 and 505 uA and a stage finger 1.06 and 1.07 times a
+diode finger (same run on the block as built, commit 7a48f07). The sources were widened from 1.835
+and 1.83 um to 2.465 and 2.45 um, which gives 6.08 and 4.04 mA in the stages at typical. Because
+each diode is four fingers at its stage's density, the bias block draws about 1.05 mA with the
+reference, against 0.3 mA in the budget.
+
+Bias loops and supply sensitivity
+---------------------------------
+
+The first bias block let the supply current follow vdd by about 7% for each 10% of supply: 10.41,
+11.25 and 12.02 mA at 1.08, 1.20 and 1.32 V at typical on the extracted core, and 17.2 mW at
+fast_hot and 1.32 V. Three terms added up. At a fixed gate voltage M1 and M2 alone move 8.6% and
+5.5% over the supply range, while their diodes sat at Vds = Vgs. The sink that feeds the PMOS
+diode sits at vdd less a PMOS Vsg, and an sg13_lv NMOS at L = 2 um and 20 uA moves about 3% for each
+0.1 V of drain voltage, and 1.2% at L = 8 um (single-device design runs at typical). The PMOS sources, at
+L = 0.5 um, sat at vdd less the gate bias.
+
+The block as built holds each stage diode's drain (drain1, drain2) about 0.27 V below vdd, so that
+the diode and its stage move their Vds together. A PMOS of 16 fingers of 2 um by 0.5 um (feedback1,
+feedback2) runs from the diode's drain to its gate node, and a 20 uA sink (hold1, hold2) on the gate
+node carries its current, 1.3 uA a finger. Its gate, shift, lies 0.14 V below the PMOS diode's gate
+through 7.5 kohm (xshift), which carries the PMOS diode's own 20 uA, so the drain sits a PMOS Vsg
+above shift and the PMOS sources keep a fixed Vsd of about 0.27 V. The PMOS diode's sink is
+cascoded by an 8 um by 0.5 um NMOS (xcascode) whose gate, lifted, lies 0.16 V above the reference
+diode through 1.6 kohm in the reference branch (xlift), so the sink's drain stays near 0.19 V. The
+iref pin then sits at 0.56 V at typical and 0.70 V at slow_cold and 1.08 V, within the 0.3 V of
+compliance that the pin allows. The hold sinks sit at the fixed gate voltages and need no cascode.
+
+Attempts, from operating points of the power bench at 1.08, 1.20 and 1.32 V on the schematic (a
+design script outside the project, with the coil model of commit 9088315). The change is that of
+the current into vdd and iref from 1.08 to 1.32 V, over the current at 1.20 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias block
+     - typical
+     - fast_hot
+     - slow_cold
+     - Limit found
+   * - diodes at Vds = Vgs, as first built
+     - 14.7%
+     - 13.1%
+     -
+     - the three terms above
+   * - 1: feedback gate on its own chain (PMOS diode, 17 kohm, NMOS sink), 4 feedback fingers at 10 uA
+     - 10.3%
+     - 8.1%
+     - 13.5%
+     - the chain's sink sits near 0.2 V and both sinks follow vdd, so the sources moved 9%
+   * - 2: mirror sink cascoded, feedback gates on the PMOS diode's gate
+     - 3.4%
+     - 2.3%
+     - 5.0%
+     - the sources sat 0.11 V below vdd, in triode, and the supply current fell to 6.1 mA
+   * - 3: gates 0.15 V below the PMOS diode's gate, 16 feedback fingers at L = 0.13 um
+     - 1.9%
+     - 1.1%
+     - 3.5%
+     - the short feedback device's Vsg fell 10 mV as its Vds rose
+   * - as built: feedback at L = 0.5 um, sources widened for the stage currents
+     - 1.68%
+     - 1.12%
+     - 3.05%
+     -
+
+The remaining change comes from the bench's reference source (its current rises 1.3% from 1.08 to
+1.32 V, because its supply is vdd), from the cascoded sink's drain, which still moves 13 mV, and
+from the shift, 0.235 V over a 0.24 V change of vdd. On the extracted core (``make supply`` at commit
+7a48f07, whose netlists differ from later ones only in comments) the supply current is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.08 V (mA)
+     - 1.20 V (mA)
+     - 1.32 V (mA)
+     - Change
+     - Power at 1.32 V (mW)
+   * - typical
+     - 11.048
+     - 11.171
+     - 11.239
+     - 1.71%
+     - 14.84
+   * - fast_hot
+     - 11.628
+     - 11.706
+     - 11.758
+     - 1.11%
+     - 15.52
+
+Each loop is broken at its feedback devices' drains in a copy of the extracted netlist and measured
+by double injection (``make loop``, design/loop.py with measure/loop_gain.py, extracted, commit
+7a48f07). The decoupling capacitor on each gate node sets the dominant pole, and the diode's drain
+the second. Loop 2 has the least gain at the slow corners, because at 1.08 V its feedback device
+keeps only about 60 mV of Vds above vb2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop 1 DC gain (dB)
+     - Loop 1 unity (MHz)
+     - Loop 1 phase margin (deg)
+     - Loop 2 DC gain (dB)
+     - Loop 2 unity (MHz)
+     - Loop 2 phase margin (deg)
+   * - typical
+     - 48.4
+     - 92.8
+     - 90.2
+     - 45.5
+     - 62.6
+     - 107.2
+   * - slow_hot
+     - 44.1
+     - 78.9
+     - 90.1
+     - 22.0
+     - 54.9
+     - 118.3
+   * - slow_cold
+     - 45.9
+     - 100.1
+     - 87.8
+     - 26.2
+     - 71.8
+     - 111.9
+   * - fast_cold
+     - 48.9
+     - 115.3
+     - 89.1
+     - 47.5
+     - 80.0
+     - 106.3
+   * - fast_hot
+     - 48.8
+     - 91.2
+     - 91.7
+     - 47.7
+     - 57.7
+     - 111.1
+
+Each loop crosses unity once. Start-up is judged by the startup bench (rows startup_ramp and
+startup_match), which ramps the supply in 5 ns with pd low, and then again with pd high until 150 ns.
+Both runs reach the same supply current at every corner (extracted, commit 7a48f07).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled after the ramp, pd low (ns)
+     - Settled after pd release (ns)
+     - Supply current (mA)
+     - Difference
+   * - typical
+     - 117.9
+     - 128.3
+     - 11.174
+     - 0.0001%
+   * - slow_hot
+     - 142.6
+     - 155.1
+     - 11.058
+     - 0.0000%
+   * - slow_cold
+     - 147.2
+     - 160.3
+     - 10.207
+     - 0.0005%
+   * - fast_cold
+     - 108.2
+     - 107.3
+     - 10.904
+     - 0.0002%
+   * - fast_hot
+     - 116.2
+     - 100.9
+     - 11.758
+     - 0.0002%
+
+Power-down with the reference on another supply
+-----------------------------------------------
+
+The PMOS half of the series switch from iref to the reference had its gate on the buffered pd, at
+vdd. With vdd at 1.08 V and the reference's supply at 1.32 V, both inside the supply range, a
+running reference lifts iref above vdd in power-down and the PMOS conducts. The power-down current
+was 8.94 uA at fast_hot on the extracted core, 8.10 uA of it into iref, and 7.19 uA on the schematic
+(pd bench's split case, netlists of commit 4ce81f7). The PMOS's gate is now driven by an inverter
+supplied from iref (xblock_n, xblock_p), so in power-down it sits at iref and the switch stays off
+whatever iref does. The pd bench runs a second case with vdd at 1.08 V and the reference on 1.32 V
+(pd_current_split_ua, own row pd_current_split at fast_hot): 0.852 uA, against 0.962 uA for
+pd_current (extracted, commit 7a48f07).
+
+Supply ramp with pd high
+------------------------
+
+With pd high through the bench's 5 ns supply ramp, M2 conducts a few mA for a few ns near the end of
+the ramp. The cause is Cc. d1 follows vdd1 and rises 1.2 V in 5 ns, and the 5.3 pF of Cc pushes
+about 1.3 mA into the gate node of M2, whose only paths to ground are its 1 um clamp, whose gate pd
+is itself still rising, and Rb2 to the clamped vb2. The gate of M2 reaches 0.88 V at 5.25 ns and M2
+carries 9.8 mA on the schematic (3.1 mA on the landed extracted core, design review R20). With a 50 ns ramp the gate reaches 0.49 V and M2 carries 0.40 mA. A 10 um clamp on
+the gate of M2 holds the 5 ns case to 0.45 mA. It was not adopted, because it adds its junction and
+overlap capacitance at the gate of M2 in every mode and needs a multi-finger clamp redrawn between
+Rg2 and Rb2, against a current drawn only from ramps faster than about 50 ns, for a few ns, with the
+amplifier off. These figures are design runs of the pd bench's deck with probes added, on the
+schematic at typical (netlists of commit 7a48f07).
+
+Coil DC resistance
+------------------
+
+The coil model carried its whole loss at 5 GHz, 3.54 ohm for each nH, as a series resistor, which
+also dropped DC. Ls1's drop degenerated M1, and Ld1's and Ld2's lowered the stages' Vds. With Ls1,
+Ld1 and Ld2 at no DC resistance the landed lna drew 14.40 mW at typical against 13.56 mW. A drawn
+coil's DC resistance is well below its resistance at 5 GHz, so the model now carries the DC
+resistance (rdc, ohm for each nH) in series on its own, and the loss at 5 GHz in a resistor across
+the coil. The end capacitance and that resistor are solved from rdc, so every inductance and rdc
+keep the Q of 8.0 at 5 GHz and the self-resonance at 16 GHz (tests/test_coil.py checks both, and the
+resistance near DC, at 0.3 and 1.5 ohm for each nH).
+
+The loss across the coil rises with the square of frequency, so the coil's Q now falls through the
+band (7.75 at 5.15 GHz and 6.72 at 5.85 GHz at 0.3 ohm for each nH) where the series model's rose
+(8.19 to 8.99), and its inductance at 5.5 GHz is 1.7% lower. With the bias unchanged, this alone
+moved the typical S21 from 17.51 to 16.66 dB and the noise figure at slow_hot from 3.07 to 3.44 dB
+(extracted, commit 9088315).
+
+The datasheet allows 0.3 to 1.5 ohm for each nH. The IP's netlist carries 0.3 ohm, where the supply
+current is highest, and ``make coils`` runs sp, noise, power and function at 1.5 ohm for each nH at
+every corner (design/coil_high.toml, extracted, commit 4fb040c). Every row holds at both ends. The
+0.3 ohm column is the verification run of commit 7a48f07, whose netlists differ from 4fb040c only in
+comments.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, worst corner
+     - 0.3 ohm a nH
+     - 1.5 ohm a nH
+   * - power at typical (mW)
+     - 13.41
+     - 13.11
+   * - S21 min (dB)
+     - 15.36 (slow_hot)
+     - 15.68 (slow_hot)
+   * - noise figure max (dB)
+     - 3.47 (fast_hot)
+     - 3.33 (fast_hot)
+   * - S11 max (dB)
+     - -16.47 (fast_cold)
+     - -16.29 (fast_cold)
+   * - K min
+     - 1.918 (fast_cold)
+     - 2.055 (fast_cold)
+   * - function gain (dB)
+     - 16.22 (slow_hot)
+     - 16.44 (slow_hot)
 
 Wake-up
 -------
@@ -1423,6 +1683,9 @@ extracted core (the whole run of the results above):
      - 91.7
      - 81.3
      - 17.84
+
+With the bias loops the wake-up is 127.5 ns at typical and 157.6 ns at slow_cold, which leaves
+15.4 ns before the tone at slow_cold (function bench, extracted, commit 7a48f07).
 
 Mixer input
 -----------
@@ -1481,4 +1744,15 @@ the sp figures are reduced only by the post script from the Touchstone file. ``s
 sp bench leaves no S-parameter data at all. In ``.control``, a vector made before ``linearize`` or a
 second analysis must be printed before that step, because the current plot changes. An expression in a
 subcircuit parameter cannot use pi (ngspice 45 stops on an undefined parameter), so the bond wire's
-loss is written as a number, 1.1519e9 ohm for each henry, for a Q of 30 at 5.5 GHz.
+loss is written as a number, 1.1519e9 ohm for each henry, for a Q of 30 at 5.5 GHz, and the coil
+model's angular frequencies likewise.
+
+Every run prints 'V(i1,c) voltage is greater than specified by vmax' and its V(i2,c) twin once for
+each rppd and rsil whose ends are off ground (Rb1, Rb2, Rg2, the vdd1 filter, the d1 and d2 damping
+and both supply damping resistors). The kit's r3_cmc model compares the voltage from each end's
+internal node to the control terminal (the substrate) with vmax, which the rppd and rsil cards leave
+at the model's default of 9.9e9 V. The warnings come only from ngspice's first, direct Newton attempt
+at the initial operating point, whose iterates run away before it falls back to gmin stepping. With
+``.option noopiter``, which skips that attempt, the power bench printed none and the same 13.5551 mW
+(design run at typical on the landed lna), and one rppd held at 5 V alone prints none. No resistor
+is biased beyond a model limit, so nothing was changed.
