@@ -651,10 +651,14 @@ stages and over the channel above stage 1, and the bias block sits under the dec
 
 M1 is one nmos PCell of 62 fingers of 4 um, of which the two end fingers are dummies, and the
 stage-1 diode is a PCell of six 4 um fingers (four active) beside M1 in the same row and
-orientation. M2 and the stage-2 diode are drawn the same way with 2 um fingers. In the bias block
-the reference row is dummy, R, R, sink, R, R, R, dummy, and the mirror row spreads the two banks of
-sources evenly about the PMOS diode with a dummy unit at each end. Dummies are shorted devices that
-LVS drops. Each group has its own tie ring.
+orientation. M2 and the stage-2 diode are drawn the same way with 2 um fingers. Each diode's drains
+rise on Metal3 beside its gate feed, to Metal4 at 88 um (stage 1) and Metal2 at 95 um (stage 2), and
+cross to the bias block's drain1 and drain2 spines. Over the stage-2 diode the source plate of M2 is
+Metal4 alone, so that the drain can rise on Metal3. In the bias block the reference row is dummy,
+hold1, R, R, sink, R, R, R, hold2, dummy, then the cascode, and the mirror row spreads the two banks
+of sources evenly about the PMOS diode with a dummy unit at each end. The feedback devices share the
+PMOS clamp's row, and xlift and xshift lie along a row of their own at the top of the block. Dummies
+are shorted devices that LVS drops. Each group has its own tie ring.
 
 Every ptap ring and NMOS body is on vss_in, and vss and vss_supply run as their own metal straps to
 the left and right edges. LVS cannot see an open in vss_in between two of its rings, because Magic
@@ -1601,7 +1605,11 @@ The loss across the coil rises with the square of frequency, so the coil's Q now
 band (7.75 at 5.15 GHz and 6.72 at 5.85 GHz at 0.3 ohm for each nH) where the series model's rose
 (8.19 to 8.99), and its inductance at 5.5 GHz is 1.7% lower. With the bias unchanged, this alone
 moved the typical S21 from 17.51 to 16.66 dB and the noise figure at slow_hot from 3.07 to 3.44 dB
-(extracted, commit 9088315).
+(extracted, commit 9088315). The loss across the coil also damps its self-resonance, and K in the
+package rose from about 1.2 to 2.15 to 2.44. With the series model back in place and the bias as
+built, K in the package is still 1.207 to 1.238, lowest at 20 GHz at slow_hot, so the stability does
+not rest on the new model's loss above the band (sp and package_sp at every corner, extracted,
+commit 4fb040c with the coil model of commit 4ce81f7).
 
 The datasheet allows 0.3 to 1.5 ohm for each nH. The IP's netlist carries 0.3 ohm, where the supply
 current is highest, and ``make coils`` runs sp, noise, power and function at 1.5 ohm for each nH at
