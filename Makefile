@@ -114,6 +114,7 @@ linearity: layout
 	  grep -E "^linearity $$corner:|^(real|user)" build/linearity.$$corner.log | tee -a build/linearity.txt; \
 	done; \
 	exit $$status
+
 # supply current (vdd and iref) at three supplies; every run is recorded, and the change is
 # taken against the current at 1.2 V
 supply: SHELL := /bin/bash
