@@ -6,6 +6,8 @@ CROSSING_BENCHES := stage1 bias sp noise power pd
 LINEARITY_CORNERS := typical fast_cold
 IIP3_BENCHES := iip3 package_iip3
 CORNERS := typical slow_hot slow_cold fast_cold fast_hot
+SUPPLY_CORNERS := typical fast_hot
+COIL_BENCHES := sp noise power function
 SCHEMATIC_RUNS := build/datasheet/schematic
 
 RUN ?= build/signoff/lna
@@ -15,6 +17,7 @@ LINEARITY ?=
 GROUND_ARGS ?=
 MATCH_ARGS ?=
 RETURNS_ARGS ?=
+LOOP_ARGS ?=
 COMMIT ?= $(shell git rev-parse --short HEAD)
 JOBS ?= $(shell nproc)
 
@@ -23,7 +26,7 @@ VENV := build/venv
 PYTHON := $(VENV)/.installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity iip3 schematic datasheet cases fingers clean
+.PHONY: check venv test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity iip3 supply loop coils schematic datasheet cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -139,6 +142,53 @@ iip3: layout $(PYTHON)
 	  { grep -E "^$$bench typical:" build/$$bench.log; \
 	    grep -hE "^(level |iip3: )" build/signoff/$$bench/spec/$$bench/typical/post.log; \
 	    grep -E "^(real|user)" build/$$bench.log; } | tee -a build/iip3.txt; \
+	done; \
+	exit $$status
+
+# supply current (vdd and iref) at three supplies; every run is recorded, and the change is
+# taken against the current at 1.2 V
+supply: SHELL := /bin/bash
+supply: layout $(PYTHON)
+	mkdir -p build
+	: > build/supply.txt
+	status=0; \
+	for corner in $(SUPPLY_CORNERS); do \
+	  signoff sim $(CONFIG) power --corner $$corner --samples 0 --at vdd=1.08,1.2,1.32 \
+	    --out build/signoff/supply.$$corner > build/supply.$$corner.log 2>&1 || status=1; \
+	  grep -E "^power $$corner vdd=" build/supply.$$corner.log | tee -a build/supply.txt; \
+	  grep -E "^power $$corner vdd=" build/supply.$$corner.log | grep -q "vdd=1.32" || status=1; \
+	done; \
+	awk '{ split($$3, at, "="); corner = $$2; \
+	       for (i = 4; i <= NF; i++) { split($$i, pair, "="); sub(",", "", pair[2]); value[pair[1]] = pair[2] } \
+	       current[corner, at[2]] = value["supply_ma"] + value["iref_ua"] / 1000 } \
+	     END { n = split("$(SUPPLY_CORNERS)", names, " "); \
+	       for (k = 1; k <= n; k++) { c = names[k]; \
+	         printf "%s: %.3f, %.3f and %.3f mA at 1.08, 1.20 and 1.32 V, change %.2f%% of the current at 1.20 V\n", \
+	           c, current[c, "1.08:"], current[c, "1.2:"], current[c, "1.32:"], \
+	           100 * (current[c, "1.32:"] - current[c, "1.08:"]) / current[c, "1.2:"] } }' build/supply.txt \
+	  | tee -a build/supply.txt; \
+	exit $$status
+
+# the bias loops broken on the extracted core at every corner
+loop: SHELL := /bin/bash
+loop: extracted $(PYTHON)
+	mkdir -p build
+	set -o pipefail; python3 design/loop.py --jobs $(JOBS) $(LOOP_ARGS) 2>&1 | tee build/loop.txt
+
+# the main rows with every coil at the highest dc resistance that the datasheet allows, every run
+# recorded, failures too
+coils: layout $(PYTHON)
+	mkdir -p build/coil_high
+	sed 's/^\(\.subckt coil a b sub l=1n\) rdc=0.3$$/\1 rdc=1.5/' ip/coil.sp > build/coil_high/coil.sp
+	grep -q "rdc=1.5$$" build/coil_high/coil.sp
+	: > build/coils.txt
+	status=0; \
+	for bench in $(COIL_BENCHES); do \
+	  for corner in $(CORNERS); do \
+	    signoff sim design/coil_high.toml $$bench --corner $$corner --samples 0 \
+	      --out build/signoff/coil_high.$$bench.$$corner > build/coils.$$bench.$$corner.log 2>&1 || status=1; \
+	    grep -E "^$$bench $$corner:|^row " build/coils.$$bench.$$corner.log | tee -a build/coils.txt; \
+	  done; \
 	done; \
 	exit $$status
 
