@@ -34,7 +34,8 @@ meas ac band_ohm find impedance at=5.5e9
 let half_power = supply_peak_ohm / sqrt(2)
 meas ac lower when impedance=$&half_power rise=1
 meas ac upper when impedance=$&half_power fall=1
-let peak = (impedance ge supply_peak_ohm - 1e-9) * (frequency le 3e9)
+* meas keeps about seven digits, so the peak is matched to a part in 1e6
+let peak = (impedance ge supply_peak_ohm * (1 - 1e-6)) * (frequency le 3e9)
 let centre = mean(real(frequency) * peak) / mean(peak)
 let q = centre / (upper - lower)
 let ghz = centre / 1e9

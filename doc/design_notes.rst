@@ -1944,14 +1944,17 @@ Supply decoupling
 
 The core holds 40 pF of cap_cmim in two groups, each in series with 2.3 ohm of rsil, returned on
 vss_supply, so that the bench's supply feed of 1 ohm and 0.5 nH resonates damped. The supply
-impedance at the chip peaks at 4.15 ohm at 0.94 GHz with a Q of 1.46 from its half-power bandwidth,
-and is 2.37 ohm at 5.5 GHz (``make decoupling`` at typical on the extracted core, commit 9cd5b75 with
-the bench's fix below). These resistors set the supply Q only and stay rsil.
+impedance at the chip peaks at 4.14 ohm at 0.94 GHz with a Q of 1.46 from its half-power bandwidth,
+and is 2.40 ohm at 5.5 GHz (``make decoupling`` at typical on the extracted core, commit fa551b4 with
+the bench's fixes below). These resistors set the supply Q only and stay rsil.
 
 On the extracted core the impedance rises again above 5 GHz, to 4.20 ohm at 10 GHz, the top of the
 sweep, because the decoupling's series resistance and the wiring then set it. The bench took that
 sweep edge as the peak and printed a Q of 15.8 against the half-power points of the 0.94 GHz
-resonance. It now seeks the peak below 3 GHz and prints the impedance at 5.5 GHz apart.
+resonance. It now seeks the peak below 3 GHz and prints the impedance at 5.5 GHz apart. With the bias
+loops in place the bench then stopped on a division by zero, because meas rounds the peak to about
+seven digits, which can lie above every point of the vector. The peak is now matched to a part in
+1e6.
 
 Simulator traps met
 -------------------
