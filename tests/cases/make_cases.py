@@ -4,6 +4,10 @@
 The asymmetric, non-reciprocal two-port has S11 = 0.3, S22 = 0.6, S21 = 4 and S12 = 0.02 at every
 point, so K = 3.5 and |Delta| = 0.10. The two variants dip in the band and at the sweep ends with
 unequal values, once with the worse dip first and once with it last.
+
+The stress sweep rises from -30 to -20 dBm in 1 dB steps. The peak Vds of M2 rises 0.1 V a dB from
+1.05 V and the peak Vdb of M2 0.08 V a dB from 1.0 V, so they reach 1.6 V at -24.5 and -22.5 dBm.
+M2's Vgd reaches 1.6 V exactly at the last level, and the other peaks stay below it.
 """
 import os
 
@@ -52,6 +56,20 @@ def write_noise(name, nf_db):
             handle.write(f" {point:.8e}  {value:.8e} \n")
 
 
+def write_stress(name):
+    columns = ("m1_vds", "m1_vgd", "m1_vgs", "m1_vdb", "m2_vds", "m2_vgd", "m2_vgs", "m2_vdb")
+    lines = ["# written by tests/cases/make_cases.py", "pin_dbm " + " ".join(columns)]
+    for level in range(-30, -19):
+        rise = level + 30
+        peaks = {"m1_vds": 1.2, "m1_vgd": 0.7, "m1_vgs": 0.6, "m1_vdb": 1.21,
+                 "m2_vds": 1.05 + 0.1 * rise, "m2_vgd": 0.6 + 0.1 * rise, "m2_vgs": 0.8,
+                 "m2_vdb": 1.0 + 0.08 * rise}
+        lines.append(f"{level} " + " ".join(f"{peaks[column]:.6f}" for column in columns))
+    lines.append("end")
+    with open(os.path.join(HERE, name), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def main():
     write_touchstone("asymmetric.s2p", base())
     write_touchstone("asymmetric_worst_first.s2p", ends(dips(base(), FIRST_IN_BAND, LAST_IN_BAND), 0, -1))
@@ -63,6 +81,7 @@ def main():
     last[0], last[-1] = 2.5, 3.0
     write_noise("noise_worst_first.txt", first)
     write_noise("noise_worst_last.txt", last)
+    write_stress("stress_sweep.txt")
 
 
 if __name__ == "__main__":
