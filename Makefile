@@ -12,11 +12,12 @@ SCHEMATIC ?= $(wildcard $(SCHEMATIC_RUNS)/*)
 MODEL ?=
 LINEARITY ?=
 GROUND_ARGS ?=
+STRESS_ARGS ?=
 MATCH_ARGS ?=
 RETURNS_ARGS ?=
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity schematic datasheet cases fingers clean
+.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns stress crossings linearity schematic datasheet cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -79,6 +80,12 @@ ground: SHELL := /bin/bash
 ground: extracted
 	mkdir -p build
 	set -o pipefail; python3 design/ground_sweep.py $(GROUND_ARGS) 2>&1 | tee build/ground.txt
+
+# bash for pipefail and for its time keyword, whose figures close the record
+stress: SHELL := /bin/bash
+stress: extracted
+	mkdir -p build
+	set -o pipefail; { time python3 design/stress_sweep.py $(STRESS_ARGS); } 2>&1 | tee build/stress.txt
 
 returns: SHELL := /bin/bash
 returns: extracted
