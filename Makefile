@@ -17,7 +17,7 @@ MATCH_ARGS ?=
 RETURNS_ARGS ?=
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns stress crossings linearity schematic datasheet cases fingers clean
+.PHONY: check test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground isolation returns stress crossings linearity schematic datasheet cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -80,6 +80,11 @@ ground: SHELL := /bin/bash
 ground: extracted
 	mkdir -p build
 	set -o pipefail; python3 design/ground_sweep.py $(GROUND_ARGS) 2>&1 | tee build/ground.txt
+
+isolation: SHELL := /bin/bash
+isolation: extracted
+	mkdir -p build
+	set -o pipefail; python3 design/ground_sweep.py --isolation --corners $(CORNERS) --jobs 1 2>&1 | tee build/isolation.txt
 
 # bash for pipefail and for its time keyword, whose figures close the record
 stress: SHELL := /bin/bash

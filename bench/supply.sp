@@ -15,3 +15,10 @@ lfeed bond bench {inductance}
 rloss pin wire {inductance * 1.1519e9}
 lwire wire pad {inductance}
 .ends bond_wire
+
+.subckt bonded_supply source chip inductance=1n
+* bench supply feed to the package pin, held there by 100 pF, and a bond wire to the die
+xfeed source pin supply_feed
+cpin pin 0 100p
+xbond pin chip bond_wire inductance={inductance}
+.ends bonded_supply

@@ -2,10 +2,15 @@
 """sp and noise on the extracted core with every ground pin at the same feed inductance.
 
 Every ground pin is fed through 0.05 ohm and the same inductance, 0.1 to 0.5 nH in steps of
-0.05 nH, as a package's downbonds are. Two conditions each get a table: bench, rf_in straight to
-the port or source, and package, rf_in reached through a 1 nH bond wire with Lg1 drawn shorter by
-as much. Each row is judged against the specification's limits in signoff/lna.limits.toml. Run
-`signoff extract signoff/lna_core.toml lna_core` first (``make ground`` does).
+0.05 nH, as a package's downbonds are. Three conditions each get a table: bench, rf_in straight to
+the port or source; package, rf_in reached through a 1 nH bond wire with Lg1 drawn shorter by as
+much; and test_package, which adds a 1 nH bond wire from rf_out to the port and feeds vdd through a
+1 nH bond wire from 100 pF at the package pin, with the bench supply feed behind it. Each row is
+judged against the specification's limits in signoff/lna.limits.toml.
+
+With --isolation, the package sp bench runs instead with one ground pin at a time brought back to
+0.1 nH, or with the bond wire removed, and S12 in the band is printed for each case. Run `signoff
+extract signoff/lna_core.toml lna_core` first (``make ground`` and ``make isolation`` do).
 """
 import argparse
 import math
@@ -14,6 +19,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runs  # noqa: E402
 from runs import ROOT, Variant, corners, extracted_core, run_all  # noqa: E402
 
 GRID_NH = [round(0.1 + 0.05 * step, 2) for step in range(9)]
@@ -21,6 +27,7 @@ BOND_NH = 1
 # specification rows judged here; K and |Delta| must lie strictly above and below their limit
 ROWS = ("s21", "s11", "nf", "rollett_k", "delta")
 STABILITY = ("rollett_k", "delta")
+CONDITIONS = ("bench", "package", "test_package")
 
 
 def limits():
@@ -58,9 +65,55 @@ def package(nanohenry, bond):
     return edits
 
 
+def test_package(nanohenry):
+    """The package edits, with a bond wire from rf_out to the port and vdd bonded from 100 pF at its pin."""
+    edits = package(nanohenry, True)
+    edits += [(deck, r"^xfeed supply vdd supply_feed$", f"xfeed supply vdd bonded_supply inductance={BOND_NH}n")
+              for deck in ("bench/sp.sp", "bench/noise.sp")]
+    wire = f"\nxbond_out rf_out port_out bond_wire inductance={BOND_NH}n"
+    edits += [("bench/sp.sp", r"^vport2 rf_out 0 (.*)$", r"vport2 port_out 0 \g<1>" + wire),
+              ("bench/noise.sp", r"^rload rf_out 0 (.*)$", r"rload port_out 0 \g<1>" + wire),
+              ("bench/noise.sp", r"^noise v\(rf_out\) ", "noise v(port_out) ")]
+    return edits
+
+
 def variant(condition, nanohenry):
-    edits = [extracted_core()] + package(nanohenry, condition == "package")
-    return Variant(f"ground/{condition}_{nanohenry:.2f}", edits)
+    if condition == "test_package":
+        edits = test_package(nanohenry)
+    else:
+        edits = package(nanohenry, condition == "package")
+    return Variant(f"ground/{condition}_{nanohenry:.2f}", [extracted_core()] + edits)
+
+
+# one change at a time to bench/package_sp.sp
+PIN_FEEDS = {"vss_ls1": "xground_ls1", "vss_in": "xground_in", "vss": "xground", "vss_supply": "xground_supply"}
+ISOLATION = {"package as it stands": []}
+ISOLATION.update({f"{pin} at 0.1 nH": [("bench/package_sp.sp", rf"^({feed} {pin} 0 ground_feed inductance=)0\.25n$",
+                                        r"\g<1>0.1n")] for pin, feed in PIN_FEEDS.items()})
+ISOLATION["every pin at 0.1 nH"] = [("bench/package_sp.sp", r"^(xground\S* \S+ 0 ground_feed inductance=)0\.25n$",
+                                     r"\g<1>0.1n")]
+ISOLATION["bond wire removed"] = [("bench/package_sp.sp", r"^vport1 pin 0 ", "vport1 rf_in 0 "),
+                                  ("bench/package_sp.sp", r"^xbond pin rf_in bond_wire .*$", ""),
+                                  ("bench/package_sp.sp", r"^(xdut .* lna) lg1_bond=1n$", r"\g<1>")]
+
+
+def isolation(names, jobs):
+    # runs.py reduces the sp bench alone, and the package bench writes the same Touchstone file
+    runs.POST.setdefault("package_sp", runs.POST["sp"])
+    table = corners()
+    variants = [Variant(f"isolation/{index}", [extracted_core()] + edits)
+                for index, edits in enumerate(ISOLATION.values())]
+    flat = iter(run_all([(copy, "package_sp", table[name], "") for copy in variants for name in names], jobs))
+    print("package sp bench (every ground pin through 0.25 nH, rf_in through a 1 nH bond wire) with one "
+          "change at a time; S12, S21 and S11 in the band, K from 0.1 to 20 GHz; extracted core")
+    print(f"{'case':24s} {'corner':10s} {'s12_max_db':>10s} {'s21_min_db':>10s} {'s11_max_db':>10s} {'k_min':>6s}")
+    for case, copy in zip(ISOLATION, variants):
+        for name in names:
+            values = next(flat)
+            if "error" in values or not all(key in values for key in ("s12_max_db", "s21_min_db", "s11_max_db", "k_min")):
+                raise SystemExit(f"isolation: package_sp failed for '{case}', {name}, in {copy.folder}")
+            print(f"{case:24s} {name:10s} {values['s12_max_db']:10.2f} {values['s21_min_db']:10.2f} "
+                  f"{values['s11_max_db']:10.2f} {values['k_min']:6.3f}", flush=True)
 
 
 def reach(rows, names):
@@ -89,14 +142,18 @@ def main():
     parser.add_argument("--corners", nargs="+", default=["typical", "slow_hot", "fast_cold"],
                         help="corner names of signoff/lna.limits.toml")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("--isolation", action="store_true", help="trace the pin that sets S12 in the package")
     args = parser.parse_args()
     table = corners()
     unknown = [name for name in args.corners if name not in table]
     if unknown:
         parser.error(f"unknown corner {', '.join(unknown)}; known: {', '.join(table)}")
+    if args.isolation:
+        isolation(args.corners, args.jobs)
+        return
     specs = limits()
 
-    points = [(condition, nanohenry) for condition in ("bench", "package") for nanohenry in GRID_NH]
+    points = [(condition, nanohenry) for condition in CONDITIONS for nanohenry in GRID_NH]
     copies = [variant(*point) for point in points]
     jobs = [(copy, bench, table[name], "") for copy in copies for name in args.corners
             for bench in ("sp", "noise")]
@@ -119,8 +176,12 @@ def main():
             results[point + (name,)] = values
 
     descriptions = {
-        "bench": "rf_in straight to the port or source",
-        "package": f"rf_in through a {BOND_NH} nH bond wire of Q 30, lg1_bond={BOND_NH}n",
+        "bench": "rf_in straight to the port or source; vdd through the bench feed; rf_out on the port",
+        "package": f"rf_in through a {BOND_NH} nH bond wire of Q 30, lg1_bond={BOND_NH}n; "
+                   "vdd through the bench feed; rf_out on the port",
+        "test_package": f"rf_in through a {BOND_NH} nH bond wire, lg1_bond={BOND_NH}n; rf_out through a "
+                        f"{BOND_NH} nH bond wire to the port; vdd through a {BOND_NH} nH bond wire from 100 pF "
+                        "at the package pin, with the bench feed behind it",
     }
     print("limits: " + ", ".join(f"{row} {words(spec)}" for row, spec in specs.items())
           + "; a row that misses one is marked")
