@@ -325,6 +325,149 @@ and at 0.45 nH in the package (0.938 at 11.3 GHz at slow_hot). S21 follows at 0.
 slow_hot in the package). From 0.2 nH up the lowest K in the sweep lies at 20 GHz, its top end, and
 is still falling there, so the margin above 20 GHz is not known.
 
+Ground inductance in a test package
+-----------------------------------
+
+The tolerance above holds for the bench's supply feed (1 ohm and 0.5 nH to the die's vdd) with the
+50 ohm port on the die's rf_out. A test package also bonds those two pins, so ``make ground`` runs a
+third condition, test_package. vdd comes through a 1 nH bond wire from 100 pF at the package pin,
+with the bench feed behind the pin (bonded_supply in bench/supply.sp), rf_out reaches the port
+through a 1 nH bond wire, and rf_in comes through the 1 nH bond in Lg1 as in the package. The mixer
+input stays on the die's rf_out. The table gives the worst of typical, slow_hot and fast_cold at
+each point, from ``make ground GROUND_ARGS="--jobs 1"`` at commit 1856854 (extracted). The bench and
+package tables of the same run repeat those above at the three corners to the printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductance (nH)
+     - S21 min (dB)
+     - S11 max (dB)
+     - NF max (dB)
+     - K min
+   * - 0.10
+     - 15.08 (slow_hot)
+     - -9.32 (slow_hot)
+     - 3.09 (slow_hot)
+     - 2.063 (fast_cold, 5.09 GHz)
+   * - 0.15
+     - 14.45 (slow_hot)
+     - -10.46 (slow_hot)
+     - 3.10 (slow_hot)
+     - 2.000 (fast_cold, 5.09 GHz)
+   * - 0.20
+     - 13.80 (slow_hot)
+     - -11.89 (slow_hot)
+     - 3.14 (slow_hot)
+     - 1.340 (slow_hot, 20.00 GHz)
+   * - 0.25
+     - 13.19 (slow_hot)
+     - -13.14 (slow_hot)
+     - 3.18 (slow_hot)
+     - 1.232 (slow_hot, 20.00 GHz)
+   * - 0.30
+     - 12.63 (slow_hot)
+     - -12.99 (fast_cold)
+     - 3.24 (slow_hot)
+     - 1.207 (slow_hot, 20.00 GHz)
+   * - 0.35
+     - 12.11 (slow_hot)
+     - -12.27 (fast_cold)
+     - 3.29 (slow_hot)
+     - 1.201 (slow_hot, 20.00 GHz)
+   * - 0.40
+     - 11.60 (slow_hot)
+     - -11.66 (fast_cold)
+     - 3.34 (slow_hot)
+     - 1.200 (slow_hot, 20.00 GHz)
+   * - 0.45
+     - 11.11 (slow_hot)
+     - -11.15 (fast_cold)
+     - 3.39 (slow_hot)
+     - 0.705 (slow_hot, 11.21 GHz)
+   * - 0.50
+     - 10.64 (slow_hot)
+     - -10.72 (fast_cold)
+     - 3.44 (slow_hot)
+     - 0.302 (slow_hot, 11.16 GHz)
+
+abs(Delta) stays at 0.975 or below throughout. In the test package every row holds at the three
+corners up to 0.35 nH on every ground pin together. S21 is the first row to fail, 11.60 dB at
+slow_hot at 0.40 nH, where the bench supply feed and the port on the die gave 12.52 dB, so the output
+bond and the bonded supply cost about 0.9 dB of gain there. K fails at 0.45 nH, as in the package,
+but lower (0.705 at 11.2 GHz at slow_hot against 0.938, and 0.846 at typical). At the bench's 0.1 nH
+S11 in the test package is -9.32 dB at slow_hot, within the specification's -8 dB.
+
+Reverse isolation in the package
+--------------------------------
+
+S12 in the band is printed by measure/sparams.py (s12_max_db) for the sp and package_sp benches.
+From ``signoff sim`` of both at the five corners at commit baaf593 (extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S12 max on the bench feed (dB)
+     - S12 max in the package (dB)
+   * - typical
+     - -31.52
+     - -27.81
+   * - slow_hot
+     - -31.65
+     - -27.83
+   * - slow_cold
+     - -31.96
+     - -28.02
+   * - fast_cold
+     - -31.54
+     - -27.87
+   * - fast_hot
+     - -31.18
+     - -27.67
+
+The package costs 3.5 to 4 dB of isolation, so the plan's -32 dB at fast_cold is missed by 0.5 dB
+on the bench feed and by 4.1 dB in the package. ``make isolation`` (design/ground_sweep.py
+--isolation) reruns the package sp bench with one change at a time. The figures below are from it at
+commit 1856854, five corners (extracted), as the range over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the package
+     - S12 max (dB)
+     - S21 min (dB)
+   * - none
+     - -27.67 to -28.02
+     - 14.01 to 15.91
+   * - vss_ls1 at 0.1 nH
+     - -28.35 to -28.70
+     - 14.56 to 16.52
+   * - vss_in at 0.1 nH
+     - -30.29 to -31.11
+     - 13.90 to 15.70
+   * - vss at 0.1 nH
+     - -26.58 to -26.94
+     - 14.99 to 17.40
+   * - vss_supply at 0.1 nH
+     - -29.97 to -30.33
+     - 14.34 to 16.33
+   * - every pin at 0.1 nH
+     - -31.47 to -32.24
+     - 15.96 to 18.66
+   * - bond wire removed
+     - -27.48 to -27.84
+     - 14.15 to 16.08
+
+vss_in carries most of the coupling. Brought back to 0.1 nH alone it recovers 2.9 dB of the 4 dB
+at typical while S21 falls slightly, so the gain does not explain it. vss_in is the substrate of
+the whole core. M2's body and the substrate terminals of stage 2's resistors sit on it beside M1's
+body, the source damping of s1 and stage 1's local returns, so output current returned through the
+substrate can reach the input loop through the inductance of that one pin.
+vss_supply comes next (2.3 dB), through the return of the supply decoupling and of the bias
+decoupling that holds vb1. vss_ls1 gives 0.7 dB, and removing the bond wire raises S12 by 0.2 dB. A
+lower inductance on vss raises S21 by 1.0 to 1.5 dB and S12 by about 1.1 dB with it.
+
 Input loop in the package
 -------------------------
 
