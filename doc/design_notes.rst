@@ -1320,6 +1320,229 @@ scalar, so the step checks ran two levels each. ``signoff sim`` on design/linear
 bench's figures and an empty row table, without listing the locked rows that this bench does not
 feed.
 
+Device stress
+-------------
+
+The kit's sg13_lv model cards set VDS_MAX, VGD_MAX, VGS_MAX and VDB_MAX to 1.6 V, and the header of
+its MOS parameter file gives 1.5 V as the largest drain-source voltage of the measured data. Each
+drain sits at its supply through its coil and swings about it, so the peak drain voltage is vdd plus
+the swing. M2's drain swings most.
+
+bench/stress.sp drives the lna on the bench feed, as the function bench does (supply feed, 0.1 nH
+ground feeds, the bench reference source, the mixer input and the 50 ohm load), with pd low from the
+operating point on. A 5.5 GHz tone of -30 dBm available from the 50 ohm source, the top of the
+high-gain input range, starts at 0 s. The run lasts 4 ns with a largest step of 1/64 of a cycle, and
+the peaks are taken over the last 2 ns (11 cycles). The bench prints the peak absolute Vds, Vgd,
+Vgs and Vdb of each device and the worst of the two devices, and the rows stress_vds, stress_vgd and
+stress_vgs hold the worst to 1.6 V at every corner. The plan's target of 1.5 V is stated in the rows'
+descriptions and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+     - Body
+   * - M1
+     - d1
+     - gate1
+     - s1
+     - vss_in
+   * - M2
+     - d2
+     - gate2
+     - vss
+     - vss_in
+
+The gates are probed as the core's nets (v(xdut.xcore.gate1)), because gate is a port of
+lna_stage1 and lna_stage2, so ngspice names that node by the core's net, and because the
+extracted core is flat. v(xdut.xcore.xstage1.gate) is passed to ngspice unchanged by ``signoff sim``
+and failed on both netlists ("no such vector" on the extracted core, an invalid expression with
+--schematic). Extraction is capacitance only, so every finger's terminals sit on these nets and the
+peaks over the nets are the peaks over the fingers.
+
+The peaks settle within 2 ns of the tone's start. Before that they overshoot (M2's peak Vds 1.498 V
+in the first 2 ns at fast_cold, against 1.485 V after). In runs of 38 ns at fast_cold the peak of
+each 2 ns span from 2 ns on stayed within 0.1 mV at -30 dBm, and M2's peak Vds rose by 0.4 mV at
+-22 dBm and by 4.5 mV at -12 dBm, and by 1.7 mV at -18 dBm at slow_cold, as the gate bias of M2
+follows the rectified swing through Rb2 and Cc. The bench prints settle_change_mv, the largest
+change of any peak from the 2 ns before the window to the window. A largest step of 1/128 of a
+cycle at fast_cold raised M2's peak Vds by 1.5 mV and its peak Vgd by 1.9 mV.
+
+The figures below are from ``signoff sim signoff/lna.toml stress --corner CORNER --samples 0`` at
+commit 1e598a3 (extracted). The time is the user CPU time of each ``signoff sim``, extraction
+included, with typical run beside another run. The five corners take about 2 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Peak (V)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - M1 Vds
+     - 1.107
+     - 0.995
+     - 1.002
+     - 1.220
+     - 1.215
+   * - M1 Vgd
+     - 0.529
+     - 0.398
+     - 0.351
+     - 0.656
+     - 0.714
+   * - M1 Vgs
+     - 0.593
+     - 0.614
+     - 0.667
+     - 0.578
+     - 0.517
+   * - M1 Vdb
+     - 1.119
+     - 1.006
+     - 1.013
+     - 1.233
+     - 1.229
+   * - M2 Vds
+     - 1.330
+     - 1.180
+     - 1.198
+     - 1.485
+     - 1.462
+   * - M2 Vgd
+     - 0.668
+     - 0.493
+     - 0.474
+     - 0.840
+     - 0.866
+   * - M2 Vgs
+     - 0.780
+     - 0.803
+     - 0.838
+     - 0.763
+     - 0.717
+   * - M2 Vdb
+     - 1.328
+     - 1.179
+     - 1.197
+     - 1.482
+     - 1.459
+   * - settle_change_mv
+     - 0.027
+     - 0.014
+     - 0.010
+     - 0.060
+     - 0.036
+   * - CPU time (s)
+     - 26.1
+     - 21.5
+     - 21.0
+     - 20.3
+     - 22.4
+
+Every peak is under 1.6 V and under the 1.5 V target at every corner. The highest is M2's Vds,
+1.485 V at fast_cold, 15 mV under the target. The plain schematic gives 1.292 V for it at typical
+against 1.330 V extracted (``--schematic``).
+
+Input level of the 1.6 V limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make stress`` (design/stress_sweep.py) runs the stress bench on the extracted core at each input
+level from -30 dBm upward in steps of 1 dB, one run from the operating point a level, at the five
+corners, on the bench feed and in the package. The package is that of bench/package_sp.sp: every
+ground pin through 0.25 nH and rf_in through the 1 nH bond wire with lg1_bond=1n. A sweep stops once
+every peak has reached 1.6 V, and otherwise at -10 dBm, the top of the low-gain input range. The
+level at which a peak first reaches 1.6 V is interpolated linearly in volts between the levels on
+either side. Each sweep's table of peaks is written to build/stress/FEED.CORNER.txt, and
+measure/stress.py reads it and finds the crossings. The figures below are from ``make stress
+STRESS_ARGS="--jobs 1"`` at commit baaf593 (extracted), which took 90.6 CPU minutes on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Feed
+     - M2 Vds (dBm)
+     - M2 Vdb (dBm)
+     - M2 Vgd (dBm)
+     - First
+   * - typical
+     - bench
+     - -21.39
+     - -21.31
+     - -15.39
+     - M2 Vds
+   * - typical
+     - package
+     - -19.06
+     - -18.48
+     - -13.08
+     - M2 Vds
+   * - slow_hot
+     - bench
+     - -16.81
+     - -16.81
+     - -12.61
+     - M2 Vdb
+   * - slow_hot
+     - package
+     - -15.04
+     - -14.56
+     - -10.79
+     - M2 Vds
+   * - slow_cold
+     - bench
+     - -17.99
+     - -17.96
+     - -13.02
+     - M2 Vds
+   * - slow_cold
+     - package
+     - -16.00
+     - -15.48
+     - -11.02
+     - M2 Vds
+   * - fast_cold
+     - bench
+     - -26.09
+     - -25.96
+     - -17.98
+     - M2 Vds
+   * - fast_cold
+     - package
+     - -23.27
+     - -22.60
+     - -15.18
+     - M2 Vds
+   * - fast_hot
+     - bench
+     - -25.03
+     - -24.91
+     - -17.68
+     - M2 Vds
+   * - fast_hot
+     - package
+     - -22.45
+     - -21.79
+     - -15.09
+     - M2 Vds
+
+M1's Vds, Vgd, Vgs and Vdb and M2's Vgs stay below 1.6 V up to -10 dBm at every corner on both
+feeds. At -10 dBm the highest of them are M1's Vdb, 1.549 V at fast_hot on the bench, and M2's Vgs,
+1.314 V at slow_cold on the bench. M2's drain reaches 1.6 V first everywhere. Its Vds and its Vdb
+differ only by the voltage between the vss and vss_in pins, and at slow_hot on the bench Vdb leads
+by 0.003 dB. The lowest level is -26.09 dBm at fast_cold on the bench feed, 3.9 dB above the top of
+the high-gain range. In the package the gain is about 2.8 dB lower there and the limit moves to
+-23.27 dBm. The largest change of a peak from the 2 ns before the window to the window was 1.3 mV
+in any run, against about 50 mV a dB near the crossing. Inputs up to -10 dBm, the low-gain range,
+therefore rely on the gain step, which is not built yet.
+
+
 Circuit fault
 -------------
 
