@@ -335,7 +335,8 @@ with the bench feed behind the pin (bonded_supply in bench/supply.sp), rf_out re
 through a 1 nH bond wire, and rf_in comes through the 1 nH bond in Lg1 as in the package. The mixer
 input stays on the die's rf_out. The table gives the worst of typical, slow_hot and fast_cold at
 each point, from ``make ground GROUND_ARGS="--jobs 1"`` at commit 1856854 (extracted). The bench and
-package tables of the same run repeat those above at the three corners to the printed digit.
+package tables of the same run agree with those above to the printed digit wherever the worst
+corner there is one of the three.
 
 .. list-table::
    :header-rows: 1
