@@ -15,6 +15,7 @@ SCHEMATIC ?= $(wildcard $(SCHEMATIC_RUNS)/*)
 MODEL ?=
 LINEARITY ?=
 GROUND_ARGS ?=
+STRESS_ARGS ?=
 MATCH_ARGS ?=
 RETURNS_ARGS ?=
 LOOP_ARGS ?=
@@ -26,7 +27,7 @@ VENV := build/venv
 PYTHON := $(VENV)/.installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground returns crossings linearity iip3 supply loop coils schematic datasheet cases fingers clean
+.PHONY: check venv test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground isolation returns stress crossings linearity iip3 supply loop coils schematic datasheet cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -97,6 +98,17 @@ ground: SHELL := /bin/bash
 ground: extracted $(PYTHON)
 	mkdir -p build
 	set -o pipefail; python3 design/ground_sweep.py --jobs $(JOBS) $(GROUND_ARGS) 2>&1 | tee build/ground.txt
+
+isolation: SHELL := /bin/bash
+isolation: extracted $(PYTHON)
+	mkdir -p build
+	set -o pipefail; python3 design/ground_sweep.py --isolation --corners $(CORNERS) --jobs $(JOBS) 2>&1 | tee build/isolation.txt
+
+# bash for pipefail and for its time keyword, whose figures close the record
+stress: SHELL := /bin/bash
+stress: extracted $(PYTHON)
+	mkdir -p build
+	set -o pipefail; { time python3 design/stress_sweep.py --jobs $(JOBS) $(STRESS_ARGS); } 2>&1 | tee build/stress.txt
 
 returns: SHELL := /bin/bash
 returns: extracted $(PYTHON)

@@ -325,6 +325,150 @@ and at 0.45 nH in the package (0.938 at 11.3 GHz at slow_hot). S21 follows at 0.
 slow_hot in the package). From 0.2 nH up the lowest K in the sweep lies at 20 GHz, its top end, and
 is still falling there, so the margin above 20 GHz is not known.
 
+Ground inductance in a test package
+-----------------------------------
+
+The tolerance above holds for the bench's supply feed (1 ohm and 0.5 nH to the die's vdd) with the
+50 ohm port on the die's rf_out. A test package also bonds those two pins, so ``make ground`` runs a
+third condition, test_package. vdd comes through a 1 nH bond wire from 100 pF at the package pin,
+with the bench feed behind the pin (bonded_supply in bench/supply.sp), rf_out reaches the port
+through a 1 nH bond wire, and rf_in comes through the 1 nH bond in Lg1 as in the package. The mixer
+input stays on the die's rf_out. The table gives the worst of typical, slow_hot and fast_cold at
+each point, from ``make ground GROUND_ARGS="--jobs 1"`` at commit 1856854 (extracted). The bench and
+package tables of the same run agree with those above to the printed digit wherever the worst
+corner there is one of the three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductance (nH)
+     - S21 min (dB)
+     - S11 max (dB)
+     - NF max (dB)
+     - K min
+   * - 0.10
+     - 15.08 (slow_hot)
+     - -9.32 (slow_hot)
+     - 3.09 (slow_hot)
+     - 2.063 (fast_cold, 5.09 GHz)
+   * - 0.15
+     - 14.45 (slow_hot)
+     - -10.46 (slow_hot)
+     - 3.10 (slow_hot)
+     - 2.000 (fast_cold, 5.09 GHz)
+   * - 0.20
+     - 13.80 (slow_hot)
+     - -11.89 (slow_hot)
+     - 3.14 (slow_hot)
+     - 1.340 (slow_hot, 20.00 GHz)
+   * - 0.25
+     - 13.19 (slow_hot)
+     - -13.14 (slow_hot)
+     - 3.18 (slow_hot)
+     - 1.232 (slow_hot, 20.00 GHz)
+   * - 0.30
+     - 12.63 (slow_hot)
+     - -12.99 (fast_cold)
+     - 3.24 (slow_hot)
+     - 1.207 (slow_hot, 20.00 GHz)
+   * - 0.35
+     - 12.11 (slow_hot)
+     - -12.27 (fast_cold)
+     - 3.29 (slow_hot)
+     - 1.201 (slow_hot, 20.00 GHz)
+   * - 0.40
+     - 11.60 (slow_hot)
+     - -11.66 (fast_cold)
+     - 3.34 (slow_hot)
+     - 1.200 (slow_hot, 20.00 GHz)
+   * - 0.45
+     - 11.11 (slow_hot)
+     - -11.15 (fast_cold)
+     - 3.39 (slow_hot)
+     - 0.705 (slow_hot, 11.21 GHz)
+   * - 0.50
+     - 10.64 (slow_hot)
+     - -10.72 (fast_cold)
+     - 3.44 (slow_hot)
+     - 0.302 (slow_hot, 11.16 GHz)
+
+abs(Delta) stays at 0.975 or below throughout. In the test package every row holds at the three
+corners up to 0.35 nH on every ground pin together. S21 is the first row to fail, 11.60 dB at
+slow_hot at 0.40 nH, where the bench supply feed and the port on the die gave 12.52 dB, so the output
+bond and the bonded supply cost about 0.9 dB of gain there. K fails at 0.45 nH, as in the package,
+but lower (0.705 at 11.2 GHz at slow_hot against 0.938, and 0.846 at typical). At the bench's 0.1 nH
+S11 in the test package is -9.32 dB at slow_hot, within the specification's -8 dB.
+
+Reverse isolation in the package
+--------------------------------
+
+S12 in the band is printed by measure/sparams.py (s12_max_db) for the sp and package_sp benches.
+From ``signoff sim`` of both at the five corners at commit baaf593 (extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S12 max on the bench feed (dB)
+     - S12 max in the package (dB)
+   * - typical
+     - -31.52
+     - -27.81
+   * - slow_hot
+     - -31.65
+     - -27.83
+   * - slow_cold
+     - -31.96
+     - -28.02
+   * - fast_cold
+     - -31.54
+     - -27.87
+   * - fast_hot
+     - -31.18
+     - -27.67
+
+The package costs 3.5 to 4 dB of isolation, so the plan's -32 dB at fast_cold is missed by 0.5 dB
+on the bench feed and by 4.1 dB in the package. ``make isolation`` (design/ground_sweep.py
+--isolation) reruns the package sp bench with one change at a time. The figures below are from it at
+commit 1856854, five corners (extracted), as the range over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the package
+     - S12 max (dB)
+     - S21 min (dB)
+   * - none
+     - -27.67 to -28.02
+     - 14.01 to 15.91
+   * - vss_ls1 at 0.1 nH
+     - -28.35 to -28.70
+     - 14.56 to 16.52
+   * - vss_in at 0.1 nH
+     - -30.29 to -31.11
+     - 13.90 to 15.70
+   * - vss at 0.1 nH
+     - -26.58 to -26.94
+     - 14.99 to 17.40
+   * - vss_supply at 0.1 nH
+     - -29.97 to -30.33
+     - 14.34 to 16.33
+   * - every pin at 0.1 nH
+     - -31.47 to -32.24
+     - 15.96 to 18.66
+   * - bond wire removed
+     - -27.48 to -27.84
+     - 14.15 to 16.08
+
+vss_in carries most of the coupling. Brought back to 0.1 nH alone it recovers 2.9 dB of the 4 dB
+at typical while S21 falls slightly, so the gain does not explain it. vss_in is the substrate of
+the whole core. M2's body and the substrate terminals of stage 2's resistors sit on it beside M1's
+body, the source damping of s1 and stage 1's local returns, so output current returned through the
+substrate can reach the input loop through the inductance of that one pin.
+vss_supply comes next (2.3 dB), through the return of the supply decoupling and of the bias
+decoupling that holds vb1. vss_ls1 gives 0.7 dB, and removing the bond wire raises S12 by 0.2 dB. A
+lower inductance on vss raises S21 by 1.0 to 1.5 dB and S12 by about 1.1 dB with it.
+
 Input loop in the package
 -------------------------
 
@@ -1272,6 +1416,229 @@ at typical, Linearity of the transistors), less than the 9.6 dB of a pure cubic,
 faster than a cubic near P1dB, where M2 is cut off near the trough. In the package the gain is
 2.6 dB lower and the input intercept 3.6 dB higher, while the output intercept moves by only
 1.0 dB, which fits distortion that arises in the output stage.
+
+Device stress
+-------------
+
+The kit's sg13_lv model cards set VDS_MAX, VGD_MAX, VGS_MAX and VDB_MAX to 1.6 V, and the header of
+its MOS parameter file gives 1.5 V as the largest drain-source voltage of the measured data. Each
+drain sits at its supply through its coil and swings about it, so the peak drain voltage is vdd plus
+the swing. M2's drain swings most.
+
+bench/stress.sp drives the lna on the bench feed, as the function bench does (supply feed, 0.1 nH
+ground feeds, the bench reference source, the mixer input and the 50 ohm load), with pd low from the
+operating point on. A 5.5 GHz tone of -30 dBm available from the 50 ohm source, the top of the
+high-gain input range, starts at 0 s. The run lasts 4 ns with a largest step of 1/64 of a cycle, and
+the peaks are taken over the last 2 ns (11 cycles). The bench prints the peak absolute Vds, Vgd,
+Vgs and Vdb of each device and the worst of the two devices, and the rows stress_vds, stress_vgd and
+stress_vgs hold the worst to 1.6 V at every corner. The plan's target of 1.5 V is stated in the rows'
+descriptions and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+     - Body
+   * - M1
+     - d1
+     - gate1
+     - s1
+     - vss_in
+   * - M2
+     - d2
+     - gate2
+     - vss
+     - vss_in
+
+The gates are probed as the core's nets (v(xdut.xcore.gate1)), because gate is a port of
+lna_stage1 and lna_stage2, so ngspice names that node by the core's net, and because the
+extracted core is flat. v(xdut.xcore.xstage1.gate) is passed to ngspice unchanged by ``signoff sim``
+and failed on both netlists ("no such vector" on the extracted core, an invalid expression with
+--schematic). Extraction is capacitance only, so every finger's terminals sit on these nets and the
+peaks over the nets are the peaks over the fingers.
+
+The peaks settle within 2 ns of the tone's start. Before that they overshoot (M2's peak Vds 1.498 V
+in the first 2 ns at fast_cold, against 1.485 V after). In runs of 38 ns at fast_cold the peak of
+each 2 ns span from 2 ns on stayed within 0.1 mV at -30 dBm, and M2's peak Vds rose by 0.4 mV at
+-22 dBm and by 4.5 mV at -12 dBm, and by 1.7 mV at -18 dBm at slow_cold, as the gate bias of M2
+follows the rectified swing through Rb2 and Cc. The bench prints settle_change_mv, the largest
+change of any peak from the 2 ns before the window to the window. A largest step of 1/128 of a
+cycle at fast_cold raised M2's peak Vds by 1.5 mV and its peak Vgd by 1.9 mV.
+
+The figures below are from ``signoff sim signoff/lna.toml stress --corner CORNER --samples 0`` at
+commit 1e598a3 (extracted). The time is the user CPU time of each ``signoff sim``, extraction
+included, with typical run beside another run. The five corners take about 2 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Peak (V)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - M1 Vds
+     - 1.107
+     - 0.995
+     - 1.002
+     - 1.220
+     - 1.215
+   * - M1 Vgd
+     - 0.529
+     - 0.398
+     - 0.351
+     - 0.656
+     - 0.714
+   * - M1 Vgs
+     - 0.593
+     - 0.614
+     - 0.667
+     - 0.578
+     - 0.517
+   * - M1 Vdb
+     - 1.119
+     - 1.006
+     - 1.013
+     - 1.233
+     - 1.229
+   * - M2 Vds
+     - 1.330
+     - 1.180
+     - 1.198
+     - 1.485
+     - 1.462
+   * - M2 Vgd
+     - 0.668
+     - 0.493
+     - 0.474
+     - 0.840
+     - 0.866
+   * - M2 Vgs
+     - 0.780
+     - 0.803
+     - 0.838
+     - 0.763
+     - 0.717
+   * - M2 Vdb
+     - 1.328
+     - 1.179
+     - 1.197
+     - 1.482
+     - 1.459
+   * - settle_change_mv
+     - 0.027
+     - 0.014
+     - 0.010
+     - 0.060
+     - 0.036
+   * - CPU time (s)
+     - 26.1
+     - 21.5
+     - 21.0
+     - 20.3
+     - 22.4
+
+Every peak is under 1.6 V and under the 1.5 V target at every corner. The highest is M2's Vds,
+1.485 V at fast_cold, 15 mV under the target. The plain schematic gives 1.292 V for it at typical
+against 1.330 V extracted (``--schematic``).
+
+Input level of the 1.6 V limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make stress`` (design/stress_sweep.py) runs the stress bench on the extracted core at each input
+level from -30 dBm upward in steps of 1 dB, one run from the operating point a level, at the five
+corners, on the bench feed and in the package. The package is that of bench/package_sp.sp: every
+ground pin through 0.25 nH and rf_in through the 1 nH bond wire with lg1_bond=1n. A sweep stops once
+every peak has reached 1.6 V, and otherwise at -10 dBm, the top of the low-gain input range. The
+level at which a peak first reaches 1.6 V is interpolated linearly in volts between the levels on
+either side. Each sweep's table of peaks is written to build/stress/FEED.CORNER.txt, and
+measure/stress.py reads it and finds the crossings. The figures below are from ``make stress
+STRESS_ARGS="--jobs 1"`` at commit baaf593 (extracted), which took 90.6 CPU minutes on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Feed
+     - M2 Vds (dBm)
+     - M2 Vdb (dBm)
+     - M2 Vgd (dBm)
+     - First
+   * - typical
+     - bench
+     - -21.39
+     - -21.31
+     - -15.39
+     - M2 Vds
+   * - typical
+     - package
+     - -19.06
+     - -18.48
+     - -13.08
+     - M2 Vds
+   * - slow_hot
+     - bench
+     - -16.81
+     - -16.81
+     - -12.61
+     - M2 Vdb
+   * - slow_hot
+     - package
+     - -15.04
+     - -14.56
+     - -10.79
+     - M2 Vds
+   * - slow_cold
+     - bench
+     - -17.99
+     - -17.96
+     - -13.02
+     - M2 Vds
+   * - slow_cold
+     - package
+     - -16.00
+     - -15.48
+     - -11.02
+     - M2 Vds
+   * - fast_cold
+     - bench
+     - -26.09
+     - -25.96
+     - -17.98
+     - M2 Vds
+   * - fast_cold
+     - package
+     - -23.27
+     - -22.60
+     - -15.18
+     - M2 Vds
+   * - fast_hot
+     - bench
+     - -25.03
+     - -24.91
+     - -17.68
+     - M2 Vds
+   * - fast_hot
+     - package
+     - -22.45
+     - -21.79
+     - -15.09
+     - M2 Vds
+
+M1's Vds, Vgd, Vgs and Vdb and M2's Vgs stay below 1.6 V up to -10 dBm at every corner on both
+feeds. At -10 dBm the highest of them are M1's Vdb, 1.549 V at fast_hot on the bench, and M2's Vgs,
+1.314 V at slow_cold on the bench. M2's drain reaches 1.6 V first everywhere. Its Vds and its Vdb
+differ only by the voltage between the vss and vss_in pins, and at slow_hot on the bench Vdb leads
+by 0.003 dB. The lowest level is -26.09 dBm at fast_cold on the bench feed, 3.9 dB above the top of
+the high-gain range. In the package the gain is about 2.8 dB lower there and the limit moves to
+-23.27 dBm. The largest change of a peak from the 2 ns before the window to the window was 1.3 mV
+in any run, against about 50 mV a dB near the crossing. Inputs up to -10 dBm, the low-gain range,
+therefore rely on the gain step, which is not built yet.
+
 
 Circuit fault
 -------------
