@@ -6,7 +6,9 @@ only the requirements and the plan. They worked concrete cases by hand and again
 files, and ran no circuit simulation (R1 to R8). The first cut was reviewed in the same way, with
 each finding then checked by simulation of the landed netlists (R9 to R15). The drawn core and the
 model were reviewed by reviewers who ran signoff and their own decks on scratch copies (R16 to R27).
-R17 and R19 are covered. The others have no test or run yet and stay open in signoff/pending. The table keeps each
+The package re-centring and the plans of the gain step and the differential version were reviewed
+in the same way (R28 to R36). Findings that name a later part have no test or run yet and stay open
+in signoff/pending. The table keeps each
 finding, its fix and the test or run that covers it in this project. A row that names a later part
 is not yet covered.
 
@@ -136,8 +138,12 @@ is not yet covered.
    * - R16
      - M2's drain passes the PDK's 1.6 V limit for Vds inside the high-gain input range (1.619 V at -25 dBm at fast_cold).
      - high
-     - A stated operating input range and a stress bench of peak device voltages (planned).
-     - None yet.
+     - An operating input range of -30 dBm in high gain. A stress bench holds the peak abs(Vds),
+       abs(Vgd) and abs(Vgs) of M1 and M2 at -30 dBm to 1.6 V, and the datasheet gives the input at
+       which a device first reaches 1.6 V as the absolute maximum RF input.
+     - The stress bench at every corner with its rows stress_vds, stress_vgd and stress_vgs, and
+       ``make stress`` (the input level at which each device voltage reaches 1.6 V, on the bench feed
+       and in the package, design notes).
    * - R17
      - The ground limits of the datasheet came from one pin at a time at fast_cold, judged on K alone.
        All three pins at their stated maxima together gave K of -0.046 at fast_cold, and with every
@@ -153,8 +159,11 @@ is not yet covered.
    * - R18
      - The stage currents follow the supply, 10.41 to 12.02 mA from 1.08 to 1.32 V at typical.
      - medium
-     - Longer mirror PMOS sources and the diodes' Vds brought toward the stages' (planned).
-     - None yet.
+     - Each stage diode's drain is held a fixed step below vdd by a loop, so that it moves with the
+       supply as the stage's drain does, and the mirror's sink is cascoded.
+     - ``make supply`` (the supply current at 1.08, 1.20 and 1.32 V at typical and fast_hot),
+       ``make loop`` (gain and phase margin of both loops at every corner), and the start-up bench
+       at every corner with its rows startup_ramp and startup_match.
    * - R19
      - A 1 nH bond wire in series with rf_in was in no bench, and took S11 to -8.44 dB at typical.
      - medium
@@ -165,18 +174,28 @@ is not yet covered.
    * - R20
      - A bias comment states 330 uA where the circuit gives 376 uA, and M2 conducts 3.1 mA for a moment during the supply ramp with pd high.
      - low
-     - Correct the comment from a run and record or remove the glitch (planned).
-     - None yet.
+     - The comment is corrected from an operating point of the power bench. The glitch is traced to
+       Cc coupling the supply ramp into the gate of M2 and recorded in the design notes. It is not
+       removed, because the clamp that removes it adds capacitance at M2's gate in every mode.
+     - The power bench's operating point on the schematic (design notes, Mirror ratio and bias
+       current), and the pd-high supply ramp in the design notes (Supply ramp with pd high). No row covers the
+       glitch.
    * - R21
      - The IP cannot be set up, built or placed from its README as a new user would.
      - high
-     - A virtual environment in .ci/run, a set-up section, layout prerequisites in the Makefile, then a pin table, abstract and symbol (planned).
-     - None yet.
+     - .ci/run installs python3-venv where it is missing and the Makefile makes its own environment
+       in build/venv. The README has a set-up section. sim, stage1 and decoupling build the layout
+       first. The design scripts read the PDK from PDK_ROOT and their job count from the command
+       line. The pin table, abstract and symbol are planned with the integrator's views.
+     - .ci/run on a clean clone with an empty HOME, and ``make decoupling`` on a clean clone. The
+       integrator's views have no test yet.
    * - R22
      - The model's fault has no slip that reaches its P1dB limit.
      - medium
-     - Own rows on the model's S11 and noise figure, and a coil slip caught by model_s11 (planned).
-     - None yet.
+     - The model bench prints the model's own worst S11 and noise figure in the band, held by the own
+       rows model_s11 and model_nf. The fault types Lg1 as 0.255 nH in place of 2.55 nH.
+     - The rows model_s11 and model_nf at every corner, and the fault lg1_decimal.patch, caught by
+       model_s11.
    * - R23
      - The model cannot be used as delivered (elided instance line, parameters only in build/, no noise parameters).
      - medium
@@ -214,36 +233,44 @@ is not yet covered.
      - Power-down current is 8.94 uA at fast_hot with vdd at 1.08 V and the reference source on 1.32 V,
        because the PMOS half of the series switch conducts once iref rises above vdd.
      - medium
-     - Hold the series switch off whatever iref does.
-     - None yet.
+     - The PMOS half of the series switch takes its gate from an inverter supplied from iref, so it
+       stays off whatever iref does.
+     - The pd bench's split-supply case (vdd at 1.08 V, the reference source on 1.32 V) with its row
+       pd_current_split at fast_hot.
    * - R30
      - Reverse isolation in the package is -27.3 to -28.0 dB, while the record quoted only the bench's
        -31.2 dB.
      - medium
-     - State the package figure and the pin that carries the coupling.
-     - None yet.
+     - The package figure stands in signoff/pending beside the bench's, with the pin that carries
+       the coupling (vss_in), traced by bringing one pin at a time back to 0.1 nH.
+     - The package sp bench prints S12 at every corner, and ``make isolation`` (design notes,
+       Reverse isolation in the package).
    * - R31
      - The supply power depends on the coil model's loss resistor carrying DC (14.40 mW at typical with
        Ls1, Ld1 and Ld2 at zero DC resistance, against 13.56 mW).
      - medium
-     - A DC resistance in the coil model apart from its loss at 5 GHz, the range the integrator must
-       meet, and the power rows at its lowest.
-     - None yet.
+     - The coil model has a DC resistance of its own (0.3 ohm a nH in the IP's netlist, the lowest
+       that the datasheet allows), with its Q of 8 at 5 GHz and its self-resonance at 16 GHz
+       unchanged.
+     - The coil test at 0.3 and 1.5 ohm a nH, the power rows at 0.3 ohm a nH, and ``make coils``
+       (the main rows at every corner at 1.5 ohm a nH).
    * - R32
      - The ground tolerance holds only with the bench's supply feed and no output bond. With a bonded
        supply and a 1 nH bond on rf_out, S21 is 11.65 dB at slow_hot at 0.40 nH a pin, and K is 0.69
        at 0.45 nH.
      - medium
-     - State the tolerance with the supply and output conditions it was found with, and sweep a test
-       package as well.
-     - None yet.
+     - The datasheet states each tolerance with the supply and output conditions it was found with,
+       and the joint sweep runs a test package with vdd bonded from 100 pF at the pin and a bond on
+       rf_out.
+     - ``make ground`` with its test-package case at typical, slow_hot and fast_cold (design
+       notes, Ground inductance in a test package).
    * - R33
      - With the gate voltage held the stage devices alone move 8.6% (M1) and 5.5% (M2) from 1.08 to
        1.32 V, so longer mirror sources cannot reach the 3% target.
      - low
-     - Bring the reference diodes' Vds toward the stages', or hold the current by a loop whose
-       stability and start-up are shown.
-     - None yet.
+     - Each stage diode's drain is held a fixed step below vdd by a loop, so that it moves with the
+       supply as the stage's drain does. Three attempts are recorded in the design notes.
+     - ``make supply`` and ``make loop`` (see R18).
    * - R34
      - The differential pair's common mode is unstable in the package: with 0.25 nH a pin and the bond,
        the common-mode K is 0.26 at slow_hot and 0.57 at fast_cold.
