@@ -9,6 +9,7 @@ CORNERS := typical slow_hot slow_cold fast_cold fast_hot
 SUPPLY_CORNERS := typical fast_hot
 COIL_BENCHES := sp noise power function
 SCHEMATIC_RUNS := build/datasheet/schematic
+SCHEMATIC_LOGS := build/datasheet/schematic_logs
 
 RUN ?= build/signoff/lna
 SCHEMATIC ?= $(wildcard $(SCHEMATIC_RUNS)/*)
@@ -204,18 +205,31 @@ coils: layout $(PYTHON)
 	done; \
 	exit $$status
 
-# one run folder a bench and corner, since each signoff sim empties its folder
+# one run folder a bench and corner, since each signoff sim empties its folder. the plain schematic
+# is a comparison, so every run goes on after a missed row, the misses are listed in
+# build/schematic.txt, and the target fails at the end
+schematic: SHELL := /bin/bash
 schematic: model $(PYTHON)
-	rm -rf $(SCHEMATIC_RUNS)
+	rm -rf $(SCHEMATIC_RUNS) $(SCHEMATIC_LOGS)
+	mkdir -p $(SCHEMATIC_RUNS) $(SCHEMATIC_LOGS)
+	: > build/schematic.txt
+	status=0; \
 	for bench in sp noise package_sp package_noise function model; do \
 	  for corner in $(CORNERS); do \
-	    signoff sim design/schematic.toml $$bench --corner $$corner --samples 0 --out $(SCHEMATIC_RUNS)/$$bench.$$corner || exit 1; \
+	    signoff sim design/schematic.toml $$bench --corner $$corner --samples 0 --out $(SCHEMATIC_RUNS)/$$bench.$$corner \
+	      > $(SCHEMATIC_LOGS)/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep -E "^$$bench $$corner:|^row .*missed" $(SCHEMATIC_LOGS)/$$bench.$$corner.log | tee -a build/schematic.txt; \
 	  done; \
-	done
+	done; \
 	for bench in sp power; do \
-	  signoff sim design/schematic.toml $$bench --corner typical --samples 30 -j 2 --out $(SCHEMATIC_RUNS)/$$bench.mismatch || exit 1; \
-	done
-	signoff sim design/schematic.toml pd --corner fast_hot --samples 0 --out $(SCHEMATIC_RUNS)/pd.fast_hot
+	  signoff sim design/schematic.toml $$bench --corner typical --samples 30 -j 2 --out $(SCHEMATIC_RUNS)/$$bench.mismatch \
+	    > $(SCHEMATIC_LOGS)/$$bench.mismatch.log 2>&1 || status=1; \
+	  grep -E "^row " $(SCHEMATIC_LOGS)/$$bench.mismatch.log | tee -a build/schematic.txt; \
+	done; \
+	signoff sim design/schematic.toml pd --corner fast_hot --samples 0 --out $(SCHEMATIC_RUNS)/pd.fast_hot \
+	  > $(SCHEMATIC_LOGS)/pd.fast_hot.log 2>&1 || status=1; \
+	grep -E "^pd fast_hot:|^row " $(SCHEMATIC_LOGS)/pd.fast_hot.log | tee -a build/schematic.txt; \
+	exit $$status
 
 datasheet: $(PYTHON)
 	python3 doc/plots.py --run $(RUN) --commit $(COMMIT) \
