@@ -325,6 +325,16 @@ and at 0.45 nH in the package (0.938 at 11.3 GHz at slow_hot). S21 follows at 0.
 slow_hot in the package). From 0.2 nH up the lowest K in the sweep lies at 20 GHz, its top end, and
 is still falling there, so the margin above 20 GHz is not known.
 
+The tables above belong to the bias block with diodes at Vds = Vgs and the coil model whose only
+loss was a series resistor. With the bias loops and the coil's own DC resistance, ``make ground
+JOBS=1`` at commit 743cd25 (typical, slow_hot and fast_cold, extracted) gives a tolerance set by
+gain instead of stability. Every row holds up to 0.35 nH on every pin together on the bench and in
+the package, and S21 is the first row to fail, 11.96 dB on the bench and 11.82 dB in the package at
+slow_hot at 0.40 nH. K stays above 1.8 over the whole sweep to 0.50 nH (lowest 1.82 on the bench at
+0.15 nH, fast_cold, near 4.4 GHz), because the coil model now loses its Q through the band and
+above it instead of gaining it. The S21 of the new coil model is about 0.5 dB lower at every point,
+which moves the gain limit from 0.45 to 0.35 nH on the bench.
+
 Ground inductance in a test package
 -----------------------------------
 
@@ -334,9 +344,7 @@ third condition, test_package. vdd comes through a 1 nH bond wire from 100 pF at
 with the bench feed behind the pin (bonded_supply in bench/supply.sp), rf_out reaches the port
 through a 1 nH bond wire, and rf_in comes through the 1 nH bond in Lg1 as in the package. The mixer
 input stays on the die's rf_out. The table gives the worst of typical, slow_hot and fast_cold at
-each point, from ``make ground GROUND_ARGS="--jobs 1"`` at commit 1856854 (extracted). The bench and
-package tables of the same run agree with those above to the printed digit wherever the worst
-corner there is one of the three.
+each point, from ``make ground JOBS=1`` at commit 743cd25 (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -347,90 +355,68 @@ corner there is one of the three.
      - NF max (dB)
      - K min
    * - 0.10
-     - 15.08 (slow_hot)
-     - -9.32 (slow_hot)
-     - 3.09 (slow_hot)
-     - 2.063 (fast_cold, 5.09 GHz)
+     - 14.64 (slow_hot)
+     - -9.39 (slow_hot)
+     - 3.33 (slow_hot)
+     - 2.059 (fast_cold, 4.68 GHz)
    * - 0.15
-     - 14.45 (slow_hot)
-     - -10.46 (slow_hot)
-     - 3.10 (slow_hot)
-     - 2.000 (fast_cold, 5.09 GHz)
-   * - 0.20
-     - 13.80 (slow_hot)
-     - -11.89 (slow_hot)
-     - 3.14 (slow_hot)
-     - 1.340 (slow_hot, 20.00 GHz)
-   * - 0.25
-     - 13.19 (slow_hot)
-     - -13.14 (slow_hot)
-     - 3.18 (slow_hot)
-     - 1.232 (slow_hot, 20.00 GHz)
-   * - 0.30
-     - 12.63 (slow_hot)
-     - -12.99 (fast_cold)
-     - 3.24 (slow_hot)
-     - 1.207 (slow_hot, 20.00 GHz)
-   * - 0.35
-     - 12.11 (slow_hot)
-     - -12.27 (fast_cold)
-     - 3.29 (slow_hot)
-     - 1.201 (slow_hot, 20.00 GHz)
-   * - 0.40
-     - 11.60 (slow_hot)
-     - -11.66 (fast_cold)
+     - 13.98 (slow_hot)
+     - -10.68 (slow_hot)
      - 3.34 (slow_hot)
-     - 1.200 (slow_hot, 20.00 GHz)
+     - 1.976 (fast_cold, 4.60 GHz)
+   * - 0.20
+     - 13.30 (slow_hot)
+     - -12.27 (slow_hot)
+     - 3.38 (slow_hot)
+     - 2.139 (fast_cold, 4.72 GHz)
+   * - 0.25
+     - 12.67 (slow_hot)
+     - -13.58 (slow_hot)
+     - 3.43 (slow_hot)
+     - 2.213 (fast_cold, 4.99 GHz)
+   * - 0.30
+     - 12.09 (slow_hot)
+     - -13.40 (fast_cold)
+     - 3.48 (slow_hot)
+     - 2.188 (fast_cold, 5.16 GHz)
+   * - 0.35
+     - 11.54 (slow_hot)
+     - -12.86 (fast_cold)
+     - 3.54 (slow_hot)
+     - 2.123 (fast_cold, 5.22 GHz)
+   * - 0.40
+     - 11.01 (slow_hot)
+     - -12.38 (fast_cold)
+     - 3.60 (slow_hot)
+     - 2.042 (fast_cold, 5.23 GHz)
    * - 0.45
-     - 11.11 (slow_hot)
-     - -11.15 (fast_cold)
-     - 3.39 (slow_hot)
-     - 0.705 (slow_hot, 11.21 GHz)
+     - 10.50 (slow_hot)
+     - -11.96 (fast_cold)
+     - 3.65 (slow_hot)
+     - 1.955 (fast_cold, 5.21 GHz)
    * - 0.50
-     - 10.64 (slow_hot)
-     - -10.72 (fast_cold)
-     - 3.44 (slow_hot)
-     - 0.302 (slow_hot, 11.16 GHz)
+     - 10.01 (slow_hot)
+     - -11.59 (fast_cold)
+     - 3.70 (slow_hot)
+     - 1.867 (fast_cold, 5.20 GHz)
 
-abs(Delta) stays at 0.975 or below throughout. In the test package every row holds at the three
-corners up to 0.35 nH on every ground pin together. S21 is the first row to fail, 11.60 dB at
-slow_hot at 0.40 nH, where the bench supply feed and the port on the die gave 12.52 dB, so the output
-bond and the bonded supply cost about 0.9 dB of gain there. K fails at 0.45 nH, as in the package,
-but lower (0.705 at 11.2 GHz at slow_hot against 0.938, and 0.846 at typical). At the bench's 0.1 nH
-S11 in the test package is -9.32 dB at slow_hot, within the specification's -8 dB.
+abs(Delta) stays at 0.976 or below throughout. In the test package every row holds at the three
+corners up to 0.30 nH on every ground pin together. S21 is the first row to fail, 11.54 dB at
+slow_hot at 0.35 nH, where the bench supply feed and the port on the die gave 12.42 dB, so the
+output bond and the bonded supply cost about 0.9 dB of gain there. K stays above 1.8 up to 0.50 nH.
+At the bench's 0.1 nH S11 in the test package is -9.39 dB at slow_hot, within the specification's
+-8 dB. Before the bias loops and the coil's DC resistance (``make ground`` at commit 1856854) the
+test package held every row to 0.35 nH, and K fell to 0.705 at 11.2 GHz at slow_hot at 0.45 nH.
 
 Reverse isolation in the package
 --------------------------------
 
 S12 in the band is printed by measure/sparams.py (s12_max_db) for the sp and package_sp benches.
-From ``signoff sim`` of both at the five corners at commit baaf593 (extracted):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - S12 max on the bench feed (dB)
-     - S12 max in the package (dB)
-   * - typical
-     - -31.52
-     - -27.81
-   * - slow_hot
-     - -31.65
-     - -27.83
-   * - slow_cold
-     - -31.96
-     - -28.02
-   * - fast_cold
-     - -31.54
-     - -27.87
-   * - fast_hot
-     - -31.18
-     - -27.67
-
-The package costs 3.5 to 4 dB of isolation, so the plan's -32 dB at fast_cold is missed by 0.5 dB
-on the bench feed and by 4.1 dB in the package. ``make isolation`` (design/ground_sweep.py
---isolation) reruns the package sp bench with one change at a time. The figures below are from it at
-commit 1856854, five corners (extracted), as the range over the corners.
+``make isolation`` (design/ground_sweep.py --isolation) reruns the package sp bench with one change
+at a time. The figures below are from it at commit 743cd25, five corners (extracted), as the range
+over the corners. On the bench feed S12 is at most -31.89 dB (fast_hot) and at best -32.69 dB
+(slow_cold), -32.13 dB at fast_cold (``signoff sim signoff/lna.toml sp`` at each corner at commit
+743cd25, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -439,35 +425,38 @@ commit 1856854, five corners (extracted), as the range over the corners.
      - S12 max (dB)
      - S21 min (dB)
    * - none
-     - -27.67 to -28.02
-     - 14.01 to 15.91
+     - -28.08 to -28.40
+     - 13.36 to 14.35
    * - vss_ls1 at 0.1 nH
-     - -28.35 to -28.70
-     - 14.56 to 16.52
+     - -28.76 to -29.08
+     - 13.93 to 14.95
    * - vss_in at 0.1 nH
-     - -30.29 to -31.11
-     - 13.90 to 15.70
+     - -30.75 to -31.56
+     - 13.28 to 14.21
    * - vss at 0.1 nH
-     - -26.58 to -26.94
-     - 14.99 to 17.40
+     - -27.03 to -27.38
+     - 14.38 to 15.73
    * - vss_supply at 0.1 nH
-     - -29.97 to -30.33
-     - 14.34 to 16.33
+     - -30.50 to -30.80
+     - 13.69 to 14.75
    * - every pin at 0.1 nH
-     - -31.47 to -32.24
-     - 15.96 to 18.66
+     - -32.17 to -32.93
+     - 15.38 to 16.98
    * - bond wire removed
-     - -27.48 to -27.84
-     - 14.15 to 16.08
+     - -27.98 to -28.31
+     - 13.41 to 14.43
 
-vss_in carries most of the coupling. Brought back to 0.1 nH alone it recovers 2.9 dB of the 4 dB
-at typical while S21 falls slightly, so the gain does not explain it. vss_in is the substrate of
-the whole core. M2's body and the substrate terminals of stage 2's resistors sit on it beside M1's
-body, the source damping of s1 and stage 1's local returns, so output current returned through the
-substrate can reach the input loop through the inductance of that one pin.
-vss_supply comes next (2.3 dB), through the return of the supply decoupling and of the bias
-decoupling that holds vb1. vss_ls1 gives 0.7 dB, and removing the bond wire raises S12 by 0.2 dB. A
-lower inductance on vss raises S21 by 1.0 to 1.5 dB and S12 by about 1.1 dB with it.
+The package costs about 4 dB of isolation, so the plan's -32 dB at fast_cold is met on the
+bench feed and missed by 3.8 dB in the package (-28.21 dB there). vss_in carries most of the coupling.
+Brought back to 0.1 nH alone it recovers 2.9 dB of the 4 dB at typical while S21 falls slightly, so
+the gain does not explain it. vss_in is the substrate of the whole core. M2's body and the
+substrate terminals of stage 2's resistors sit on it beside M1's body, the source damping of s1 and
+stage 1's local returns, so output current returned through the substrate can reach the input loop
+through the inductance of that one pin. vss_supply comes next (2.4 dB), through the return of the
+supply decoupling and of the bias decoupling that holds vb1. vss_ls1 gives 0.7 dB, and removing the
+bond wire raises S12 by 0.1 dB. A lower inductance on vss raises S21 by 1.0 to 1.4 dB and S12 by
+about 1.0 dB with it. Before the bias loops and the coil's DC resistance the package gave -27.67 to
+-28.02 dB (``make isolation`` at commit 1856854) with the same ranking of the pins.
 
 Input loop in the package
 -------------------------
@@ -1146,8 +1135,19 @@ devices carry pre_layout=0 and so about 90 fF less overlap capacitance on M1 and
 (section above), while the extracted wiring adds only 3.2 fF from gate to drain on M1 and 1.3 fF on
 M2. The lower Cgd raises the gain of both stages and S12 falls by about 1.4 dB. The added plate
 capacitance of Cin (about 30 fF at the gate of M1) and of Cc (about 40 fF at lg2a) is absorbed in
-the match. Both netlists meet every row, and the stretch rows, at every corner, so the design holds
-wherever the silicon lies between them.
+the match. At that commit both netlists met every row, and the stretch rows, at every corner.
+
+With the bias loops and the coil model's own DC resistance the gap stays near 2 dB of gain, and the
+plain schematic no longer meets every row (``make schematic`` at commit 26b0a24, whose ip/ is that of
+743cd25). On the bench the noise figure reaches 4.06 dB at slow_hot and 4.07 dB at fast_hot at
+5.85 GHz, against 3.47 dB at most on the extracted core, and in the package S21 falls to 11.43 dB
+at slow_hot and 11.82 dB at fast_hot, against 13.36 dB at most, and the noise figure to 4.00 dB at
+fast_hot. The model fitted to the plain schematic misses model_nf by the same margin. The coil
+model's Q now falls through the band (7.75 to 6.72), which costs about 0.85 dB of gain and 0.4 dB
+of noise figure at 5.85 GHz on both netlists, and the plain schematic had less margin to give. The
+rows are judged on the extracted core, where every one holds. The schematic's pre_layout=1 overlap
+capacitance is the pessimistic end of the device, so its misses are listed in signoff/pending and
+not mended here.
 
 Crossings
 ---------
@@ -1247,7 +1247,10 @@ pads of ip/lna.sp, at commit 226826f (three ground pins, Lg1 2.25 nH, Ls1 0.46 n
 on one core. The analysis of the swings further below is from the same design. With four ground
 pins, Lg1 at 2.55 nH and Ls1 at 0.50 nH (``make linearity`` at commit 3f27e54) the small-signal gain
 is 18.37 dB at typical and 19.61 dB at fast_cold, P1dB at the input -15.83 and -16.06 dBm, and P1dB
-at the output 1.54 and 2.55 dBm, in 23 min 11 s and 23 min 59 s of one core each.
+at the output 1.54 and 2.55 dBm, in 23 min 11 s and 23 min 59 s of one core each. With the bias loops
+and the coil model's own DC resistance (``make linearity`` at commit 707cafe, each corner on one
+core) the small-signal gain is 17.61 dB at typical and 18.19 dB at fast_cold, P1dB at the input
+-14.97 and -14.60 dBm, and P1dB at the output 1.64 and 2.59 dBm, in 23 min 13 s and 23 min 59 s.
 
 .. list-table::
    :header-rows: 1
@@ -1349,8 +1352,9 @@ two at the lowest level. The fitted slope of each product over the levels must l
 third-order region and the run fails. The levels are -35 and -30 dBm a tone, where the fundamentals
 compress by less than 0.1 dB.
 
-The figures below come from one run of ``make iip3`` at commit db3c837 on the extracted core with the
-coils and pads of ip/lna.sp, each bench on one core.
+The figures below come from one run of ``make iip3`` at commit 707cafe on the extracted core with the
+coils and pads of ip/lna.sp, the bias loops and the coil model with its own DC resistance, each
+bench on one core.
 
 .. list-table::
    :header-rows: 1
@@ -1359,29 +1363,29 @@ coils and pads of ip/lna.sp, each bench on one core.
      - bench feed
      - package
    * - iip3_dbm
-     - -7.41
-     - -3.76
+     - -6.78
+     - -3.29
    * - iip3_lower_dbm (2f1 - f2)
-     - -7.40
-     - -3.73
+     - -6.78
+     - -3.28
    * - iip3_upper_dbm (2f2 - f1)
-     - -7.41
-     - -3.76
+     - -6.78
+     - -3.29
    * - oip3_dbm
-     - 10.91
-     - 11.95
+     - 10.76
+     - 11.63
    * - gain_db (at -35 dBm)
-     - 18.31
-     - 15.71
+     - 17.54
+     - 14.92
    * - lower_slope, upper_slope (dB per dB)
-     - 2.949, 2.949
-     - 2.987, 2.987
+     - 2.944, 2.944
+     - 2.985, 2.984
    * - f1_slope, f2_slope (dB per dB)
-     - 0.983, 0.983
-     - 0.992, 0.991
+     - 0.986, 0.985
+     - 0.993, 0.993
    * - wall time
-     - 12 min 49 s
-     - 13 min 17 s
+     - 13 min 25 s
+     - 13 min 24 s
 
 .. list-table::
    :header-rows: 1
@@ -1392,30 +1396,32 @@ coils and pads of ip/lna.sp, each bench on one core.
      - 2f1 - f2, 2f2 - f1 at rf_out (dBm)
    * - bench
      - -35
-     - -16.67, -16.72
-     - -71.88, -71.91
+     - -17.42, -17.50
+     - -73.86, -73.93
    * - bench
      - -30
-     - -11.75, -11.81
-     - -57.13, -57.16
+     - -12.50, -12.57
+     - -59.14, -59.22
    * - package
      - -35
-     - -19.28, -19.31
-     - -81.81, -81.79
+     - -20.06, -20.11
+     - -83.51, -83.53
    * - package
      - -30
-     - -14.32, -14.35
-     - -66.88, -66.86
+     - -15.10, -15.15
+     - -68.59, -68.61
 
-Halving the step to 1.25 ps on the bench feed (``signoff sim design/iip3.toml iip3 --corner typical
---samples 0 --at tstep=1.25p`` at the same commit, 24 min 28 s of one core) moved iip3_dbm by
--0.08 dB to -7.49 dBm, the gain by +0.04 dB and the product slopes by under 0.01.
+Before the bias loops and the coil's DC resistance (``make iip3`` at commit db3c837) the intercept
+was -7.41 dBm on the bench feed and -3.76 dBm in the package, with 0.8 dB more gain. Halving the step
+to 1.25 ps on the bench feed at that commit (``signoff sim design/iip3.toml iip3 --corner typical
+--samples 0 --at tstep=1.25p``, 24 min 28 s of one core) moved iip3_dbm by -0.08 dB, the gain by
++0.04 dB and the product slopes by under 0.01.
 
-On the bench feed the intercept lies 8.4 dB above the single-tone P1dB of the transistors (-15.83 dBm
+On the bench feed the intercept lies 8.2 dB above the single-tone P1dB of the transistors (-14.97 dBm
 at typical, Linearity of the transistors), less than the 9.6 dB of a pure cubic, so the gain falls
 faster than a cubic near P1dB, where M2 is cut off near the trough. In the package the gain is
-2.6 dB lower and the input intercept 3.6 dB higher, while the output intercept moves by only
-1.0 dB, which fits distortion that arises in the output stage.
+2.6 dB lower and the input intercept 3.5 dB higher, while the output intercept moves by only
+0.9 dB, which fits distortion that arises in the output stage.
 
 Device stress
 -------------
@@ -1468,9 +1474,11 @@ follows the rectified swing through Rb2 and Cc. The bench prints settle_change_m
 change of any peak from the 2 ns before the window to the window. A largest step of 1/128 of a
 cycle at fast_cold raised M2's peak Vds by 1.5 mV and its peak Vgd by 1.9 mV.
 
-The figures below are from ``signoff sim signoff/lna.toml stress --corner CORNER --samples 0`` at
-commit 1e598a3 (extracted). The time is the user CPU time of each ``signoff sim``, extraction
-included, with typical run beside another run. The five corners take about 2 CPU minutes.
+The figures below are the -30 dBm level of ``make stress JOBS=3`` at commit 743cd25 (extracted, the
+stress bench on the bench feed), with the bias loops and the coil model's own DC resistance. The
+CPU time is that of ``signoff sim signoff/lna.toml stress --corner CORNER --samples 0`` at commit
+1e598a3, extraction included, with typical run beside another run. The five corners take about
+2 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1482,59 +1490,53 @@ included, with typical run beside another run. The five corners take about 2 CPU
      - fast_cold
      - fast_hot
    * - M1 Vds
-     - 1.107
-     - 0.995
-     - 1.002
-     - 1.220
-     - 1.215
+     - 1.142
+     - 1.016
+     - 1.023
+     - 1.269
+     - 1.265
    * - M1 Vgd
-     - 0.529
-     - 0.398
-     - 0.351
-     - 0.656
-     - 0.714
+     - 0.569
+     - 0.411
+     - 0.366
+     - 0.723
+     - 0.781
    * - M1 Vgs
-     - 0.593
-     - 0.614
-     - 0.667
-     - 0.578
-     - 0.517
+     - 0.589
+     - 0.622
+     - 0.673
+     - 0.562
+     - 0.501
    * - M1 Vdb
-     - 1.119
-     - 1.006
-     - 1.013
-     - 1.233
-     - 1.229
+     - 1.143
+     - 1.017
+     - 1.024
+     - 1.271
+     - 1.266
    * - M2 Vds
-     - 1.330
-     - 1.180
-     - 1.198
-     - 1.485
-     - 1.462
+     - 1.338
+     - 1.193
+     - 1.209
+     - 1.480
+     - 1.464
    * - M2 Vgd
-     - 0.668
-     - 0.493
-     - 0.474
-     - 0.840
-     - 0.866
+     - 0.677
+     - 0.492
+     - 0.475
+     - 0.856
+     - 0.884
    * - M2 Vgs
-     - 0.780
-     - 0.803
-     - 0.838
-     - 0.763
-     - 0.717
+     - 0.774
+     - 0.814
+     - 0.845
+     - 0.737
+     - 0.696
    * - M2 Vdb
-     - 1.328
-     - 1.179
-     - 1.197
-     - 1.482
-     - 1.459
-   * - settle_change_mv
-     - 0.027
-     - 0.014
-     - 0.010
-     - 0.060
-     - 0.036
+     - 1.337
+     - 1.192
+     - 1.208
+     - 1.478
+     - 1.462
    * - CPU time (s)
      - 26.1
      - 21.5
@@ -1543,8 +1545,9 @@ included, with typical run beside another run. The five corners take about 2 CPU
      - 22.4
 
 Every peak is under 1.6 V and under the 1.5 V target at every corner. The highest is M2's Vds,
-1.485 V at fast_cold, 15 mV under the target. The plain schematic gives 1.292 V for it at typical
-against 1.330 V extracted (``--schematic``).
+1.480 V at fast_cold, 20 mV under the target (1.485 V before the bias loops, commit 1e598a3). The
+plain schematic gave 1.292 V for it at typical against 1.330 V extracted (``--schematic`` at
+1e598a3).
 
 Input level of the 1.6 V limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1557,7 +1560,7 @@ every peak has reached 1.6 V, and otherwise at -10 dBm, the top of the low-gain 
 level at which a peak first reaches 1.6 V is interpolated linearly in volts between the levels on
 either side. Each sweep's table of peaks is written to build/stress/FEED.CORNER.txt, and
 measure/stress.py reads it and finds the crossings. The figures below are from ``make stress
-STRESS_ARGS="--jobs 1"`` at commit baaf593 (extracted), which took 90.6 CPU minutes on one core.
+JOBS=3`` at commit 743cd25 (extracted), which took 110 CPU minutes (42 min on three cores).
 
 .. list-table::
    :header-rows: 1
@@ -1570,74 +1573,74 @@ STRESS_ARGS="--jobs 1"`` at commit baaf593 (extracted), which took 90.6 CPU minu
      - First
    * - typical
      - bench
-     - -21.39
-     - -21.31
-     - -15.39
+     - -21.10
+     - -21.04
+     - -15.00
      - M2 Vds
    * - typical
      - package
-     - -19.06
-     - -18.48
-     - -13.08
+     - -18.75
+     - -18.19
+     - -12.66
      - M2 Vds
    * - slow_hot
      - bench
-     - -16.81
-     - -16.81
-     - -12.61
+     - -16.92
+     - -16.94
+     - -12.35
      - M2 Vdb
    * - slow_hot
      - package
-     - -15.04
-     - -14.56
-     - -10.79
+     - -15.05
+     - -14.58
+     - -10.47
      - M2 Vds
    * - slow_cold
      - bench
-     - -17.99
-     - -17.96
-     - -13.02
+     - -18.04
+     - -18.04
+     - -12.81
      - M2 Vds
    * - slow_cold
      - package
-     - -16.00
-     - -15.48
-     - -11.02
+     - -15.96
+     - -15.45
+     - -10.76
      - M2 Vds
    * - fast_cold
      - bench
-     - -26.09
-     - -25.96
-     - -17.98
+     - -25.42
+     - -25.33
+     - -17.35
      - M2 Vds
    * - fast_cold
      - package
-     - -23.27
-     - -22.60
-     - -15.18
+     - -22.68
+     - -22.03
+     - -14.60
      - M2 Vds
    * - fast_hot
      - bench
-     - -25.03
-     - -24.91
-     - -17.68
+     - -24.58
+     - -24.49
+     - -17.16
      - M2 Vds
    * - fast_hot
      - package
-     - -22.45
-     - -21.79
-     - -15.09
+     - -22.01
+     - -21.40
+     - -14.58
      - M2 Vds
 
 M1's Vds, Vgd, Vgs and Vdb and M2's Vgs stay below 1.6 V up to -10 dBm at every corner on both
-feeds. At -10 dBm the highest of them are M1's Vdb, 1.549 V at fast_hot on the bench, and M2's Vgs,
-1.314 V at slow_cold on the bench. M2's drain reaches 1.6 V first everywhere. Its Vds and its Vdb
-differ only by the voltage between the vss and vss_in pins, and at slow_hot on the bench Vdb leads
-by 0.003 dB. The lowest level is -26.09 dBm at fast_cold on the bench feed, 3.9 dB above the top of
-the high-gain range. In the package the gain is about 2.8 dB lower there and the limit moves to
--23.27 dBm. The largest change of a peak from the 2 ns before the window to the window was 1.3 mV
-in any run, against about 50 mV a dB near the crossing. Inputs up to -10 dBm, the low-gain range,
-therefore rely on the gain step, which is not built yet.
+feeds. At -10 dBm the highest of them is M1's Vds, 1.584 V at fast_hot on the bench, and M2's Vgs
+reaches 1.317 V at slow_cold on the bench. M2's drain reaches 1.6 V first everywhere. Its Vds and
+its Vdb differ only by the voltage between the vss and vss_in pins, and at slow_hot on the bench
+Vdb leads by 0.02 dB. The lowest level is -25.42 dBm at fast_cold on the bench feed, 4.6 dB above
+the top of the high-gain range. In the package the gain is about 2.7 dB lower there and the limit
+moves to -22.68 dBm. Before the bias loops and the coil's DC resistance (``make stress`` at commit
+baaf593) the lowest level was -26.09 dBm at the same corner. Inputs up to -10 dBm, the low-gain
+range, rely on the gain step, which is not built yet.
 
 
 Circuit fault
