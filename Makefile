@@ -214,7 +214,7 @@ schematic: model $(PYTHON)
 	mkdir -p $(SCHEMATIC_RUNS) $(SCHEMATIC_LOGS)
 	: > build/schematic.txt
 	status=0; \
-	for bench in sp noise package_sp package_noise function model; do \
+	for bench in sp noise package_sp package_noise function startup stress model; do \
 	  for corner in $(CORNERS); do \
 	    signoff sim design/schematic.toml $$bench --corner $$corner --samples 0 --out $(SCHEMATIC_RUNS)/$$bench.$$corner \
 	      > $(SCHEMATIC_LOGS)/$$bench.$$corner.log 2>&1 || status=1; \
