@@ -982,9 +982,15 @@ LVS stayed clean.
 Results on the extracted core
 -----------------------------
 
-From one whole run, ``signoff run signoff/lna.toml``, of .ci/run on a clean clone of commit 1185bfb,
-with the extracted core and the schematic coils and pads. Every binding row and every own row is met
-at every corner. The package rows have every ground pin at 0.25 nH and a 1 nH bond wire in Lg1.
+The table below is from one whole run, ``signoff run signoff/lna.toml``, of .ci/run on a clean clone
+of commit 1185bfb, before the bias loops and the coil model's own DC resistance, with the extracted
+core and the schematic coils and pads. Every binding row and every own row was met at every corner.
+The package rows have every ground pin at 0.25 nH and a 1 nH bond wire in Lg1. The lna as it stands
+is in the datasheet's results, from the whole run of .ci/run at commit 63b51a5, where every row is
+met at every corner as well: S21 at least 15.36 dB (slow_hot), NF at most 3.47 dB (fast_hot), K at
+least 1.918 (fast_cold), 13.41 mW at typical, and in the package S21 at least 13.36 dB and NF at
+most 3.49 dB. The bias loops and the new coil model cost 0.6 to 1.7 dB of S21 and up to 0.4 dB of
+noise figure against the table, mostly through the coil's Q falling through the band.
 
 .. list-table::
    :header-rows: 1
