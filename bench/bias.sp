@@ -16,7 +16,9 @@ xreference reference bench 0 iref_source
 viref reference iref 0
 vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease+100p} 0)
 rpd pd_source pd 1k
-xdut iref pd vb1 vb2 vdd vss_supply vss_in lna_bias
+* high gain: low_gain low, and the step drive left open
+vlow_gain low_gain 0 0
+xdut iref pd low_gain step vb1 vb2 vdd vss_supply vss_in lna_bias
 
 * stage 1 load
 xbias1 vb1 gate1 0 rppd w=0.5u l=7.2u

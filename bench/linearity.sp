@@ -33,7 +33,9 @@ rpd pd_source pd 1k
 
 vsource source 0 dc 0 sin(0 1m {ftone})
 rsource source rf_in 50
-xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna
+* high gain: low_gain low
+vlow_gain low_gain 0 0
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna
 rload rf_out 0 50
 
 .control

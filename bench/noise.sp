@@ -18,7 +18,9 @@ rpd pd_source pd 1k
 * ngspice 45 takes a resistor's temp as an offset from 300.15 K in .noise: temp=-10.15 is 290 K
 vsource source 0 dc 0 ac 1
 rsource source rf_in 50 temp=-10.15
-xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna
+* high gain: low_gain low
+vlow_gain low_gain 0 0
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna
 xmixer rf_out supply 0 mixer_input
 rload rf_out 0 50 noisy=0
 

@@ -45,7 +45,9 @@ vtone2 tone2 0 dc 0 sin(0 1m {f2})
 * the bond wire is part of Lg1, and lg1_bond draws the coil shorter by as much
 rsource source pin 50
 xbond pin rf_in bond_wire inductance=1n
-xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna lg1_bond=1n
+* high gain: low_gain low
+vlow_gain low_gain 0 0
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna lg1_bond=1n
 xmixer rf_out supply 0 mixer_input
 rload rf_out 0 50
 

@@ -22,7 +22,9 @@ xground_supply vss_supply 0 ground_feed inductance=0.25n
 vsource source 0 dc 0 ac 1
 rsource source pin 50 temp=-10.15
 xbond pin rf_in bond_wire inductance=1n
-xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna lg1_bond=1n
+* high gain: low_gain low
+vlow_gain low_gain 0 0
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna lg1_bond=1n
 xmixer rf_out supply 0 mixer_input
 rload rf_out 0 50 noisy=0
 

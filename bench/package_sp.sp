@@ -19,7 +19,9 @@ xground_supply vss_supply 0 ground_feed inductance=0.25n
 * the bond wire is part of Lg1, and lg1_bond draws the coil shorter by as much
 vport1 pin 0 dc 0 ac 1 portnum 1 z0 50
 xbond pin rf_in bond_wire inductance=1n
-xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna lg1_bond=1n
+* high gain: low_gain low
+vlow_gain low_gain 0 0
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna lg1_bond=1n
 xmixer rf_out supply 0 mixer_input
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -21,7 +21,9 @@ vpd pd_source 0 pwl(0 0 5n {supply_volts})
 rpd pd_source pd 1k
 
 rsource rf_in 0 50
-xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna
+* high gain: low_gain low
+vlow_gain low_gain 0 0
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna
 xmixer rf_out bench 0 mixer_input
 rload rf_out 0 50
 

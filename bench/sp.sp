@@ -15,7 +15,9 @@ vpd pd_source 0 0
 rpd pd_source pd 1k
 
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
-xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna
+* high gain: low_gain low
+vlow_gain low_gain 0 0
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna
 xmixer rf_out supply 0 mixer_input
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -20,7 +20,9 @@ xls1 s1 vss_ls1 vss_ls1 coil l={ls1_inductance}
 xld1 vdd1 d1 vss_in coil l={ld1_inductance}
 xlg2 lg2a lg2b vss coil l={lg2_inductance}
 xld2 vdd d2 vss coil l={ld2_inductance}
-xcore lg1 s1 d1 lg2a lg2b d2 rf_out vdd vdd1 vss_in vss vss_supply iref pd lna_core
+* high gain: low_gain low
+vlow_gain low_gain 0 0
+xcore lg1 s1 d1 lg2a lg2b d2 rf_out vdd vdd1 vss_in vss vss_supply iref pd low_gain lna_core
 xpad_out rf_out vdd vss rf_pad
 xmixer rf_out supply 0 mixer_input
 rload rf_out 0 50

@@ -37,7 +37,8 @@ viref reference iref 0
 vpd pd_source 0 dc 0
 rpd pd_source pd 1k
 rsource rf_in 0 50
-xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna
+vlow_gain low_gain 0 0
+xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna
 xmixer rf_out bench 0 mixer_input
 rload rf_out 0 50
 

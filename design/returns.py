@@ -36,7 +36,7 @@ def tank_on(net):
         edits += [("ip/lna_core.spice", r"^(\.subckt lna_core .*)$", r"\g<1> vss_tank"),
                   lna(r"(xcore .*) lna_core$", r"\g<1> vss_tank lna_core"),
                   lna(r"(\.subckt lna .*) lg1_bond=0$", r"\g<1> vss_tank lg1_bond=0")]
-        edits.append(("bench/sp.sp", r"^(xdut .* pd) lna$", r"\g<1> vss_tank lna\nxground_tank vss_tank 0 ground_feed"))
+        edits.append(("bench/sp.sp", r"^(xdut .* pd low_gain) lna$", r"\g<1> vss_tank lna\nxground_tank vss_tank 0 ground_feed"))
     return edits
 
 

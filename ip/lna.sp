@@ -6,7 +6,7 @@
 .param lg1_inductance=2.55n ls1_inductance=0.50n ld1_inductance=1.15n lg2_inductance=2.62n ld2_inductance=1.58n
 
 * lg1_bond is the bond wire that the package puts in series with rf_in, and lg1 is drawn shorter by as much
-.subckt lna rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lg1_bond=0
+.subckt lna rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lg1_bond=0
 
 * input loop, returned on vss_ls1 alone
 * with the d1 tank's returns on the same pin, its package inductance fed d1 back into the input
@@ -17,6 +17,6 @@ xls1 s1 vss_ls1 vss_ls1 coil l={ls1_inductance}
 xld1 vdd1 d1 vss_in coil l={ld1_inductance}
 xlg2 lg2a lg2b vss coil l={lg2_inductance}
 xld2 vdd d2 vss coil l={ld2_inductance}
-xcore lg1 s1 d1 lg2a lg2b d2 rf_out vdd vdd1 vss_in vss vss_supply iref pd lna_core
+xcore lg1 s1 d1 lg2a lg2b d2 rf_out vdd vdd1 vss_in vss vss_supply iref pd low_gain lna_core
 xpad_out rf_out vdd vss rf_pad
 .ends lna

@@ -1,4 +1,4 @@
-.subckt lna_bias iref pd vb1 vb2 vdd vss vss_in
+.subckt lna_bias iref pd low_gain step vb1 vb2 vdd vss vss_in
 * instance lines between the fingers markers are typed out by ip/fingers.py
 
 * power-down buffer
@@ -7,6 +7,15 @@ xinverter_n on pd vss vss_in sg13_lv_nmos w=1u l=0.13u
 xinverter_p on pd vdd vdd sg13_lv_pmos w=2u l=0.13u
 xbuffer_n off on vss vss_in sg13_lv_nmos w=1u l=0.13u
 xbuffer_p off on vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* gain-step drive: step = low_gain and not pd, so both shunts are off in power-down whatever low_gain is
+* the nand takes pd through the buffer's on node; minimum length for a fast edge into the two switch gates
+xstep_nand_n1 step_b low_gain step_nand vss_in sg13_lv_nmos w=2u l=0.13u
+xstep_nand_n2 step_nand on vss vss_in sg13_lv_nmos w=2u l=0.13u
+xstep_nand_p1 step_b low_gain vdd vdd sg13_lv_pmos w=2u l=0.13u
+xstep_nand_p2 step_b on vdd vdd sg13_lv_pmos w=2u l=0.13u
+xstep_n step step_b vss vss_in sg13_lv_nmos w=2u l=0.13u
+xstep_p step step_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * series switch
 * both halves sit near threshold at mid-rail at slow_cold, and 16 um keeps the drop near 40 mV there

@@ -1,11 +1,16 @@
 .include lna_stage1.sp
 .include lna_stage2.sp
 .include lna_bias.sp
+.include lna_step.sp
 
-.subckt lna_core lg1 s1 d1 lg2a lg2b d2 out vdd vdd1 vss_in vss vss_supply iref pd
+.subckt lna_core lg1 s1 d1 lg2a lg2b d2 out vdd vdd1 vss_in vss vss_supply iref pd low_gain
 xstage1 lg1 s1 d1 gate1 vb1 pd vss_in lna_stage1
 xstage2 d1 lg2a lg2b d2 out gate2 vb2 pd vss_in vss lna_stage2
-xbias iref pd vb1 vb2 vdd vss_supply vss_in lna_bias
+xbias iref pd low_gain step vb1 vb2 vdd vss_supply vss_in lna_bias
+
+* gain step, one shunt at each drain to that stage's own ground, so no shunt current flows in vss_ls1
+xstep1 d1 step vss_in vss_in lna_step
+xstep2 d2 step vss vss_in lna_step
 
 * damped supply decoupling, returned on vss_supply
 * on vss it shared the output stage's ground feed with stage 2, and k fell to 0.9

@@ -39,9 +39,10 @@ xground_supply vss_supply 0 ground_feed
 xreference iref supply 0 iref_source
 vpd pd_source 0 0
 rpd pd_source pd 1k
+vlow_gain low_gain 0 0
 """
 
-LNA = "xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd lna"
+LNA = "xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna"
 
 
 class Bench:
