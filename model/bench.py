@@ -13,8 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from fit import (TONE_HZ, FitError, available_dbm, compression_point, fit,  # noqa: E402
-                 read_tone, read_value, source_amplitude, tone_amplitude)
+from fit import (LOW_SUFFIX, TONE_HZ, FitError, available_dbm, compression_point, fit,  # noqa: E402
+                 join_modes, read_tone, read_value, source_amplitude, tone_amplitude)
 from noise_figure import check_resistor_noise, noise_figure_db  # noqa: E402
 from reading import MeasureError, band, read_table, read_touchstone  # noqa: E402
 
@@ -22,6 +22,11 @@ MODEL_OSDI = os.path.join(ROOT, "build", "model", "lna.osdi")
 BAND = (5.15e9, 5.85e9, 71)
 TONES_DBM = (-40.0, -22.0, -18.0)
 SWEEP_DBM = np.arange(-40.0, 0.25, 0.5)
+
+# low gain compresses in stage 1, a few dB above the high-gain point, so its one strong tone sits
+# at the top of its input range and its sweep runs higher
+TONES_LOW_DBM = (-40.0, -10.0)
+SWEEP_LOW_DBM = np.arange(-40.0, 10.25, 0.5)
 SETTLE = 3e-9
 CYCLES = 22
 STOP = SETTLE + CYCLES / TONE_HZ
@@ -39,7 +44,7 @@ xground_supply vss_supply 0 ground_feed
 xreference iref supply 0 iref_source
 vpd pd_source 0 0
 rpd pd_source pd 1k
-vlow_gain low_gain 0 0
+vlow_gain low_gain 0 {low_gain}
 """
 
 LNA = "xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna"
@@ -77,9 +82,9 @@ class Bench:
         with open(os.path.join(self.folder, "lna.sp"), "w") as handle:
             handle.write("\n".join(lines) + "\n")
 
-    def transistors(self):
+    def transistors(self, low_gain=False):
         return (f".include {self.header}\n.include {self.netlist}\n.include lna.sp\n"
-                + FEED.format(root=ROOT))
+                + FEED.format(root=ROOT, low_gain=low_gain_voltage(low_gain)))
 
     def run(self, name, text):
         """Run one deck; any failure of ngspice ends the bench."""
@@ -99,6 +104,18 @@ class Bench:
 
     def path(self, name):
         return os.path.join(self.folder, name)
+
+
+def low_gain_voltage(low_gain):
+    return "{vdd}" if low_gain else "0"
+
+
+def suffix(low_gain):
+    return LOW_SUFFIX if low_gain else ""
+
+
+def mode_name(low_gain):
+    return "low gain" if low_gain else "high gain"
 
 
 def inline(path, supplied, depth=0):
@@ -124,10 +141,11 @@ def inline(path, supplied, depth=0):
 
 # transistor runs
 
-def lna_sp(bench):
+def lna_sp(bench, low_gain=False):
     start, stop, points = BAND
-    bench.run("lna_sp", f"""lna alone between 50 ohm ports, in band
-{bench.transistors()}
+    name, band_file, supply_file = (f"{stem}{suffix(low_gain)}" for stem in ("lna_sp", "lna_band", "lna_supply"))
+    bench.run(name, f"""lna alone between 50 ohm ports, in band, {mode_name(low_gain)}
+{bench.transistors(low_gain)}
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 {LNA}
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
@@ -135,37 +153,26 @@ vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 .control
 op
 let supply_current = i(vmeter)
-wrdata lna_supply.txt supply_current
+wrdata {supply_file}.txt supply_current
 sp lin {points} {start} {stop}
 let Rbase = 50
-wrs2p lna_band.s2p
+wrs2p {band_file}.s2p
 .endc
 .end
 """)
-    return read_touchstone(bench.path("lna_band.s2p"), start, stop, points), read_value(bench.path("lna_supply.txt"))
+    return (read_touchstone(bench.path(band_file + ".s2p"), start, stop, points),
+            read_value(bench.path(supply_file + ".txt")))
 
 
-def lna_noise(bench):
-    start, stop, points = BAND
-    bench.run("lna_noise", f"""lna alone, noise figure from a 50 ohm source into a noiseless 50 ohm load
-{bench.transistors()}
-* ngspice 45 takes a resistor's temp as an offset from 300.15 K in .noise: temp=-10.15 is 290 K
-vsource source 0 dc 0 ac 1
-rsource source rf_in 50 temp=-10.15
-{LNA}
-rload rf_out 0 50 noisy=0
-
+PROBE = """
 * rppd noise probe against a plain resistor of the same value
 iprobe 0 probe dc 1u ac 1
 xprobe probe 0 0 rppd w=0.5u l=20u
 ireference 0 reference dc 1u ac 1
 rreference reference 0 1k
+"""
 
-.control
-noise v(rf_out) vsource lin {points} {start} {stop}
-setplot noise1
-wrdata lna_noise.txt inoise_spectrum
-
+PROBE_RUNS = """
 op
 let probe_ohm = v(probe) / 1u
 alter rreference = $&probe_ohm
@@ -176,11 +183,33 @@ noise v(reference) ireference lin 2 1e6 2e6
 setplot noise5
 let ratio = (noise3.probe_noise / onoise_spectrum)^2
 wrdata rppd_noise.txt ratio
+"""
+
+
+def lna_noise(bench, low_gain=False):
+    """Noise figure of the transistors, with the rppd probe in the high-gain run alone."""
+    start, stop, points = BAND
+    name = "lna_noise" + suffix(low_gain)
+    probe, probe_runs = ("", "") if low_gain else (PROBE, PROBE_RUNS)
+    bench.run(name, f"""lna alone, noise figure from a 50 ohm source into a noiseless 50 ohm load, {mode_name(low_gain)}
+{bench.transistors(low_gain)}
+* ngspice 45 takes a resistor's temp as an offset from 300.15 K in .noise: temp=-10.15 is 290 K
+vsource source 0 dc 0 ac 1
+rsource source rf_in 50 temp=-10.15
+{LNA}
+rload rf_out 0 50 noisy=0
+{probe}
+.control
+noise v(rf_out) vsource lin {points} {start} {stop}
+setplot noise1
+wrdata {name}.txt inoise_spectrum
+{probe_runs}
 .endc
 .end
 """)
-    check_resistor_noise(bench.path("rppd_noise.txt"))
-    table = read_table(bench.path("lna_noise.txt"), 2, start, stop, points)
+    if not low_gain:
+        check_resistor_noise(bench.path("rppd_noise.txt"))
+    table = read_table(bench.path(name + ".txt"), 2, start, stop, points)
     return table[:, 0], noise_figure_db(table[:, 1], 50.0)
 
 
@@ -206,13 +235,13 @@ def gains(table, amplitudes):
             for column, amplitude in enumerate(amplitudes)]
 
 
-def lna_tones(bench, levels=TONES_DBM):
+def lna_tones(bench, levels=TONES_DBM, low_gain=False):
     """Transistor gain at each tone level, one run a level."""
     amplitudes = source_amplitude(levels)
     result = []
-    for index, (level, amplitude) in enumerate(zip(levels, amplitudes)):
-        name = f"lna_tone_{index}"
-        bench.run(name, tone_deck(f"lna alone, {level:g} dBm tone at 5.5 GHz", f"""{bench.transistors()}
+    for index, (dbm, amplitude) in enumerate(zip(levels, amplitudes)):
+        name = f"lna_tone{suffix(low_gain)}_{index}"
+        bench.run(name, tone_deck(f"lna alone, {dbm:g} dBm tone at 5.5 GHz, {mode_name(low_gain)}", f"""{bench.transistors(low_gain)}
 vsource source 0 dc 0 sin(0 {amplitude:.9g} {TONE_HZ:.9g})
 rsource source rf_in 50
 {LNA}
@@ -230,64 +259,67 @@ def instance(name, nodes, parameters):
     return f"n{name} {nodes} lna_model {values}"
 
 
-def model_lines(bench):
+def model_lines(bench, low_gain=False):
     return f""".include {bench.header}
 .model lna_model lna
 vsupply vdd 0 {{vdd}}
 vpd pd 0 0
+vlow_gain low_gain 0 {low_gain_voltage(low_gain)}
 """
 
 
-def model_sp(bench, parameters):
+def model_sp(bench, parameters, low_gain=False):
     start, stop, points = BAND
-    bench.run("model_sp", f"""lna model between 50 ohm ports, in band
-{model_lines(bench)}
+    name = "model_sp" + suffix(low_gain)
+    bench.run(name, f"""lna model between 50 ohm ports, in band, {mode_name(low_gain)}
+{model_lines(bench, low_gain)}
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
-{instance('lna', 'rf_in rf_out vdd 0 pd', parameters)}
+{instance('lna', 'rf_in rf_out vdd 0 pd low_gain', parameters)}
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 sp lin {points} {start} {stop}
 let Rbase = 50
-wrs2p model.s2p
+wrs2p {name}.s2p
 .endc
 .end
 """)
-    return read_touchstone(bench.path("model.s2p"), start, stop, points)
+    return read_touchstone(bench.path(name + ".s2p"), start, stop, points)
 
 
-def model_noise(bench, parameters):
+def model_noise(bench, parameters, low_gain=False):
     start, stop, points = BAND
-    bench.run("model_noise", f"""lna model, noise figure from a 50 ohm source into a noiseless 50 ohm load
-{model_lines(bench)}
+    name = "model_noise" + suffix(low_gain)
+    bench.run(name, f"""lna model, noise figure from a 50 ohm source into a noiseless 50 ohm load, {mode_name(low_gain)}
+{model_lines(bench, low_gain)}
 vsource source 0 dc 0 ac 1
 rsource source rf_in 50 temp=-10.15
-{instance('lna', 'rf_in rf_out vdd 0 pd', parameters)}
+{instance('lna', 'rf_in rf_out vdd 0 pd low_gain', parameters)}
 rload rf_out 0 50 noisy=0
 
 .control
 noise v(rf_out) vsource lin {points} {start} {stop}
 setplot noise1
-wrdata model_noise.txt inoise_spectrum
+wrdata {name}.txt inoise_spectrum
 .endc
 .end
 """)
-    table = read_table(bench.path("model_noise.txt"), 2, start, stop, points)
+    table = read_table(bench.path(name + ".txt"), 2, start, stop, points)
     return table[:, 0], noise_figure_db(table[:, 1], 50.0)
 
 
-def model_sweep(bench, parameters, levels=SWEEP_DBM, name="model_sweep"):
+def model_sweep(bench, parameters, levels=SWEEP_DBM, name="model_sweep", low_gain=False):
     """Gain over input power: one copy of source, model and load for each level."""
     amplitudes = source_amplitude(levels)
     copies = []
     for index, amplitude in enumerate(amplitudes, start=1):
         copies.append(f"vsource{index} source{index} 0 dc 0 sin(0 {amplitude:.9g} {TONE_HZ:.9g})\n"
                       f"rsource{index} source{index} in{index} 50\n"
-                      + instance(str(index), f"in{index} out{index} vdd 0 pd", parameters) + "\n"
+                      + instance(str(index), f"in{index} out{index} vdd 0 pd low_gain", parameters) + "\n"
                       f"rload{index} out{index} 0 50")
     outputs = [f"out{index}" for index in range(1, len(amplitudes) + 1)]
-    bench.run(name, tone_deck("lna model, gain over input power at 5.5 GHz",
-                              model_lines(bench) + "\n".join(copies), outputs, name + ".txt",
+    bench.run(name, tone_deck(f"lna model, gain over input power at 5.5 GHz, {mode_name(low_gain)}",
+                              model_lines(bench, low_gain) + "\n".join(copies), outputs, name + ".txt",
                               128, 1 / (128 * TONE_HZ)))
     table = read_tone(bench.path(name + ".txt"), ["time"] + [f"v({node})" for node in outputs], STOP)
     return 20 * np.log10(gains(table, amplitudes))
@@ -338,43 +370,70 @@ def band_figures(network, noise_freq, nf_db):
     }
 
 
+def fit_mode(bench, low_gain):
+    """Transistor runs in one mode, and the model's elements of that mode fitted to them."""
+    levels = TONES_LOW_DBM if low_gain else TONES_DBM
+    lna, supply_current = lna_sp(bench, low_gain)
+    noise_freq, lna_nf = lna_noise(bench, low_gain)
+    amplitudes, lna_gains = lna_tones(bench, levels, low_gain)
+    write_gains(bench.path(f"lna_tones{suffix(low_gain)}.txt"), available_dbm(amplitudes), 20 * np.log10(lna_gains))
+    s = lna.s
+    parameters, errors = fit(lna.f, s[:, 0, 0], s[:, 1, 0], s[:, 1, 1], lna_nf, amplitudes, lna_gains)
+    return lna, noise_freq, lna_nf, supply_current, parameters, errors
+
+
+def model_mode(bench, parameters, low_gain):
+    """The fitted model in one mode: its network, noise figure and input P1dB."""
+    levels = SWEEP_LOW_DBM if low_gain else SWEEP_DBM
+    model = model_sp(bench, parameters, low_gain)
+    _, model_nf = model_noise(bench, parameters, low_gain)
+    sweep = model_sweep(bench, parameters, levels, "model_sweep" + suffix(low_gain), low_gain)
+    write_gains(bench.path(f"model_compression{suffix(low_gain)}.txt"), levels, sweep)
+    return model, model_nf, compression_point(levels, sweep)
+
+
 def characterise(bench):
     bench.spiceinit()
     bench.write_lna()
 
-    # transistors
-    lna, supply_current = lna_sp(bench)
-    noise_freq, lna_nf = lna_noise(bench)
-    amplitudes, lna_gains = lna_tones(bench)
-    write_gains(bench.path("lna_tones.txt"), available_dbm(amplitudes), 20 * np.log10(lna_gains))
-
-    # fit
-    s = lna.s
-    parameters, errors = fit(lna.f, s[:, 0, 0], s[:, 1, 0], s[:, 1, 1], lna_nf, amplitudes, lna_gains)
+    # transistors and fit, in each mode
+    lna, noise_freq, lna_nf, supply_current, high, errors = fit_mode(bench, False)
+    lna_low, _, lna_nf_low, _, low, errors_low = fit_mode(bench, True)
+    parameters = join_modes(high, low)
     parameters["supply_current"] = supply_current
+    errors.update({name + LOW_SUFFIX: value for name, value in errors_low.items()})
     with open(bench.path("params.json"), "w") as handle:
         json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters,
                    "fit": errors}, handle, indent=2)
         handle.write("\n")
 
-    # model
-    model = model_sp(bench, parameters)
-    _, model_nf = model_noise(bench, parameters)
-    sweep = model_sweep(bench, parameters)
-    write_gains(bench.path("model_compression.txt"), SWEEP_DBM, sweep)
+    # model, in each mode
+    model, model_nf, p1db = model_mode(bench, parameters, False)
+    model_low, model_nf_low, p1db_low = model_mode(bench, parameters, True)
 
     model_s21 = db(at_tone(model.f, model.s[:, 1, 0]))
-    lna_s21 = db(at_tone(lna.f, s[:, 1, 0]))
+    lna_s21 = db(at_tone(lna.f, lna.s[:, 1, 0]))
+    model_s21_low = db(at_tone(model_low.f, model_low.s[:, 1, 0]))
+    lna_s21_low = db(at_tone(lna_low.f, lna_low.s[:, 1, 0]))
+    low_band = band_figures(model_low, noise_freq, model_nf_low)
     return {
-        "p1db_in_dbm": compression_point(SWEEP_DBM, sweep),
+        "p1db_in_dbm": p1db,
         "s21_error_db": abs(model_s21 - lna_s21),
         "model_s21_db": model_s21,
         "lna_s21_db": lna_s21,
         "model_s11_db": db(at_tone(model.f, model.s[:, 0, 0])),
-        "lna_s11_db": db(at_tone(lna.f, s[:, 0, 0])),
+        "lna_s11_db": db(at_tone(lna.f, lna.s[:, 0, 0])),
         "model_nf_db": float(at_tone(noise_freq, model_nf)),
         "lna_nf_db": float(at_tone(noise_freq, lna_nf)),
         **band_figures(model, noise_freq, model_nf),
+        "p1db_low_in_dbm": p1db_low,
+        "s21_low_error_db": abs(model_s21_low - lna_s21_low),
+        "model_s21_low_db": model_s21_low,
+        "lna_s21_low_db": lna_s21_low,
+        "model_nf_low_db": float(at_tone(noise_freq, model_nf_low)),
+        "lna_nf_low_db": float(at_tone(noise_freq, lna_nf_low)),
+        "model_s11_low_max_db": low_band["model_s11_max_db"],
+        "model_nf_low_max_db": low_band["model_nf_max_db"],
     }
 
 

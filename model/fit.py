@@ -23,6 +23,14 @@ OUTPUT_GRIDS = (np.linspace(0, 5e12, 101), np.linspace(2e9, 12e9, 101))
 GAIN_GRIDS = (np.linspace(1e9, 12e9, 111), np.geomspace(0.02, 20, 81))
 
 
+# elements that each mode fits for itself, named as in the high-gain set
+MODE_PARAMETERS = ("pad_capacitance", "input_resistance", "input_inductance", "gate_capacitance",
+                   "miller_resistance", "miller_frequency", "miller_q", "middle_frequency", "middle_q",
+                   "output_conductance", "output_capacitance", "output_inductance", "coupling_capacitance",
+                   "a1", "a3", "input_noise_voltage", "output_noise_current")
+LOW_SUFFIX = "_low"
+
+
 class FitError(Exception):
     pass
 
@@ -33,6 +41,30 @@ def available_dbm(amplitude):
 
 def source_amplitude(dbm):
     return np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.asarray(dbm) / 10))
+
+
+# the two modes
+
+def join_modes(high, low):
+    """One parameter set for lna.va, the low-gain elements under their _low names."""
+    missing = [name for name in MODE_PARAMETERS if name not in high or name not in low]
+    if missing:
+        raise FitError(f"the modes lack {', '.join(missing)}")
+    joined = dict(high)
+    joined.update({name + LOW_SUFFIX: low[name] for name in MODE_PARAMETERS})
+    return joined
+
+
+def mode(parameters, low_gain):
+    """The elements of one mode of a joined set, under the high-gain names."""
+    if not low_gain:
+        return {name: parameters[name] for name in parameters if not name.endswith(LOW_SUFFIX)}
+    missing = [name for name in MODE_PARAMETERS if name + LOW_SUFFIX not in parameters]
+    if missing:
+        raise FitError(f"the set has no low-gain {', '.join(missing)}")
+    selected = mode(parameters, False)
+    selected.update({name: parameters[name + LOW_SUFFIX] for name in MODE_PARAMETERS})
+    return selected
 
 
 # network of the model, as in lna.va

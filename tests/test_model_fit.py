@@ -19,9 +19,9 @@ def on_grid(grid, value):
     return float(grid[np.argmin(np.abs(grid - value))])
 
 
-def known_parameters():
+def known_parameters(name="model_parameters.json"):
     """Typical fitted values, with every scanned element moved onto its first grid."""
-    with open(os.path.join(CASES, "model_parameters.json")) as handle:
+    with open(os.path.join(CASES, name)) as handle:
         known = json.load(handle)
     pad, series, miller, quality = fit.INPUT_GRIDS
     known["pad_capacitance"] = on_grid(pad, known["pad_capacitance"])
@@ -42,6 +42,8 @@ def known_parameters():
 
 
 KNOWN = known_parameters()
+KNOWN_LOW = known_parameters("model_parameters_low.json")
+KNOWN_BOTH = fit.join_modes(KNOWN, KNOWN_LOW)
 
 
 @pytest.fixture(scope="module")
@@ -91,6 +93,69 @@ def test_fit_gives_back_a1_and_a3(known_runs):
     assert found["input_noise_voltage"] == pytest.approx(KNOWN["input_noise_voltage"], rel=0.05)
     assert found["output_noise_current"] == pytest.approx(KNOWN["output_noise_current"], rel=0.05)
     assert errors["s21_rms_db"] < 0.01
+
+
+@pytest.fixture(scope="module")
+def both_runs(tmp_path_factory, osdi):
+    """The known two-mode model in ngspice, in each mode."""
+    runner = model_bench(tmp_path_factory.mktemp("both"), osdi)
+    runs = {}
+    for low_gain, levels, name in ((False, bench.TONES_DBM, "tones_high"), (True, bench.TONES_LOW_DBM, "tones_low")):
+        network = bench.model_sp(runner, KNOWN_BOTH, low_gain)
+        _, nf = bench.model_noise(runner, KNOWN_BOTH, low_gain)
+        tones = bench.model_sweep(runner, KNOWN_BOTH, levels=np.array(levels), name=name, low_gain=low_gain)
+        runs[low_gain] = network, nf, fit.source_amplitude(levels), 10 ** (tones / 20)
+    return runner, runs
+
+
+def test_modes_differ_enough_to_tell_apart():
+    high, low = fit.mode(KNOWN_BOTH, False), fit.mode(KNOWN_BOTH, True)
+    assert high == KNOWN
+    step = np.abs(fit.network(high, [fit.TONE_HZ])["s21"] / fit.network(low, [fit.TONE_HZ])["s21"])
+    assert 20 * np.log10(step[0]) > 10
+
+
+@pytest.mark.parametrize("low_gain", [False, True])
+def test_each_mode_follows_its_own_equations(both_runs, low_gain):
+    network, nf, _, _ = both_runs[1][low_gain]
+    known = fit.mode(KNOWN_BOTH, low_gain)
+    expected = fit.network(known, network.f)
+    for name, row, column in (("s11", 0, 0), ("s21", 1, 0), ("s22", 1, 1)):
+        simulated = network.s[:, row, column]
+        assert np.max(np.abs(simulated - expected[name]) / np.abs(expected[name])) < 1e-3, name
+    assert np.max(np.abs(network.s[:, 0, 1])) < 1e-9
+    assert nf == pytest.approx(10 * np.log10(fit.noise_factor(known, network.f)), abs=0.01)
+
+
+@pytest.mark.parametrize("low_gain", [False, True])
+def test_fit_gives_back_each_mode(both_runs, low_gain):
+    network, nf, amplitudes, gains = both_runs[1][low_gain]
+    s = network.s
+    found, errors = fit.fit(network.f, s[:, 0, 0], s[:, 1, 0], s[:, 1, 1], nf, amplitudes, gains)
+    known = fit.mode(KNOWN_BOTH, low_gain)
+    assert found["a1"] == pytest.approx(known["a1"], rel=0.02)
+    assert found["a3"] == pytest.approx(known["a3"], rel=0.03)
+    assert found["input_noise_voltage"] == pytest.approx(known["input_noise_voltage"], rel=0.05)
+    assert found["output_noise_current"] == pytest.approx(known["output_noise_current"], rel=0.05)
+    assert errors["s21_rms_db"] < 0.01
+
+
+def test_low_gain_p1db_follows_its_own_cubic(tmp_path, osdi):
+    runner = model_bench(tmp_path, osdi)
+    sweep = bench.model_sweep(runner, KNOWN_BOTH, bench.SWEEP_LOW_DBM, "low", low_gain=True)
+    found = fit.compression_point(bench.SWEEP_LOW_DBM, sweep)
+
+    # as for high gain, 1 dB is lost where 3/4 (a3/a1) x^2 reaches 1 - 10^(-1/20)
+    to_middle = abs(fit.network(KNOWN_LOW, np.array([fit.TONE_HZ]))["middle"][0])
+    swing = np.sqrt(4 * (1 - 10 ** (-1 / 20)) * KNOWN_LOW["a1"] / (3 * KNOWN_LOW["a3"]))
+    assert found == pytest.approx(float(fit.available_dbm(swing / to_middle)), abs=0.05)
+
+
+def test_incomplete_mode_is_refused():
+    with pytest.raises(FitError, match="lack a3"):
+        fit.join_modes(KNOWN, {name: value for name, value in KNOWN_LOW.items() if name != "a3"})
+    with pytest.raises(FitError, match="no low-gain"):
+        fit.mode(KNOWN, True)
 
 
 def test_double_a3_lowers_p1db_by_3_db(tmp_path, osdi):
