@@ -1873,6 +1873,66 @@ A slip of the bias mirror in the core (50 source fingers of stage 2 typed as 5 i
 and layout/lna_core.py) would lower the overdrive of M2, but the layout script then shorts vdd1 to
 the substrate, so the core cannot be extracted, and it was not pursued.
 
+Verilog-A model in two modes
+----------------------------
+
+The model carries a second parameter set for low gain, blended with the first by a tanh of
+V(low_gain) about vdd / 2, and the model bench fits it at each corner from the lna alone with
+low_gain at vdd: the sp and noise analyses in band and two tones at -40 and -10 dBm. On the
+schematic (design/schematic.toml, commit 50622fd, with the first cut of the step) the low-gain fit
+ran at all five corners at its first attempt, and no run or fit failed. The figures are in the
+datasheet. The notes below record how the low-gain tones were chosen, from tones of the transistors
+in low gain at typical on the schematic (ip/ of commit 820d07b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone in low gain (dBm)
+     - Compression against -40 dBm (dB)
+     - Time on one core (s)
+   * - -20
+     - 0.07
+     - 20
+   * - -15
+     - 0.22
+     - 22
+   * - -10
+     - 0.61
+     - 29
+   * - -5
+     - 1.40
+     - 68
+   * - 0
+     - 2.31
+     - 145
+
+The transistors therefore lose 1 dB near -7.5 dBm in low gain. Above -15 dBm their gain falls more
+slowly than a cubic, so a cubic through the -15 dBm tone would put the model's P1dB at -8.7 dBm,
+and one through the -10 dBm tone puts it at -8.0 dBm. The strong tone is placed at -10 dBm, the top
+of the low-gain input range, and a tone at -5 dBm was not used because it costs more than twice
+as much. A second strong tone was left out to keep the run time down, so a3_low comes from two
+levels where a3 comes from three.
+
+The compression at -10 dBm in low gain depends on where the DFT window starts. Over 11 cycles it is
+0.64 dB from 1 ns, 0.62 dB from 3 ns and 0.61 dB from 5 ns, and over the bench's 22 cycles from
+3 ns it is 0.61 dB. In high gain the -18 dBm tone moves by at most 0.004 dB over the same windows.
+The operating point in low gain drifts slowly under the strong tone, which was not traced further.
+The bench keeps the window of the high-gain tones, so the model's P1dB in low gain errs low.
+
+In low gain the noise fit sets input_noise_voltage_low to zero at typical, and its rms error is
+0.076 dB against 0.007 dB in high gain. The model's noise figure in low gain at 5.5 GHz still lies
+within 0.02 dB of the transistors' at every corner.
+
+The model fault (tests/faults/lg1_decimal.patch) still fits in both modes. On a copy of commit
+50622fd with the patch applied, on the schematic, model_s11_max_db is -2.05 dB at typical and
+-1.99 dB at fast_cold, against the limit of -8 dB, and the low-gain fit runs through (S11 in low
+gain up to -1.73 dB). The other three corners were not run with the patch.
+
+The bench took 1 min 50 s at typical on the schematic before the low-gain runs (commit 820d07b)
+and 3 min 14 s after (commit 50622fd), on a machine shared with other runs. Run again one after the
+other, each beside one other run of the model bench, they took 2 min 4 s and 3 min 20 s. In the run of
+3 min 14 s the two low-gain tones took 58 s and the three high-gain tones 104 s.
+
 Stage 2 potentially unstable
 ----------------------------
 
