@@ -27,6 +27,7 @@ SWEEP_DBM = np.arange(-40.0, 0.25, 0.5)
 # at the top of its input range and its sweep runs higher
 TONES_LOW_DBM = (-40.0, -10.0)
 SWEEP_LOW_DBM = np.arange(-40.0, 10.25, 0.5)
+
 SETTLE = 3e-9
 CYCLES = 22
 STOP = SETTLE + CYCLES / TONE_HZ
