@@ -1924,9 +1924,10 @@ In low gain the noise fit sets input_noise_voltage_low to zero at typical, and i
 within 0.02 dB of the transistors' at every corner.
 
 The model fault (tests/faults/lg1_decimal.patch) still fits in both modes. On a copy of commit
-50622fd with the patch applied, on the schematic, model_s11_max_db is -2.05 dB at typical and
--1.99 dB at fast_cold, against the limit of -8 dB, and the low-gain fit runs through (S11 in low
-gain up to -1.73 dB). The other three corners were not run with the patch.
+50622fd with the patch applied, on the schematic, model_s11_max_db is -1.95 dB (fast_hot) to
+-2.16 dB (slow_cold) at the five corners, against the limit of -8 dB, and the low-gain fit runs
+through at every corner (S11 in low gain up to -1.64 dB). The faults check of a whole run has not
+been made with the two-mode bench, because the extracted core does not yet contain the step.
 
 The bench took 1 min 50 s at typical on the schematic before the low-gain runs (commit 820d07b)
 and 3 min 14 s after (commit 50622fd), on a machine shared with other runs. Run again one after the
