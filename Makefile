@@ -4,6 +4,7 @@ CORNER ?= typical
 CROSSINGS := slow_cold_high fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := stage1 bias sp noise power pd
 LINEARITY_CORNERS := typical fast_cold
+STEP_P1DB_CORNERS ?= typical fast_cold
 IIP3_BENCHES := iip3 package_iip3
 CORNERS := typical slow_hot slow_cold fast_cold fast_hot
 SUPPLY_CORNERS := typical fast_hot
@@ -28,7 +29,7 @@ VENV := build/venv
 PYTHON := $(VENV)/.installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground isolation returns stress crossings linearity iip3 supply loop coils schematic datasheet cases fingers clean
+.PHONY: check venv test layout plot model signoff sim stage1 decoupling gmid recentre trials extracted match ground isolation returns stress crossings linearity step_p1db iip3 supply loop coils schematic datasheet cases fingers clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -140,6 +141,38 @@ linearity: layout $(PYTHON)
 	      --out build/signoff/linearity.$$corner; } > build/linearity.$$corner.log 2>&1 || status=1; \
 	  grep -q "p1db_in_dbm=" build/linearity.$$corner.log || status=1; \
 	  grep -E "^linearity $$corner:|^(real|user)" build/linearity.$$corner.log | tee -a build/linearity.txt; \
+	done; \
+	exit $$status
+
+# high-gain p1db of the plain schematic with both step blocks and without them, at each corner. the
+# copy without them drops the two instances from a copy of ip/ in build/, and the target fails if
+# that edit finds nothing. every run is recorded, failures too
+step_p1db: SHELL := /bin/bash
+step_p1db: $(PYTHON)
+	rm -rf build/step_p1db
+	mkdir -p build/step_p1db
+	cp -r ip bench build/step_p1db/
+	sed -i '/^xstep[12] /d' build/step_p1db/ip/lna_core.sp
+	grep -q '^xstep1 ' ip/lna_core.sp && grep -q '^xstep2 ' ip/lna_core.sp
+	! grep -q '^xstep' build/step_p1db/ip/lna_core.sp
+	: > build/step_p1db.txt
+	status=0; \
+	for corner in $(STEP_P1DB_CORNERS); do \
+	  for bench in with_step without_step; do echo $$bench $$corner; done; \
+	done | xargs -P $(JOBS) -n 2 bash -c '{ time signoff sim design/step_p1db.toml $$0 --corner $$1 --samples 0 \
+	    --out build/signoff/step_p1db.$$0.$$1; } > build/step_p1db.$$0.$$1.log 2>&1' || status=1; \
+	for corner in $(STEP_P1DB_CORNERS); do \
+	  for bench in with_step without_step; do \
+	    grep -E "^$$bench $$corner:|^(real|user)" build/step_p1db.$$bench.$$corner.log | tee -a build/step_p1db.txt; \
+	    grep -q "p1db_in_dbm=" build/step_p1db.$$bench.$$corner.log || status=1; \
+	  done; \
+	  with=$$(grep -oE "^with_step $$corner:.*p1db_in_dbm=[-0-9.e]+" build/step_p1db.with_step.$$corner.log | sed 's/.*p1db_in_dbm=//'); \
+	  without=$$(grep -oE "^without_step $$corner:.*p1db_in_dbm=[-0-9.e]+" build/step_p1db.without_step.$$corner.log | sed 's/.*p1db_in_dbm=//'); \
+	  if [ -n "$$with" ] && [ -n "$$without" ]; then \
+	    awk -v corner=$$corner -v with=$$with -v without=$$without 'BEGIN { printf "%s: input p1db %.2f dBm with the step blocks, %.2f dBm without, %.2f dB lost (limit 0.5 dB, target 0.2 dB)\n", corner, with, without, without - with }' \
+	      | tee -a build/step_p1db.txt; \
+	    awk -v with=$$with -v without=$$without 'BEGIN { exit !(without - with <= 0.5) }' || status=1; \
+	  fi; \
 	done; \
 	exit $$status
 

@@ -4,9 +4,11 @@ lna current in power-down with the reference running
 .include iref_source.sp
 .include mixer_input.sp
 
-* the second run holds vdd at the bottom of its range with the reference's supply at the top
+* the second run raises low_gain, which must leave both switches off
+* the third holds vdd at the bottom of its range with the reference's supply at the top
 .param supply_volts = {vdd}
 .param reference_volts = {vdd}
+.csparam corner_volts = {vdd}
 
 vsupply supply 0 pwl(0 0 5n {supply_volts})
 xfeed supply vdd supply_feed
@@ -21,8 +23,9 @@ vpd pd_source 0 pwl(0 0 5n {supply_volts})
 rpd pd_source pd 1k
 
 rsource rf_in 0 50
-* high gain: low_gain low
-vlow_gain low_gain 0 0
+* low_gain low in the first and third runs
+vlow_gain low_gain_source 0 0
+rlow_gain low_gain_source low_gain 1k
 xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna
 xmixer rf_out bench 0 mixer_input
 rload rf_out 0 50
@@ -40,6 +43,14 @@ echo "pd_current_ua = $&pd_current"
 echo "pd_supply_ua = $&pd_supply"
 echo "pd_iref_ua = $&pd_iref"
 
+alter vlow_gain dc = $&corner_volts
+tran 0.1n 400n
+meas tran low_supply_avg avg i(vsupply) from=300n to=400n
+meas tran low_iref_avg avg i(viref) from=300n to=400n
+let pd_current_low = (low_iref_avg - low_supply_avg) * 1e6
+echo "pd_current_low_gain_ua = $&pd_current_low"
+
+alter vlow_gain dc = 0
 alterparam supply_volts = 1.08
 alterparam reference_volts = 1.32
 reset

@@ -8,17 +8,19 @@ import sys
 from reading import MeasureError, numbers
 
 QUANTITIES = ("m1_vds", "m1_vgd", "m1_vgs", "m1_vdb", "m2_vds", "m2_vgd", "m2_vgs", "m2_vdb")
+SWITCH_QUANTITIES = ("switch1_vds", "switch1_vgd", "switch1_vgs", "switch2_vds", "switch2_vgd", "switch2_vgs")
 HEADER = ("pin_dbm",) + QUANTITIES
+SWITCH_HEADER = HEADER + SWITCH_QUANTITIES
 END = "end"
 
 
-def write_sweep(path, title, rows):
+def write_sweep(path, title, rows, quantities=QUANTITIES):
     """rows: (level in dBm, {quantity: peak in V}) in the order swept."""
     with open(path, "w") as handle:
         handle.write(f"# {title}\n")
-        handle.write(" ".join(HEADER) + "\n")
+        handle.write(" ".join(("pin_dbm",) + tuple(quantities)) + "\n")
         for level, peaks in rows:
-            handle.write(" ".join([f"{level:g}"] + [f"{peaks[name]:.6f}" for name in QUANTITIES]) + "\n")
+            handle.write(" ".join([f"{level:g}"] + [f"{peaks[name]:.6f}" for name in quantities]) + "\n")
         handle.write(END + "\n")
 
 
@@ -32,11 +34,12 @@ def read_sweep(path):
         raise MeasureError(f"{path}: last line is cut off")
     lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1)
              if line.strip() and not line.startswith("#")]
-    if not lines or tuple(lines[0][1].split()) != HEADER:
-        raise MeasureError(f"{path}: no header '{' '.join(HEADER)}'")
+    header = tuple(lines[0][1].split()) if lines else ()
+    if header not in (HEADER, SWITCH_HEADER):
+        raise MeasureError(f"{path}: no header '{' '.join(HEADER)}', with or without the switch columns")
     if lines[-1][1].strip() != END:
         raise MeasureError(f"{path}: ends at line {lines[-1][0]} without '{END}'")
-    rows = [numbers(line, len(HEADER), f"{path}:{number}") for number, line in lines[1:-1]]
+    rows = [numbers(line, len(header), f"{path}:{number}") for number, line in lines[1:-1]]
     if not rows:
         raise MeasureError(f"{path}: no data")
     levels = [row[0] for row in rows]
@@ -48,7 +51,7 @@ def read_sweep(path):
     for row in rows:
         if any(value < 0 for value in row[1:]):
             raise MeasureError(f"{path}: a peak of an absolute value is negative at {row[0]:g} dBm")
-    peaks = {name: [row[index] for row in rows] for index, name in enumerate(QUANTITIES, start=1)}
+    peaks = {name: [row[index] for row in rows] for index, name in enumerate(header[1:], start=1)}
     return levels, peaks
 
 
@@ -69,7 +72,7 @@ def crossing(levels, peaks, limit):
 
 
 def crossings(levels, peaks, limit):
-    return {name: crossing(levels, peaks[name], limit) for name in QUANTITIES}
+    return {name: crossing(levels, values, limit) for name, values in peaks.items()}
 
 
 def first(found):
@@ -92,7 +95,8 @@ def describe(kind, level):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--file", required=True, help="sweep table written by design/stress_sweep.py")
+    parser.add_argument("--file", required=True, help="sweep table written by design/stress_sweep.py, "
+                        "with the step switches' columns after M2's in a low-gain sweep")
     parser.add_argument("--limit", type=float, default=1.6, help="V")
     args = parser.parse_args(argv)
     try:
@@ -101,8 +105,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    for name in QUANTITIES:
-        kind, level = found[name]
+    for name, (kind, level) in found.items():
         if kind == "at":
             print(f"{name}_dbm = {level:.6g}")
         else:

@@ -110,3 +110,44 @@ def test_missing_file_fails(tmp_path):
     result = run_script("stress.py", "--file", str(tmp_path / "absent.txt"))
     assert result.returncode != 0
     assert "no such file" in result.stderr
+
+
+SWITCHES = os.path.join(CASES, "stress_sweep_switches.txt")
+
+
+def test_switch_columns_are_judged():
+    levels, words = measure(SWITCHES)
+    assert levels["switch1_vds_dbm"] == pytest.approx(-6.0, abs=1e-6)
+    assert levels["m2_vds_dbm"] == pytest.approx(-4.0, abs=1e-6)
+    assert words["switch2_vgd"] == "above -4 dBm"
+    assert words["first"] == "switch1_vds"
+
+
+def test_first_between_a_switch_and_m2_in_both_orders(tmp_path):
+    swapped = swap_columns(SWITCHES, tmp_path / "swapped.txt", "switch1_vds", "m2_vds")
+    levels, words = measure(swapped)
+    assert levels["m2_vds_dbm"] == pytest.approx(-6.0, abs=1e-6)
+    assert levels["switch1_vds_dbm"] == pytest.approx(-4.0, abs=1e-6)
+    assert words["first"] == "m2_vds"
+
+
+def test_switch_table_with_a_column_missing_fails(tmp_path):
+    with open(SWITCHES) as handle:
+        lines = handle.read().splitlines()
+    cut = [" ".join(line.split()[:-1]) if index > 0 and line != "end" else line
+           for index, line in enumerate(lines)]
+    path = tmp_path / "short.txt"
+    path.write_text("\n".join(cut) + "\n")
+    result = run_script("stress.py", "--file", str(path))
+    assert result.returncode != 0
+    assert "no header" in result.stderr
+
+
+def test_switch_table_garbled_value_fails(tmp_path):
+    with open(SWITCHES) as handle:
+        text = handle.read()
+    path = tmp_path / "garbled.txt"
+    path.write_text(text.replace("0.030000", "0.03o000", 1))
+    result = run_script("stress.py", "--file", str(path))
+    assert result.returncode != 0
+    assert "stress:" in result.stderr

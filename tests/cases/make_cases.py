@@ -8,6 +8,11 @@ unequal values, once with the worse dip first and once with it last.
 The stress sweep rises from -30 to -20 dBm in 1 dB steps. The peak Vds of M2 rises 0.1 V a dB from
 1.05 V and the peak Vdb of M2 0.08 V a dB from 1.0 V, so they reach 1.6 V at -24.5 and -22.5 dBm.
 M2's Vgd reaches 1.6 V exactly at the last level, and the other peaks stay below it.
+
+The low-gain stress sweep rises from -10 to -4 dBm with the step switches' columns after M2's. The
+peak Vgd of the second switch rises 0.05 V a dB from 1.25 V and reaches 1.6 V at -3 dBm, beyond the
+sweep, and the peak Vds of M2 rises 0.04 V a dB from 1.36 V to reach it at -4 dBm. The peak Vds of
+the first switch rises 0.1 V a dB from 1.2 V, so it is the first to reach 1.6 V, at -6 dBm.
 """
 import os
 
@@ -70,6 +75,22 @@ def write_stress(name):
         handle.write("\n".join(lines) + "\n")
 
 
+def write_stress_switches(name):
+    columns = ("m1_vds", "m1_vgd", "m1_vgs", "m1_vdb", "m2_vds", "m2_vgd", "m2_vgs", "m2_vdb",
+               "switch1_vds", "switch1_vgd", "switch1_vgs", "switch2_vds", "switch2_vgd", "switch2_vgs")
+    lines = ["# written by tests/cases/make_cases.py", "pin_dbm " + " ".join(columns)]
+    for level in range(-10, -3):
+        rise = level + 10
+        peaks = {"m1_vds": 1.28, "m1_vgd": 0.78, "m1_vgs": 0.66, "m1_vdb": 1.28,
+                 "m2_vds": 1.36 + 0.04 * rise, "m2_vgd": 0.91, "m2_vgs": 0.95, "m2_vdb": 1.35,
+                 "switch1_vds": 1.2 + 0.1 * rise, "switch1_vgd": 1.22, "switch1_vgs": 1.2,
+                 "switch2_vds": 0.03, "switch2_vgd": 1.25 + 0.05 * rise, "switch2_vgs": 1.2}
+        lines.append(f"{level} " + " ".join(f"{peaks[column]:.6f}" for column in columns))
+    lines.append("end")
+    with open(os.path.join(HERE, name), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def main():
     write_touchstone("asymmetric.s2p", base())
     write_touchstone("asymmetric_worst_first.s2p", ends(dips(base(), FIRST_IN_BAND, LAST_IN_BAND), 0, -1))
@@ -82,6 +103,7 @@ def main():
     write_noise("noise_worst_first.txt", first)
     write_noise("noise_worst_last.txt", last)
     write_stress("stress_sweep.txt")
+    write_stress_switches("stress_sweep_switches.txt")
 
 
 if __name__ == "__main__":
