@@ -51,7 +51,7 @@ class Mode:
 def sweep(variants, mode, feed, corner, levels, folder):
     """Levels upward until every voltage has reached the limit; the table is written either way."""
     rows = []
-    stem = f"{mode.name}.{feed}.{corner['name']}"
+    stem = f"{mode.prefix.replace('_', '.')}{feed}.{corner['name']}"
     for level in levels:
         values = variants[(feed, level)].run("stress", corner)
         peaks = {name: values.get(f"{mode.prefix}{name}_v") for name in mode.quantities}
@@ -95,7 +95,7 @@ def main():
     for feed in FEEDS:
         for level in levels:
             edits = [extracted_core(), mode.level_edit(level)] + (package() if feed == "package" else [])
-            variants[(feed, level)] = Variant(f"stress/{mode.name}_{feed}_{level:g}", edits)
+            variants[(feed, level)] = Variant(f"stress/{mode.prefix}{feed}_{level:g}", edits)
     folder = os.path.join(ROOT, "build", "stress")
     os.makedirs(folder, exist_ok=True)
 

@@ -1655,6 +1655,148 @@ baaf593) the lowest level was -26.09 dBm at the same corner. Inputs up to -10 dB
 range, rely on the gain step, which is not built yet.
 
 
+Low-gain benches
+----------------
+
+The gain step is judged by the step bench and by low-gain runs added to the function, power, pd and
+stress benches. Each of these benches drives low_gain from a source through 1 kohm, as it drives pd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Low-gain run
+     - Figures
+   * - function
+     - a second transient from the operating point in low gain with the -30 dBm tone running,
+       low_gain lowered at 6 ns and raised at 16 ns, edges of 100 ps
+     - gain_low_db, settle_high_ns, settle_low_ns, step_settle_ns
+   * - power
+     - a second transient that starts in low gain, with low_gain lowered at 200 ns
+     - power_low_gain_mw, supply_low_gain_ma, power_mode_change_pct
+   * - pd
+     - pd asserted with low_gain high, between the first run and the split-supply run
+     - pd_current_low_gain_ua
+   * - stress
+     - a -10 dBm tone at 5.5 GHz in low gain from the operating point, 4 ns to settle and a 2 ns
+       window at a largest step of a 64th of a cycle
+     - low_vds_peak_v, low_vgd_peak_v, low_vgs_peak_v and each device's peaks
+
+The function bench's gain in each mode is an envelope, the fundamental over a sliding whole cycle,
+taken from running sums of the output times the cosine and sine of the tone. The settling time after
+an edge is the end of the last cycle whose gain lies more than 1 dB from the settled gain of the new
+mode, which is gain_db for high gain and the gain from 2 to 6 ns of the second run for low gain.
+Each mode is held for 10 ns. A gain that is still outside 1 dB in the last cycle of a hold has not
+settled within the run, so the bench prints step_settle_ns as nan and the row fails. The high-gain
+stress run also prints the peaks of both off switches and the lowest voltage of each switch node
+over its window. ``python3 design/stress_sweep.py --low-gain`` sweeps the low-gain run from -10 dBm
+up with the switches beside M1 and M2, and writes build/stress/low.FEED.CORNER.txt.
+
+The switch nodes are probed as the schematic names them (v(xdut.xcore.xstep1.switch) and
+v(xdut.xcore.xstep2.switch)) and the switch gates as the core's net step. Their names on the
+extracted core are known only once the step blocks are drawn.
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff sim design/schematic.toml BENCH --samples 0`` with the first
+cut of the step blocks (commit 244b1a5), at typical unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row limit
+   * - gain_db
+     - 14.11 dB
+     - at least 12 dB
+   * - gain_low_db
+     - 0.11 dB
+     - none
+   * - settle_high_ns, settle_low_ns
+     - 0.74 ns, 0.66 ns
+     - none
+   * - step_settle_ns
+     - 0.74 ns
+     - at most 200 ns
+   * - power_mw, power_low_gain_mw
+     - 13.43 mW, 13.41 mW
+     - at most 16 mW
+   * - power_mode_change_pct
+     - 0.029 %
+     - at most 1 %
+   * - pd_current_ua, pd_current_low_gain_ua (fast_hot)
+     - 2.749 uA, 2.746 uA
+     - at most 5 uA
+   * - switch_node_min_v
+     - -0.099 V (the switch at d2)
+     - at least -0.2 V
+   * - low_vds_peak_v, low_vgd_peak_v, low_vgs_peak_v
+     - 1.345 V (M2), 1.218 V (the switch at d1), 1.200 V (the switch at d2)
+     - at most 1.6 V
+
+The function bench took 29.4 s at typical before the second run (commit 820d07b) and 2 min 32 s
+with it, each beside two other runs on a shared machine. The stress bench took 33.5 s before its
+low-gain run and 1 min 35 s with it, and the power bench 25.0 s and 1 min 9 s.
+
+Failed attempts
+~~~~~~~~~~~~~~~
+
+The first function bench raised low_gain after the high-gain window of the wake-up run and held
+each mode for 250 ns, past the 200 ns limit. That run took 104,023 time points and 28.6 CPU
+minutes at typical, because the tone holds the step near 37 points a cycle. It settled within
+0.74 ns at both edges, and the gains at the ends of the holds (0.11 and 14.07 dB) agreed with those
+of holds of 20 ns within 0.01 dB. The settling run now starts from the operating point, where the
+switch nodes already sit at ground, and holds each mode for 10 ns, with the nan guard above in place
+of the long holds.
+
+A relaxed accuracy for the settling run alone was tried and dropped. reltol=1e-3 cut the 20 ns
+holds from 9,038 to 3,186 points, but gear's damping read the high gain 3.1 dB low (10.98 against
+14.07 dB). method=trap read it 0.16 dB high with 5,952 points, and trap with reltol=1e-3 read it
+1.3 dB low. The run keeps the options of every other bench.
+
+The power bench first took the change between the modes from its first run and a second run in
+low gain, and read 0.167 %. After the supply ramp each switch node starts near its drain's DC level
+and decays through its bleed with a time constant near 100 ns, so the high-gain current from 150 to
+200 ns still held about 19 uA of that discharge, which the switch removes in low gain. Both modes
+are now taken from one run that starts in low gain, where the switches hold their nodes at ground,
+and lowers low_gain at 200 ns. The same discharge is part of the first run's power_mw, and of the pd
+bench's current from 300 to 400 ns (see the pd figures without the step blocks below).
+
+A settling time from an envelope that never leaves the 1 dB band came out negative (the edge time
+subtracted from zero), which signoff fails for a lone maximum. The figure is now held at 0 ns.
+
+The pd bench at fast_hot gives 2.749 uA with the step blocks and 0.997 uA on a copy of the
+schematic without them (0.997 uA with pd_current_low_gain too), so about 1.75 uA of its figure from
+300 to 400 ns is the discharge of the two DC blocks through their bleeds after the supply ramp. In
+power-down the switch nodes settle at ground, where nothing flows. The bench's window is unchanged,
+so pd_current and pd_current_low_gain carry that discharge.
+
+The stress bench's low-gain run with 40 ns of settling in place of 4 ns raised M2's peak Vds from
+1.345 to 1.348 V at typical and took 4.5 min against 75 s, so the run keeps 4 ns and prints
+low_settle_change_mv.
+
+Step fault
+~~~~~~~~~~
+
+tests/faults/low_gain_on_vss.patch ties the core's low_gain to vss inside lna and leaves the lna's
+own low_gain port unconnected, so both switches stay off in both modes. On the schematic at
+typical (commit 244b1a5 with the patch applied to a copy) the function bench gave the same gain in
+both modes (14.11 and 14.07 dB) and a settling time of 0 ns, the power bench a mode change of
+0.117 %, and the pd bench at fast_hot 2.749 uA in both cases, so none of their rows sees it.
+The stress bench's low-gain run then carries -10 dBm in high gain, and its peak Vds and Vgd reach
+2.07 V and 1.84 V, so stress_low_vds and stress_low_vgd see it as well as step_db. signoff reruns
+only step_db for the [[fault]] entry.
+
+P1dB with and without the step blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make step_p1db`` runs the linearity bench in high gain on the plain schematic (design/step_p1db.toml)
+with both step blocks and on a copy in build/step_p1db/ whose lna_core has neither, at typical and
+fast_cold (STEP_P1DB_CORNERS), and prints the input P1dB lost to the off switches. Its limit is
+0.5 dB and its target 0.2 dB. The whole output goes to build/step_p1db.txt. STEP_P1DB_RESULT
+
 Circuit fault
 -------------
 
