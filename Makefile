@@ -166,12 +166,18 @@ step_p1db: $(PYTHON)
 	    grep -E "^$$bench $$corner:|^(real|user)" build/step_p1db.$$bench.$$corner.log | tee -a build/step_p1db.txt; \
 	    grep -q "p1db_in_dbm=" build/step_p1db.$$bench.$$corner.log || status=1; \
 	  done; \
-	  with=$$(grep -oE "^with_step $$corner:.*p1db_in_dbm=[-0-9.e]+" build/step_p1db.with_step.$$corner.log | sed 's/.*p1db_in_dbm=//'); \
-	  without=$$(grep -oE "^without_step $$corner:.*p1db_in_dbm=[-0-9.e]+" build/step_p1db.without_step.$$corner.log | sed 's/.*p1db_in_dbm=//'); \
-	  if [ -n "$$with" ] && [ -n "$$without" ]; then \
-	    awk -v corner=$$corner -v with=$$with -v without=$$without 'BEGIN { printf "%s: input p1db %.2f dBm with the step blocks, %.2f dBm without, %.2f dB lost (limit 0.5 dB, target 0.2 dB)\n", corner, with, without, without - with }' \
-	      | tee -a build/step_p1db.txt; \
-	    awk -v with=$$with -v without=$$without 'BEGIN { exit !(without - with <= 0.5) }' || status=1; \
+	  with=$$(grep -E "^with_step $$corner:" build/step_p1db.with_step.$$corner.log); \
+	  without=$$(grep -E "^without_step $$corner:" build/step_p1db.without_step.$$corner.log); \
+	  if echo "$$with" | grep -q "p1db_in_dbm=" && echo "$$without" | grep -q "p1db_in_dbm="; then \
+	    echo "$$corner $$with $$without" | tr ',' ' ' | awk '{ for (i = 2; i <= NF; i++) { split($$i, pair, "="); \
+	        if (pair[2] != "") { value[side, pair[1]] = pair[2] } else if ($$i ~ /^without_step/) { side = "without" } else if ($$i ~ /^with_step/) { side = "with" } } \
+	      lost = value["without", "p1db_in_dbm"] - value["with", "p1db_in_dbm"]; \
+	      printf "%s: input p1db %.2f dBm with the step blocks, %.2f dBm without, %.2f dB lost (limit 0.5 dB, target 0.2 dB)\n", \
+	        $$1, value["with", "p1db_in_dbm"], value["without", "p1db_in_dbm"], lost; \
+	      printf "%s: small-signal gain %.2f and %.2f dB, output p1db %.2f and %.2f dBm, with and without\n", \
+	        $$1, value["with", "gain_small_db"], value["without", "gain_small_db"], value["with", "p1db_out_dbm"], value["without", "p1db_out_dbm"]; \
+	      exit !(lost <= 0.5) }' | tee -a build/step_p1db.txt; \
+	    [ $${PIPESTATUS[2]} -eq 0 ] || status=1; \
 	  fi; \
 	done; \
 	exit $$status

@@ -17,7 +17,7 @@ vpd pd_source 0 0
 rpd pd_source pd 1k
 
 rsource rf_in 0 50
-* high gain first, low gain in the second run
+* high gain in the first run, low gain at the start of the second
 vlow_gain low_gain_source 0 dc 0 pwl(0 0 1 0)
 rlow_gain low_gain_source low_gain 1k
 xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna

@@ -1736,6 +1736,10 @@ cut of the step blocks (commit 244b1a5), at typical unless named.
      - 1.345 V (M2), 1.218 V (the switch at d1), 1.200 V (the switch at d2)
      - at most 1.6 V
 
+At slow_cold the function bench gives gain_db of 13.98 dB, gain_low_db of 1.24 dB and a settling
+time of 0.86 ns. At fast_cold the stress bench gives a lowest switch node of -0.112 V and low-gain peaks of 1.464 V
+(Vds of M2), 1.336 V (Vgd) and 1.321 V (Vgs), with M2's high-gain peak Vds at 1.424 V.
+
 The function bench took 29.4 s at typical before the second run (commit 820d07b) and 2 min 32 s
 with it, each beside two other runs on a shared machine. The stress bench took 33.5 s before its
 low-gain run and 1 min 35 s with it, and the power bench 25.0 s and 1 min 9 s.
@@ -1795,7 +1799,16 @@ P1dB with and without the step blocks
 ``make step_p1db`` runs the linearity bench in high gain on the plain schematic (design/step_p1db.toml)
 with both step blocks and on a copy in build/step_p1db/ whose lna_core has neither, at typical and
 fast_cold (STEP_P1DB_CORNERS), and prints the input P1dB lost to the off switches. Its limit is
-0.5 dB and its target 0.2 dB. The whole output goes to build/step_p1db.txt. STEP_P1DB_RESULT
+0.5 dB and its target 0.2 dB. The whole output goes to build/step_p1db.txt.
+
+At typical (commit 244b1a5, ``make step_p1db JOBS=2 STEP_P1DB_CORNERS=typical``) the input P1dB
+was -11.60 dBm with the step blocks and -12.75 dBm without, so the P1dB lost is -1.15 dB. The first
+cut is not yet retuned for the switches' off capacitance, which lowers the small-signal gain from
+15.38 to 14.38 dB, and the output P1dB is 1.78 dBm with the blocks against 1.63 dBm without. The
+off switches therefore do not compress before the stages do. Once Ld1 and Ld2 are shortened for the
+switches, the copy without the blocks keeps the shorter coils, so it must also take the coil values
+of the lna without the step before the comparison holds the gain. Each run took 29 to 31 CPU
+minutes. fast_cold has not been run.
 
 Circuit fault
 -------------
