@@ -1736,8 +1736,8 @@ cut of the step blocks (commit 244b1a5), at typical unless named.
      - 1.345 V (M2), 1.218 V (the switch at d1), 1.200 V (the switch at d2)
      - at most 1.6 V
 
-At slow_cold the function bench gives gain_db of 13.98 dB, gain_low_db of 1.24 dB and a settling
-time of 0.86 ns. At fast_cold the stress bench gives a lowest switch node of -0.112 V and low-gain peaks of 1.464 V
+The function bench's settling time is 0.86 ns at slow_cold, 0.90 ns at slow_hot and 0.67 ns at
+fast_cold, with gain_low_db of 1.24, 0.32 and -0.52 dB and gain_db of 13.98, 13.15 and 14.55 dB. At fast_cold the stress bench gives a lowest switch node of -0.112 V and low-gain peaks of 1.464 V
 (Vds of M2), 1.336 V (Vgd) and 1.321 V (Vgs), with M2's high-gain peak Vds at 1.424 V.
 
 The function bench took 29.4 s at typical before the second run (commit 820d07b) and 2 min 32 s
