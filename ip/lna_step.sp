@@ -1,4 +1,4 @@
-.subckt lna_step node gate ground sub cstep_w=40u rstep_l=1u switch_ng=20
+.subckt lna_step node gate ground sub cstep_w=40u rstep_w=10u rstep_l=1u switch_ng=20
 * one shunt of the gain step: a dc block, a resistor and a switch from a stage's node to that stage's ground
 * first cut from the ideal shunts in the package (20 ohm at d1 and at d2 step about 21 dB);
 * the sizes are set from the driving-point impedance at each node
@@ -9,7 +9,7 @@ xcstep_1 node block cap_cmim w={cstep_w} l={cstep_w}
 xcstep_2 node block cap_cmim w={cstep_w} l={cstep_w}
 
 * shunt resistor, rppd for its low temperature coefficient
-xrstep block switch sub rppd w=10u l={rstep_l}
+xrstep block switch sub rppd w={rstep_w} l={rstep_l}
 
 * switch, on with its gate at vdd
 * about 100 um keeps its on resistance near a third of the shunt at slow_cold

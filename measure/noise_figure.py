@@ -33,6 +33,8 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=5.85e9)
     parser.add_argument("--points", type=int, default=71)
     parser.add_argument("--source-ohm", type=float, default=50.0)
+    parser.add_argument("--prefix", default="", help="put before every figure's name, such as package_")
+    parser.add_argument("--mode", default="", help="put after nf in every figure's name, such as low")
     parser.add_argument("--resistor-file", help="rppd noise ratio table (default: rppd_noise.txt in $SIGNOFF_DIR "
                         "when --file is not given)")
     args = parser.parse_args(argv)
@@ -48,9 +50,10 @@ def main(argv=None):
         print(f"noise_figure: {error}", file=sys.stderr)
         return 1
     worst = int(np.argmax(nf))
-    print(f"nf_max_db = {nf[worst]:.6g}")
-    print(f"nf_max_ghz = {table[worst, 0] / 1e9:.6g}")
-    print(f"nf_mid_db = {float(np.interp(5.5e9, table[:, 0], nf)):.6g}")
+    name = args.prefix + "nf" + (f"_{args.mode}" if args.mode else "")
+    print(f"{name}_max_db = {nf[worst]:.6g}")
+    print(f"{name}_max_ghz = {table[worst, 0] / 1e9:.6g}")
+    print(f"{name}_mid_db = {float(np.interp(5.5e9, table[:, 0], nf)):.6g}")
     return 0
 
 
