@@ -31,6 +31,11 @@ SHIFT = "shift"
 DRAIN1 = "drain1"
 DRAIN2 = "drain2"
 BLOCK = "block"
+LOW_GAIN = "low_gain"
+STEP = "step"
+STEP_B = "step_b"
+STEP_NAND = "step_nand"
+SWITCH = "switch"
 
 # the one ground that ties the p-substrate and every nmos body
 SUBSTRATE = VSS_IN
@@ -106,6 +111,20 @@ FILTER = ("rppd", 40.0, 1.575)
 FILTER_CAP = 57.75
 FILTER_CAP_COUNT = 2
 
+# gain step, as in ip/lna_core.sp
+STEP_CAP = 39.0
+STEP_RESISTOR = ("rppd", "20u", "1.25u")
+STEP_SWITCH_FINGERS = 12
+STEP_SWITCH_W = 6.5
+BLEED = ("rppd", "0.5u", "38u")
+
+# the step strip below both stages: its height, the left edge of each block, and where d1 and
+# d2 reach it from the buses above
+STEP_HEIGHT = 46.0
+STEP_BLOCKS = {D1: (0.6, (60.0, 78.0)), D2: (103.2, (177.5, 182.5))}
+STEP_DROP_X = 99.0
+STEP_LEVEL = 83.0
+
 # bias drawing pitches
 GRID = 0.005
 RESISTOR_PAD = 0.63
@@ -119,7 +138,8 @@ SPINE_WIDTH = 0.6
 SPINE_SPACE = 0.6
 RING_WIDTH = 0.6
 RING_CLEARANCE = 0.6
-ROW_GAP = 2.6
+# 1.8 um between rings keeps the bias block under the supply straps with the step drive
+ROW_GAP = 1.8
 
 # wider Metal2 for the mirror outputs and their supply
 TRACK_WIDTHS = {VDD: 1.0, DRAIN1: 0.8, DRAIN2: 0.8}
@@ -129,13 +149,14 @@ SPINES = [
     (VB1, "left", 1.2), (DRAIN1, "left", 1.2), (IREF, "left", SPINE_WIDTH), (PD, "left", SPINE_WIDTH),
     (ON, "left", SPINE_WIDTH), (OFF, "left", SPINE_WIDTH), (BLOCK, "left", SPINE_WIDTH),
     (REFERENCE, "left", SPINE_WIDTH), (LIFTED, "left", SPINE_WIDTH), (TAIL, "left", SPINE_WIDTH),
-    (SHIFT, "left", SPINE_WIDTH), (BIAS_GROUND, "left", 1.2), (SUBSTRATE, "left", 1.2),
+    (SHIFT, "left", SPINE_WIDTH), (LOW_GAIN, "left", SPINE_WIDTH), (STEP_B, "left", SPINE_WIDTH),
+    (STEP_NAND, "left", SPINE_WIDTH), (STEP, "left", SPINE_WIDTH), (BIAS_GROUND, "left", 1.2), (SUBSTRATE, "left", 1.2),
     (MIRROR, "right", SPINE_WIDTH), (VB2, "right", 1.2), (DRAIN2, "right", 1.2), (VDD, "right", 1.6),
 ]
 SPINES = list({net: (net, side, width) for net, side, width in SPINES}.values())
 SD_ORDER = list(dict.fromkeys([SUBSTRATE, BIAS_GROUND, VDD, IREF, REFERENCE, LIFTED, TAIL, SHIFT, MIRROR,
-                               DRAIN1, DRAIN2, VB1, VB2, ON, OFF, BLOCK]))
-GATE_ORDER = [REFERENCE, LIFTED, MIRROR, SHIFT, ON, OFF, BLOCK, PD, BIAS_GROUND, VDD]
+                               DRAIN1, DRAIN2, VB1, VB2, ON, OFF, BLOCK, STEP_NAND, STEP_B, STEP, VSS, SWITCH]))
+GATE_ORDER = [REFERENCE, LIFTED, MIRROR, SHIFT, ON, OFF, BLOCK, PD, LOW_GAIN, STEP_B, STEP, BIAS_GROUND, VDD]
 
 # room left of a MIM for its top plate tap: the TopMetal1 island keeps 1.64 um from the
 # plates on both sides, and a large cmim draws its plate only 0.02 um inside the MIM edge
@@ -866,11 +887,18 @@ def switch_devices(kind):
 
 
 def logic_devices(kind):
+    # the gain-step nand and its inverter sit beside the pd buffer, whose on node they take.
+    # the 2 um nmos are drawn as two 1 um fingers to keep the row, and the bias block, no taller
     if kind == "nmos":
         return [Device("nmos", INVERTER_N_W, LOGIC_L, [BIAS_GROUND, ON], PD),
-                Device("nmos", INVERTER_N_W, LOGIC_L, [BIAS_GROUND, OFF], ON)]
+                Device("nmos", INVERTER_N_W, LOGIC_L, [BIAS_GROUND, OFF], ON),
+                Device("nmos", INVERTER_N_W, LOGIC_L, [BIAS_GROUND, STEP_NAND, BIAS_GROUND], ON),
+                Device("nmos", INVERTER_N_W, LOGIC_L, [STEP_NAND, STEP_B, STEP_NAND], LOW_GAIN),
+                Device("nmos", INVERTER_N_W, LOGIC_L, [BIAS_GROUND, STEP, BIAS_GROUND], STEP_B)]
     return [Device("pmos", INVERTER_P_W, LOGIC_L, [VDD, ON], PD),
-            Device("pmos", INVERTER_P_W, LOGIC_L, [VDD, OFF], ON)]
+            Device("pmos", INVERTER_P_W, LOGIC_L, [VDD, OFF], ON),
+            Device("pmos", INVERTER_P_W, LOGIC_L, [VDD, STEP_B, VDD], [LOW_GAIN, ON]),
+            Device("pmos", INVERTER_P_W, LOGIC_L, [VDD, STEP, VDD], STEP_B)]
 
 
 def clamp_devices(kind):
@@ -1002,16 +1030,16 @@ def lna_bias(layout):
     top = max(top, max(reach[VB1]) + 1.0, max(reach[BIAS_GROUND]) + 1.0)
     for net, (x, width) in spine_x.items():
         low, high = min(reach[net]), max(reach[net])
-        if net in (VB1, VB2, DRAIN1, DRAIN2, PD, VDD, BIAS_GROUND):
+        if net in (VB1, VB2, DRAIN1, DRAIN2, PD, VDD, BIAS_GROUND, STEP):
             low = bottom
-        if net in (IREF, PD, VDD, BIAS_GROUND, SUBSTRATE):
+        if net in (IREF, PD, VDD, BIAS_GROUND, SUBSTRATE, LOW_GAIN):
             high = top
         rect(cell, "Metal3", x - width / 2, low - 0.2, x + width / 2, high + 0.2)
 
     # ports
-    for net in (VB1, VB2, DRAIN1, DRAIN2):
+    for net in (VB1, VB2, DRAIN1, DRAIN2, STEP):
         d.port("Metal3", spine_x[net][0], bottom, net)
-    for net in dict.fromkeys((IREF, PD, VDD, BIAS_GROUND, SUBSTRATE)):
+    for net in dict.fromkeys((IREF, PD, VDD, BIAS_GROUND, SUBSTRATE, LOW_GAIN)):
         d.port("Metal3", spine_x[net][0], top, net)
     d.bottom = bottom
     return d
@@ -1180,6 +1208,84 @@ def lna_supply(layout):
     return d
 
 
+def lna_step(layout, name, ground):
+    """One shunt: two MIMs side by side, then a column with the step resistor, the switch
+    in its ring and the bleed. The strip runs from y = 0 to STEP_HEIGHT."""
+    d = Drawing(layout, name)
+    cell = d.cell
+
+    # dc block, bottom plates joined between the two
+    cap_y = 4.5
+    for x in (0.0, STEP_CAP + 2.0):
+        mim(cell, x, cap_y, STEP_CAP, STEP_CAP)
+    rect(cell, "Metal5", STEP_CAP - 0.6, cap_y + 6.0, STEP_CAP + 2.6, cap_y + STEP_CAP - 6.0)
+    rect(cell, "TopMetal1", 4.0, cap_y + STEP_CAP - 6.0, 2 * STEP_CAP - 2.0, cap_y + STEP_CAP - 1.0)
+    right = 2 * STEP_CAP + 2.0
+    column = right + 2.0
+
+    # step resistor turned a quarter, the block on its left head and the switch node on its right
+    pcell, w, l = STEP_RESISTOR
+    width = float(w.rstrip("u"))
+    length = snap(float(l.rstrip("u")))
+    resistor_y = 22.0
+    cursor = column + RESISTOR_PAD
+    place(cell, pcell, {"w": w, "l": f"{length:.3f}u"}, cursor + length, resistor_y, rotation=1)
+    block_pad = (cursor - RESISTOR_PAD, resistor_y + 0.02, cursor - 0.13, resistor_y + width - 0.02)
+    switch_pad = (cursor + length + 0.13, resistor_y + 0.02, cursor + length + RESISTOR_PAD, resistor_y + width - 0.02)
+    rect(cell, "Metal1", *block_pad)
+    rect(cell, "Metal1", *switch_pad)
+    rect(cell, "Metal5", right - 2.0, 30.0, block_pad[2], 34.0)
+    stack(cell, "Metal1", "Metal5", block_pad[0], 30.0, block_pad[2], 34.0)
+
+    # switch in its own ring, source strips on the ground
+    row_x = column + 4.6
+    row_y = 8.0
+    stripes = [ground if index % 2 == 0 else SWITCH for index in range(STEP_SWITCH_FINGERS + 1)]
+    ring, tracks = mos_row(cell, [Device("nmos", STEP_SWITCH_W, LOGIC_L, stripes, STEP)], row_x, row_y, "ptap", SUBSTRATE)
+
+    # bleed, upright beside the ring
+    bleed_x = ring.right + 0.6
+    bleed_low, bleed_high = resistor(cell, BLEED, bleed_x, 4.0)
+    collector = (bleed_x + 1.0, 2.1, bleed_x + 2.5, STEP_HEIGHT - 1.5)
+    rect(cell, "Metal3", *collector)
+    d.port("Metal3", (collector[0] + collector[2]) / 2, STEP_HEIGHT - 2.0, ground)
+
+    # tracks across the ring; the substrate track ties the ring
+    for net, levels in tracks.items():
+        for level, track in levels:
+            if net == SWITCH:
+                strap(cell, "Metal2", switch_pad[0], level, ring.right - 0.3, level, track)
+            elif net != ground:
+                strap(cell, "Metal2", ring.left + 0.1, level, ring.right - 0.3, level, track)
+            else:
+                strap(cell, "Metal2", ring.left + 0.1, level, collector[2], level, track)
+                via(cell, (collector[0] + collector[2]) / 2, level, "Metal2", "Metal3")
+            if net == SUBSTRATE:
+                via(cell, ring.left + RING_WIDTH / 2, level, "Metal1", "Metal2")
+                via(cell, ring.right - RING_WIDTH / 2, level, "Metal1", "Metal2")
+
+    # switch node from its track up the resistor's right head to the top of the bleed
+    switch_level = tracks[SWITCH][0][0]
+    rect(cell, "Metal2", switch_pad[0], switch_level - 0.15, switch_pad[2], bleed_high[3])
+    via(cell, (switch_pad[0] + switch_pad[2]) / 2, resistor_y + width / 2, "Metal1", "Metal2", rows=10)
+    rect(cell, "Metal2", switch_pad[0], bleed_high[1], bleed_high[2], bleed_high[3])
+    via(cell, (bleed_high[0] + bleed_high[2]) / 2, (bleed_high[1] + bleed_high[3]) / 2, "Metal1", "Metal2")
+
+    # bleed's low head to the ground collector
+    rect(cell, "Metal2", bleed_low[0], bleed_low[1], collector[2], bleed_low[3])
+    via(cell, (bleed_low[0] + bleed_low[2]) / 2, (bleed_low[1] + bleed_low[3]) / 2, "Metal1", "Metal2")
+    via(cell, (collector[0] + collector[2]) / 2, (bleed_low[1] + bleed_low[3]) / 2, "Metal2", "Metal3")
+
+    # gate track down to the step line along the bottom
+    gate_level = tracks[STEP][0][0]
+    gate_x = (ring.left + ring.right) / 2
+    via(cell, gate_x, gate_level, "Metal2", "Metal3")
+    rect(cell, "Metal3", gate_x - 0.3, 0.5, gate_x + 0.3, gate_level + 0.2)
+    d.port("Metal3", gate_x, 1.0, STEP)
+    d.node_x = (0.0, right)
+    return d
+
+
 def shifted(ports, net, origin):
     layer_name, x, y = ports[net]
     return layer_name, x + origin[0], y + origin[1]
@@ -1285,7 +1391,7 @@ def lna_core(layout):
     via(cell, x, y, "Metal3", "Metal4", columns=2, rows=3)
 
     # iref and pd up to the top edge
-    for net in (IREF, PD):
+    for net in (IREF, PD, LOW_GAIN):
         x = spine(net)
         rect(cell, "Metal3", x - 0.3, bias_top - 0.5, x + 0.3, top)
         label(cell, "Metal3", x, top - 0.3, net)
@@ -1306,6 +1412,39 @@ def lna_core(layout):
             layer_name, x, y = shifted(part.ports, net, origin)
             label(cell, layer_name, x, y, net)
     label(cell, "Metal5", GAP_X, 0.5, VDD1)
+
+    # gain step below the stages
+    step_bottom = -STEP_HEIGHT
+    gates = []
+    for node, ground in ((D1, VSS_IN), (D2, VSS)):
+        left, (tap_left, tap_right) = STEP_BLOCKS[node]
+        block = lna_step(layout, "lna_step_" + node, ground)
+        origin = (left, step_bottom)
+        cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(db.DVector(*origin))))
+
+        # node from its bus down onto the top plates
+        stack(cell, "Metal4", "TopMetal1", tap_left, 0.5, tap_right, 3.5)
+        rect(cell, "TopMetal1", tap_left, -8.0, tap_right, 3.5)
+        gates.append(shifted(block.ports, STEP, origin)[1])
+        _, x, y = shifted(block.ports, ground, origin)
+        via(cell, x, y, "Metal3", "Metal5")
+        grounds = {VSS_IN: 7.0, VSS: 10.5}
+        rect(cell, "Metal5", x - 0.75, y - 0.5, x + 0.75, grounds[ground] + 1.5)
+        stack(cell, "Metal4", "Metal5", x - 0.75, grounds[ground] - 0.5, x + 0.55 if ground == VSS_IN else x + 0.75,
+              grounds[ground] + 1.5)
+
+    # step drive from the bias spine across the channel and down the gap between the stages
+    x = spine(STEP)
+    rect(cell, "Metal3", x - 0.3, STEP_LEVEL - 0.5, x + 0.3, bias_bottom + 0.5)
+    via(cell, x, STEP_LEVEL, "Metal3", "Metal4")
+    rect(cell, "Metal4", min(x, STEP_DROP_X) - 0.3, STEP_LEVEL - 0.5, max(x, STEP_DROP_X) + 0.3, STEP_LEVEL + 0.5)
+    via(cell, STEP_DROP_X, STEP_LEVEL, "Metal3", "Metal4")
+    rect(cell, "Metal3", STEP_DROP_X - 0.3, 7.0, STEP_DROP_X + 0.3, STEP_LEVEL + 0.3)
+    via(cell, STEP_DROP_X, 7.0, "Metal3", "Metal5")
+    level = step_bottom + 1.0
+    rect(cell, "Metal5", STEP_DROP_X - 0.3, level - 0.3, STEP_DROP_X + 0.3, 7.2)
+    via(cell, STEP_DROP_X, level, "Metal3", "Metal5")
+    strap(cell, "Metal3", min(gates), level, max(gates), level, 0.6)
     return d
 
 
