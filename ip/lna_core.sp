@@ -9,8 +9,10 @@ xstage2 d1 lg2a lg2b d2 out gate2 vb2 pd vss_in vss lna_stage2
 xbias iref pd low_gain step vb1 vb2 vdd vss_supply vss_in lna_bias
 
 * gain step, one shunt at each drain to that stage's own ground, so no shunt current flows in vss_ls1
-xstep1 d1 step vss_in vss_in lna_step cstep_w=39u rstep_w=20u rstep_l=1.25u switch_ng=12 switch_finger=6.5u
-xstep2 d2 step vss vss_in lna_step cstep_w=39u rstep_w=20u rstep_l=1.25u switch_ng=12 switch_finger=6.5u
+* d1 and d2 each give about 9 dB. a 78 um switch is about 5 ohm on at typical, and its off capacitance
+* sits across the node's tank in high gain, which ld1 and ld2 are shortened to absorb
+xstep1 d1 step vss_in vss_in lna_step cstep_w=39u rstep_w=20u rstep_l=1.1u switch_ng=12 switch_finger=6.5u
+xstep2 d2 step vss vss_in lna_step cstep_w=39u rstep_w=20u rstep_l=1.1u switch_ng=12 switch_finger=6.5u
 
 * damped supply decoupling, returned on vss_supply
 * on vss it shared the output stage's ground feed with stage 2, and k fell to 0.9
