@@ -9,7 +9,8 @@ xstage2 d1 lg2a lg2b d2 out gate2 vb2 pd vss_in vss lna_stage2
 xbias iref pd low_gain step vb1 vb2 vdd vss_supply vss_in lna_bias
 
 * gain step, one shunt at each drain to that stage's own ground, so no shunt current flows in vss_ls1
-* d1 and d2 each give about 9 dB. a 78 um switch is about 5 ohm on at typical, and its off capacitance
+* d1 and d2 each give about 9 dB. a 78 um switch is 7.9 ohm on at typical (6.4 to 10.9 ohm over the
+* corners), about 26 ohm with its resistor, and its off capacitance
 * sits across the node's tank in high gain, which ld1 and ld2 are shortened to absorb
 xstep1 d1 step vss_in vss_in lna_step cstep_w=39u rstep_w=20u rstep_l=1.1u switch_ng=12 switch_finger=6.5u
 xstep2 d2 step vss vss_in lna_step cstep_w=39u rstep_w=20u rstep_l=1.1u switch_ng=12 switch_finger=6.5u

@@ -97,3 +97,12 @@ def test_silent_resistor_fails():
 def test_missing_resistor_table_fails():
     result = resistor_check("no_such_table.txt")
     assert result.returncode != 0
+
+
+def test_mode_in_the_names():
+    result = run_script("noise_figure.py", "--file", os.path.join(CASES, "noise_worst_last.txt"), "--mode", "low")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["nf_low_max_db"] == pytest.approx(3.0, abs=0.001)
+    assert values["nf_low_max_ghz"] == pytest.approx(5.85, abs=1e-6)
+    assert "nf_max_db" not in values

@@ -138,3 +138,35 @@ def test_no_run_folder_fails(monkeypatch):
     result = run_script("sparams.py", *GRID)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_step_between_modes_and_its_sign(tmp_path):
+    low = os.path.join(CASES, "asymmetric.s2p")
+    high = rewrite(low, tmp_path / "high.s2p", lambda v: v[:3] + [2 * v[3], 2 * v[4]] + v[5:])
+    result = measure(low, *GRID, "--mode", "low", "--step-from", str(high))
+    assert result["step_db"] == pytest.approx(20 * math.log10(2), abs=0.005)
+    assert result["s11_low_max_db"] == pytest.approx(20 * math.log10(0.3), abs=0.005)
+    assert result["k_low_min"] == pytest.approx(3.5, abs=0.005)
+    assert result["delta_low_max"] == pytest.approx(0.10, abs=0.001)
+    assert "s11_max_db" not in result
+    swapped = measure(str(high), *GRID, "--mode", "low", "--step-from", low)
+    assert swapped["step_db"] == pytest.approx(-20 * math.log10(2), abs=0.005)
+
+
+def test_prefix_goes_before_the_mode():
+    low = os.path.join(CASES, "asymmetric.s2p")
+    result = measure(low, *GRID, "--prefix", "package_", "--mode", "low", "--step-from", low)
+    assert result["package_step_db"] == pytest.approx(0.0, abs=1e-6)
+    assert result["package_k_low_min"] == pytest.approx(3.5, abs=0.005)
+    assert result["package_s11_low_max_db"] == pytest.approx(20 * math.log10(0.3), abs=0.005)
+
+
+def test_truncated_other_mode_fails(tmp_path):
+    low = os.path.join(CASES, "asymmetric.s2p")
+    with open(low) as handle:
+        lines = handle.read().splitlines(keepends=True)
+    cut = tmp_path / "cut.s2p"
+    cut.write_text("".join(lines[:-3]))
+    result = run_script("sparams.py", "--file", low, *GRID, "--step-from", str(cut))
+    assert result.returncode != 0
+    assert "points" in result.stderr
