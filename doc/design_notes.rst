@@ -2338,6 +2338,141 @@ loops in place the bench then stopped on a division by zero, because meas rounds
 seven digits, which can lie above every point of the vector. The peak is now matched to a part in
 1e6.
 
+Gain step
+---------
+
+The step is split between two lna_step shunts, one from d1 to vss_in and one from d2 to vss. Each is
+a DC block of two cap_cmim in parallel, an rppd step resistor and an sg13_lv_nmos switch, with a 20
+kohm rppd bleed that holds the switch node at its ground in both modes. Both switch gates are driven
+by step = low_gain AND NOT pd, a NAND on the pd buffer's on node and an inverter, drawn in the bias
+block's logic rows on vdd and vss_supply. The two blocks are drawn in a strip below the stages, each
+under its drain bus, with its own substrate ring around the switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - size
+     - reason
+   * - Cstep
+     - 2 x 39 um by 39 um, about 4.6 pF
+     - -j6.8 ohm at 5.15 GHz, under a third of the 24 to 29 ohm shunt at every corner
+   * - Rstep
+     - rppd 20 um by 1.1 um, about 18 ohm
+     - the larger part of the shunt, so that the step follows the switch less over the corners
+   * - switch
+     - 12 fingers of 6.5 um (78 um), L = 0.13 um
+     - 7.9 ohm on at typical, 6.4 at fast_cold and 10.9 at slow_hot
+   * - bleed
+     - rppd 0.5 um by 38 um, about 20 kohm
+     - no DC through either shunt, and no charge through Cstep at a mode change
+
+The driving-point impedance that each shunt meets is printed by the node_impedance bench, an AC
+current into the node with rf_in on 50 ohm and rf_out on the mixer input and 50 ohm, in high gain at
+5.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - schematic, first-cut step
+     - extracted, final step (a2da3fa)
+   * - d1
+     - 26.4 - j10.9 ohm
+     - 35.7 - j16.4 ohm
+   * - d2
+     - 80.7 - j20.1 ohm
+     - 79.4 - j18.9 ohm
+
+A shunt Z_s at a node of impedance Z steps the gain by about abs(1 + Z / Z_s), which puts 9 dB at
+d1 near 15 ohm and at d2 near 45 ohm. Both were given the same block, near 26 ohm, because d1's
+shunt also changes the input match, and the sum came out near 18 dB at typical.
+
+The step at every corner (extracted, a2da3fa) is 17.46 to 20.68 dB on the bench and 15.24 to 17.75
+dB in the package, against the own window of 15 to 21 dB. S11 in low gain stays under -11 dB.
+
+Sizing attempts
+~~~~~~~~~~~~~~~
+
+Each attempt below was run with the step or package step bench at typical unless a corner is named.
+
+1. The first cut (a 100 um switch and about 33 ohm at both nodes) stepped 14.2 dB on the schematic.
+   The shunts were too high for d1's 26 ohm.
+2. A 120 um switch with about 13 ohm of rppd at d1 and a 60 um switch with about 36 ohm at d2 stepped 17.65 dB
+   on the schematic and 15.36 dB in the package, but the high-gain peak fell to 4.49 GHz in the
+   package, with S21 from 11.35 to 13.73 dB across the band. The off switches more than doubled the
+   capacitance beside C1.
+3. Shortening Ld1 and Ld2 alone on the schematic (0.9 and 1.2 nH) moved the peak to 5.03 GHz but
+   left 12.07 dB at it, because a coil of fixed Q has less parallel resistance when shorter. The
+   schematic without wire loads also peaks about 0.4 GHz lower than the extracted core, so the
+   retune was moved onto an extraction: the core as drawn before the step, with lna_step beside it
+   as schematic.
+4. 60 um switches with about 13 ohm of rppd at both nodes stepped 19.0 to 22.7 dB on the bench over the
+   corners (fast_cold over 21 dB) and 16.3 to 18.9 dB in the package. The switch's on resistance
+   falls most at fast_cold, so a larger share of the shunt was moved into the resistor (80 um and
+   about 20 ohm), which gave 20.8 dB at fast_cold on the bench and 15.2 dB at slow_hot in the
+   package.
+5. Sixteen 5 um fingers did not fit the column beside the MIMs, so the switch became twelve 6.5 um
+   fingers (78 um).
+6. With the drive drawn, the bias block grew 6.4 um and reached the supply's ground straps, which
+   shorted vdd to vss_in and to vdd1. The drive's 2 um NMOS were drawn as two 1 um fingers and the
+   space between the bias rows was cut from 2.6 to 1.8 um, which keeps the bias block below them.
+7. On the extracted core with both blocks drawn, the step at 1.25 um of rppd was 14.63 dB at slow_hot
+   and 14.85 dB at slow_cold in the package. The resistor was cut to 1.1 um, which gave 15.24 dB there
+   and 20.68 dB at fast_cold on the bench.
+
+Retune and package gain
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With both blocks drawn, the package's lowest S21 at slow_hot could not reach 12 dB at any tuning
+tried (extracted, package_step at slow_hot), so Ld1 and Ld2 were set for the best band minimum and
+not for a centred peak. The table is from commit 260ba5b, with 1.25 um step resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ld1, Ld2 (nH)
+     - peak (GHz)
+     - S21 in the band (dB)
+     - ripple (dB)
+   * - 0.80, 1.15
+     - 5.31
+     - 11.06 to 11.58
+     - 0.52
+   * - 0.85, 1.15
+     - 5.21
+     - 11.21 to 11.95
+     - 0.74
+   * - 0.85, 1.20
+     - 5.16
+     - 11.33 to 12.21
+     - 0.88
+   * - 1.00, 1.30
+     - 4.82
+     - 11.61 to 13.36
+     - 1.75
+   * - 1.00, 1.40
+     - 4.74
+     - 11.72 to 13.66
+     - 1.94
+   * - 1.05, 1.45
+     - 4.64
+     - 11.71 to 13.87
+     - 2.16
+
+Ld1 = 1.00 nH and Ld2 = 1.40 nH are kept. The package's gain ripple across 5.15 to 5.85 GHz is then
+1.68 to 1.99 dB over the corners, against a target of 1 dB, and the own package_s21 row is missed at
+slow_hot (11.73 dB, extracted, a2da3fa). The locked rows still hold on the bench, with S21 at least
+13.80 dB. Before the step the drawn core gave 13.36 dB in the package at slow_hot (the whole run at
+63b51a5). With 80 um switches and 20 ohm as schematic beside that extraction, Ld1 and Ld2 at 0.95
+and 1.30 nH gave 12.15 dB, and the drawn blocks at the same coils 11.62 dB, so drawing them cost about
+another 0.5 dB. Its cause was not found.
+
+The shunt at d2 is a single switch. Two switches in series, as planned for d2's swing, share the
+drain-source voltage but not the drain-body voltage, because every NMOS body is the substrate on
+vss_in, so the upper switch's drain junction meets d2's whole swing either way. The switch-node
+minimum at the high-gain P1dB was not run.
+
 Simulator traps met
 -------------------
 
