@@ -147,12 +147,16 @@ linearity: layout $(PYTHON)
 # high-gain p1db of the plain schematic with both step blocks and without them, at each corner. the
 # copy without them drops the two instances from a copy of ip/ in build/, and the target fails if
 # that edit finds nothing. every run is recorded, failures too
+# the copy without the step gets the coils from before the step, which its tanks were tuned with
 step_p1db: SHELL := /bin/bash
 step_p1db: $(PYTHON)
 	rm -rf build/step_p1db
 	mkdir -p build/step_p1db
 	cp -r ip bench build/step_p1db/
 	sed -i '/^xstep[12] /d' build/step_p1db/ip/lna_core.sp
+	sed -i -e 's/^\.param ld1_inductance=.*/.param ld1_inductance=1.15n/' -e 's/^\.param lg2_inductance=.*/.param lg2_inductance=2.62n/' \
+	  -e 's/^\.param ld2_inductance=.*/.param ld2_inductance=1.58n/' build/step_p1db/ip/lna.sp
+	grep -q '^.param ld2_inductance=1.58n' build/step_p1db/ip/lna.sp
 	grep -q '^xstep1 ' ip/lna_core.sp && grep -q '^xstep2 ' ip/lna_core.sp
 	! grep -q '^xstep' build/step_p1db/ip/lna_core.sp
 	: > build/step_p1db.txt

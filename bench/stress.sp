@@ -55,7 +55,7 @@ set num_threads=1
 * the extracted core is flat, so xstage1.gate and xstage2.gate exist only in the schematic
 * the switch nodes are inner nets of lna_step, named here as in the schematic
 save v(xdut.d1) v(xdut.s1) v(xdut.xcore.gate1) v(xdut.d2) v(xdut.xcore.gate2) v(vss) v(vss_in)
-save v(xdut.xcore.step) v(xdut.xcore.xstep1.switch) v(xdut.xcore.xstep2.switch)
+save v(xdut.xcore.step) v(xdut.xcore.switch1) v(xdut.xcore.switch2)
 tran $&tstep $&tstop 0 $&tstep
 
 let window = time ge tsettle
@@ -114,8 +114,8 @@ let change_mv = change * 1e3
 echo "settle_change_mv = $&change_mv"
 
 * switches off: drain at the switch node, gate step, source vss_in (first) or vss (second)
-let switch1 = v(xdut.xcore.xstep1.switch)
-let switch2 = v(xdut.xcore.xstep2.switch)
+let switch1 = v(xdut.xcore.switch1)
+let switch2 = v(xdut.xcore.switch2)
 let switch1_vds_v = vecmax(abs(switch1 - v(vss_in)) * window)
 let switch1_vgd_v = vecmax(abs(v(xdut.xcore.step) - switch1) * window)
 let switch1_vgs_v = vecmax(abs(v(xdut.xcore.step) - v(vss_in)) * window)
@@ -145,8 +145,8 @@ tran $&tstep $&tstop_low 0 $&tstep
 
 let window = time ge tsettle_low
 let before = (time ge tsettle_low - twindow) * (time lt tsettle_low)
-let switch1 = v(xdut.xcore.xstep1.switch)
-let switch2 = v(xdut.xcore.xstep2.switch)
+let switch1 = v(xdut.xcore.switch1)
+let switch2 = v(xdut.xcore.switch2)
 
 let m1_vds = abs(v(xdut.d1) - v(xdut.s1))
 let m1_vgd = abs(v(xdut.xcore.gate1) - v(xdut.d1))

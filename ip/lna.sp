@@ -3,8 +3,13 @@
 .include rf_pad.sp
 
 * coil values, shared with the stage-1 bench
-* ld1 and ld2 are shorter than before the gain step by the switches' off capacitance
-.param lg1_inductance=2.55n ls1_inductance=0.50n ld1_inductance=1.00n lg2_inductance=2.62n ld2_inductance=1.40n
+* ld1 and ld2 are shorter than before the gain step by the switches' off capacitance, and lg2 longer
+* to win back the gain that the shorter tanks lose in the package
+.param lg1_inductance=2.55n
+.param ls1_inductance=0.50n
+.param ld1_inductance=1.00n
+.param lg2_inductance=3.20n
+.param ld2_inductance=1.50n
 
 * lg1_bond is the bond wire that the package puts in series with rf_in, and lg1 is drawn shorter by as much
 .subckt lna rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lg1_bond=0

@@ -1,4 +1,4 @@
-.subckt lna_step node gate ground sub cstep_w=40u rstep_w=10u rstep_l=1u switch_ng=20 switch_finger=5u
+.subckt lna_step node gate ground sub switch cstep_w=40u rstep_w=10u rstep_l=1.0u switch_ng=20 switch_finger=5u
 * one shunt of the gain step, from a stage's drain to that stage's own ground
 
 * dc block, two cap_cmim in parallel
@@ -8,7 +8,7 @@ xcstep_1 node block cap_cmim w={cstep_w} l={cstep_w}
 xcstep_2 node block cap_cmim w={cstep_w} l={cstep_w}
 
 * step resistor
-* rppd for its low temperature coefficient. 20 um by 1.1 um is about 18 ohm, so the switch's on
+* rppd for its low temperature coefficient. 20 um by 1.0 um is about 17 ohm, so the switch's on
 * resistance, which moves most with the corners, is the smaller part of the shunt
 xrstep block switch sub rppd w={rstep_w} l={rstep_l}
 

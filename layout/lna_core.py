@@ -113,7 +113,7 @@ FILTER_CAP_COUNT = 2
 
 # gain step, as in ip/lna_core.sp
 STEP_CAP = 39.0
-STEP_RESISTOR = ("rppd", "20u", "1.1u")
+STEP_RESISTOR = ("rppd", "20u", "1.0u")
 STEP_SWITCH_FINGERS = 12
 STEP_SWITCH_W = 6.5
 BLEED = ("rppd", "0.5u", "38u")
