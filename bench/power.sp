@@ -17,9 +17,8 @@ vpd pd_source 0 0
 rpd pd_source pd 1k
 
 rsource rf_in 0 50
-* high gain in the first run, low gain at the start of the second
-vlow_gain low_gain_source 0 dc 0 pwl(0 0 1 0)
-rlow_gain low_gain_source low_gain 1k
+* high gain: low_gain low
+vlow_gain low_gain 0 0
 xdut rf_in rf_out vdd vss_ls1 vss_in vss vss_supply iref pd low_gain lna
 xmixer rf_out bench 0 mixer_input
 rload rf_out 0 50
@@ -38,22 +37,5 @@ let iref_current = iref_avg * 1e6
 echo "power_mw = $&power"
 echo "supply_ma = $&supply_current"
 echo "iref_ua = $&iref_current"
-
-* mode change: low gain from the start, then low_gain lowered at 200 ns
-* the first run's current still holds the discharge of both dc blocks through their bleeds after the
-* supply ramp (about 20 uA at 150 ns), so both modes are taken from this run, where the switches
-* hold the switch nodes at ground until the edge
-alter @vlow_gain[pwl] = [ 0 $&supply_volts 200n $&supply_volts 200.1n 0 ]
-tran 0.1n 400n
-meas tran low_supply_avg avg i(vsupply) from=150n to=200n
-meas tran low_iref_avg avg i(viref) from=150n to=200n
-meas tran high_supply_avg avg i(vsupply) from=350n to=400n
-meas tran high_iref_avg avg i(viref) from=350n to=400n
-let power_low = supply_volts * (low_iref_avg - low_supply_avg) * 1e3
-let supply_low = -low_supply_avg * 1e3
-let change = 100 * abs((low_iref_avg - low_supply_avg) / (high_iref_avg - high_supply_avg) - 1)
-echo "power_low_gain_mw = $&power_low"
-echo "supply_low_gain_ma = $&supply_low"
-echo "power_mode_change_pct = $&change"
 .endc
 .end

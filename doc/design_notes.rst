@@ -1768,6 +1768,12 @@ are now taken from one run that starts in low gain, where the switches hold thei
 and lowers low_gain at 200 ns. The same discharge is part of the first run's power_mw, and of the pd
 bench's current from 300 to 400 ns (see the pd figures without the step blocks below).
 
+That run then sat in the power bench, whose 30 mismatch samples at typical repeat the whole deck. The
+whole run of .ci/run at f999cd9 took 110 min 30 s of user time against the aim of 100 minutes, and
+each power sample took about 80 s against 26 s for the high-gain transient alone. The mode-change
+run was moved into a bench of its own, power_mode (bench/power_mode.sp), judged at typical without
+samples, and gives the same figures (13.406 mW and 0.028 % at typical, extracted).
+
 A settling time from an envelope that never leaves the 1 dB band came out negative (the edge time
 subtracted from zero), which signoff fails for a lone maximum. The figure is now held at 0 ns.
 
@@ -2574,7 +2580,7 @@ under its drain bus, with its own substrate ring around the switch.
      - 2 x 39 um by 39 um, about 4.6 pF
      - -j6.8 ohm at 5.15 GHz, under a third of the 24 to 29 ohm shunt at every corner
    * - Rstep
-     - rppd 20 um by 1.1 um, about 18 ohm
+     - rppd 20 um by 1.0 um, about 17 ohm
      - the larger part of the shunt, so that the step follows the switch less over the corners
    * - switch
      - 12 fingers of 6.5 um (78 um), L = 0.13 um
@@ -2683,6 +2689,45 @@ slow_hot (11.73 dB, extracted, a2da3fa). The locked rows still hold on the bench
 63b51a5). With 80 um switches and 20 ohm as schematic beside that extraction, Ld1 and Ld2 at 0.95
 and 1.30 nH gave 12.15 dB, and the drawn blocks at the same coils 11.62 dB, so drawing them cost about
 another 0.5 dB. Its cause was not found.
+
+Package gain at slow_hot
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three more attempts went after the package_s21 row at slow_hot, each a grid run by design/match.py on
+the extraction of the drawn core at a2da3fa, at every corner, in the package feed (every ground pin at
+0.25 nH, the 1 nH bond in Lg1), worst corner quoted.
+
+8. A longer d2 damping resistor, tried in the extracted netlist at 15, 22.5 and 30 um (1, 1.5 and 2
+   kohm) with Lg2 at 2.45 and 2.62 nH and Ld2 at 1.30 and 1.40 nH. It raised the band minimum by
+   0.19 dB at most (11.92 dB at 2 kohm), because the output tank's Q is held by the coil. A shorter
+   Lg2 lowered it.
+9. Lg2 at 2.62, 2.80 and 3.00 nH with Ld1 at 0.95, 1.00 and 1.10 nH and Ld2 at 1.40 and 1.50 nH. A
+   longer Lg2 raises the Q of stage 2's series-resonant input, and the band minimum rose to 11.97 dB
+   at Lg2 = 3.00 nH, Ld1 = 1.00 nH and Ld2 = 1.50 nH.
+10. Lg2 at 3.0, 3.2 and 3.4 nH with Ld2 at 1.5 and 1.6 nH and the d2 damping at 15 and 22.5 um. Lg2 =
+    3.20 nH and Ld2 = 1.50 nH with the damping as drawn give 12.04 dB. Lg2 = 3.4 nH gives 12.10 dB but
+    package S11 of -10.9 dB, and the longer damping resistor adds 0.12 dB but takes the bench's K at
+    fast_cold from 1.36 to 1.20, so neither was kept. On the bench feed the chosen coils take K at
+    fast_cold from 1.55 to 1.36.
+
+The longer Lg2 also raised S21 in low gain, and the package step at slow_hot fell to 14.88 dB
+(package_step, extracted). The step resistors were cut from 1.1 to 1.0 um, which gave 15.31 dB there
+and 20.53 dB at fast_cold on the bench. With Lg2 = 3.20 nH, Ld1 = 1.00 nH, Ld2 = 1.50 nH and 1.0 um
+step resistors, every row holds at every corner (signoff sim of every bench before the whole run of
+f999cd9, extracted). The package S21 at slow_hot is 12.05 dB, and the ripple in the package is 1.98
+to 2.18 dB with the peak at 4.55 to 4.73 GHz, so the target of 1 dB stays open in signoff/pending.
+The stretch noise figure of 3.5 dB is missed at slow_hot (3.52 dB) and fast_hot (3.57 dB), against
+3.47 dB before the step, and stays open there as well.
+
+Power-down after a supply ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the step in place the pd bench reads 2.43 uA at fast_hot, against 0.96 uA before. The pd bench
+ramps the supply and measures from 300 to 400 ns. Each DC block then still charges toward vdd through
+its bleed with a time constant near 95 ns (4.6 pF and 20 kohm), and the two blocks add about 1.5 uA in
+that window. Once they have charged, power-down draws no more than before. The figure is under the
+limit of 5 uA, and the bleed was kept at 20 kohm, because a lower bleed would load the d2 tank in high
+gain (not run).
 
 The shunt at d2 is a single switch. Two switches in series, as planned for d2's swing, share the
 drain-source voltage but not the drain-body voltage, because every NMOS body is the substrate on

@@ -204,31 +204,38 @@ is not yet covered.
    * - R24
      - The gain step was sized from the wrong impedance at d1, and a 2 pF DC block would set the step near 14 dB.
      - high
-     - Size Rstep from the stage-1 bench's admittance and Cstep for 7.7 pF or more (planned).
-     - None yet.
+     - Each Rstep is sized from the driving-point impedance that the node_impedance bench prints at
+       its node, and each Cstep (two cap_cmim, about 4.6 pF) has a reactance under a third of its
+       shunt at 5.15 GHz. The step is split between d1 and d2 (R28), so each shunt meets a lower step.
+     - step_db and package_step_db at every corner.
    * - R25
      - The step switch's off capacitance is as large as C1 and moves with bias.
      - medium
-     - Keep C1, retune Ld1 and rerun every locked row, or a narrower switch (planned).
-     - None yet.
+     - C1 stays, Ld1 and Ld2 are shortened (1.00 and 1.50 nH) and Lg2 raised (3.20 nH), and every
+       locked row runs at every corner with the switches in place. The switch is 78 um.
+     - Every locked row and package row at every corner in the whole run, with the step drawn.
    * - R26
      - A bleed to vdd would break power-down and kick the supply at each mode change.
      - high
-     - Drive the switch by low_gain AND NOT pd and bleed the switch node to its ground (planned).
-     - None yet.
+     - The switches are driven by low_gain AND NOT pd, and each switch node is bled to its own ground
+       through 20 kohm. No bleed goes to vdd.
+     - pd_current_low_gain at fast_hot, step_settle_ns and switch_node_min at every corner.
    * - R27
      - Nothing measures what the step costs in high gain, and the planned fault was caught by other rows.
      - medium
-     - A recorded P1dB comparison, power in both modes, and a fault that fails step_db alone (planned).
-     - None yet.
+     - ``make step_p1db`` compares the high-gain P1dB with and without the shunts, the power_mode
+       bench runs in both modes, and the fault ties low_gain to vss. Every low-gain row sees that fault, not
+       step_db alone, which stands in signoff/pending.
+     - power_low_gain and power_mode_change_pct, the fault low_gain_on_vss.patch (caught by step_db),
+       and the recorded run of ``make step_p1db`` in the design notes.
    * - R28
      - One shunt at d1 cannot give the planned step. The driving-point impedance at d1 is 38.5 - j19.7
        ohm at 5.5 GHz at typical, and a shunt that steps 16 dB there leaves S11 in low gain at -8.6 to
        -9.2 dB in the package.
      - high
-     - Split the step between a shunt at d1 and one at d2, each sized for about 9 dB from the
-       impedance that a bench prints at its node (planned).
-     - None yet.
+     - The step is split between a shunt at d1 (to vss_in) and one at d2 (to vss), each sized from
+       the impedance that the node_impedance bench prints at its node.
+     - step_db, s11_low, k_low, delta_low and nf_low, and their package rows, at every corner.
    * - R29
      - Power-down current is 8.94 uA at fast_hot with vdd at 1.08 V and the reference source on 1.32 V,
        because the PMOS half of the series switch conducts once iref rises above vdd.

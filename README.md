@@ -9,7 +9,8 @@ the drain capacitance of M1) form the interstage match, and a shunt coil with a 
 matches the output. The five coils are lumped models (Q of 8 at 5 GHz, self-resonance at 16 GHz)
 outside the drawn core. A mirror from a 100 uA reference current biases both stages through a diode
 beside each stage, two bias loops hold each diode's drain near its stage's drain so that the current
-does not follow the supply, and pd powers the amplifier down.
+does not follow the supply, and pd powers the amplifier down. The low_gain pin steps the gain down
+by about 18 dB for strong signals, with a switched shunt at each drain.
 
 ```
             vdd ---[12 ohm]--- vdd1          vdd
@@ -23,18 +24,20 @@ rf_in-[pad]-Lg1-|Cin|-+-M1  d1 -+-|Cc|-Lg2-[29 ohm]-+-M2  d2 -+-|C2|-[pad]- rf_o
                      vb1 Ls1  (ac to vss_in)       vb2
                          |
                      vss_ls1  (s1 damped to vss_in)    iref, pd -> lna_bias -> vb1, vb2
+
+gain step: d1 -|Cstep|-[Rstep]- switch - vss_in   and   d2 -|Cstep|-[Rstep]- switch - vss
+           both switch gates at step = low_gain AND NOT pd, from lna_bias
 ```
 
 The lna has four ground pins, so that the RF current of one stage never flows in the return of
 another: vss_ls1 (Ls1, the input pad and the shields of Lg1 and Ls1, which is the input loop's own
 return), vss_in (stage 1 in the core and the substrate), vss (stage 2 and the output pad) and
 vss_supply (the supply decoupling and the bias block). Every row holds in a QFN package with 0.25
-nH on every ground pin and a 1 nH bond wire in Lg1, and up to 0.35 nH on every pin with the bench's
-supply feed (Pin conditions). Stage 2 carries a gate resistor
+nH on every ground pin and a 1 nH bond wire in Lg1 (Pin conditions). Stage 2 carries a gate resistor
 and both drain tanks carry damping resistors, because the Cgd of each common-source device
 otherwise makes the amplifier potentially unstable. Ld1 returns to its own filtered supply node,
 vdd1, which lowers the supply ripple of stage 2 that reaches d1. The core is drawn by
-layout/lna_core.py and is 223 um by 267 um. The reasons are in doc/design_notes.rst.
+layout/lna_core.py and is 223 um by 313 um (69,782 um2). The reasons are in doc/design_notes.rst.
 
 ![lna_core layout](doc/lna_core.png)
 
@@ -143,16 +146,17 @@ most 100 minutes of user time, which keeps it inside CI's limit of 120 minutes o
 | vss_supply | ground | the supply decoupling and the bias block |
 | iref | input | 100 uA into the pin while pd is low |
 | pd | input | power-down, 1.2 V CMOS, high is off |
+| low_gain | input | gain step, 1.2 V CMOS, high for low gain, ignored while pd is high |
 
 ## Pin conditions
 
-- Grounds: every ground pin reaches the board ground on its own downbonds. With every pin at the
-  same inductance, vdd fed through 1 ohm and 0.5 nH and the 50 ohm port on the die's rf_out, every
-  row holds up to 0.35 nH, with rf_in fed straight from the port and with a 1 nH bond wire in Lg1
-  alike. In a test package that also bonds vdd (1 nH from 100 pF at the package pin) and rf_out
-  (1 nH to the port), with the bond in Lg1, every row holds up to 0.30 nH. S21 at slow_hot fails
-  first in each case, and K stays above 1.8 up to 0.50 nH (`make ground JOBS=1` at 743cd25,
-  typical, slow_hot and fast_cold, extracted).
+- Grounds: every ground pin reaches the board ground on its own downbonds, at most 0.25 nH on each
+  pin with the 1 nH bond wire in Lg1. The package rows hold there at every corner with the gain step,
+  with package S21 at slow_hot 12.05 dB, the first row to fail beyond it. Before the step, the joint
+  sweep of every pin at the same inductance held every row up to 0.35 nH with vdd fed through 1 ohm
+  and 0.5 nH, and up to 0.30 nH in a test package that also bonds vdd (1 nH from 100 pF at the
+  package pin) and rf_out (1 nH to the port), with K above 1.8 up to 0.50 nH (`make ground JOBS=1`
+  at 743cd25, extracted). That sweep has not been run again with the step.
 - rf_in: Lg1 is the whole series inductance from the package pin to the core's lg1 port, bond wire
   included, so the coil is drawn shorter by the bond (parameter lg1_bond of lna, 1.55 nH for a 1 nH
   bond). The operating input range in high gain is up to -30 dBm; the absolute maximum is -25.4 dBm
@@ -165,6 +169,8 @@ most 100 minutes of user time, which keeps it inside CI's limit of 120 minutes o
   whatever vdd is: power-down still holds (row pd_current_split).
 - pd: a static input from a register of the microcontroller; with pd high the reference source need
   not stop.
+- low_gain: set by the receiver's gain control during a preamble's training field and held for the
+  packet. The gain settles within 1 dB 0.93 ns after either edge at typical (row step_settle_ns).
 - rf_out: loaded by the mixer's transconductor gate (20 um by 0.13 um, about 26.5 fF at 5.5 GHz) and
   a 50 ohm port.
 
@@ -174,8 +180,9 @@ most 100 minutes of user time, which keeps it inside CI's limit of 120 minutes o
 |---|---|
 | ip/lna_stage1.sp | M1 (60 fingers of 4 um), Cin, Rb1, source damping, power-down gate clamp |
 | ip/lna_stage2.sp | M2 (30 fingers of 2 um), C1, Cc, d1 damping, Rb2, gate resistor, d2 damping, C2, power-down gate clamp |
-| ip/lna_bias.sp | reference and stage diodes, bias loops, PMOS mirror, pd buffer, series switch and its drive, clamps, bias decoupling |
-| ip/lna_core.sp | the core: the three blocks, the damped supply decoupling and the vdd1 filter |
+| ip/lna_bias.sp | reference and stage diodes, bias loops, PMOS mirror, pd buffer, series switch and its drive, the step drive, clamps, bias decoupling |
+| ip/lna_step.sp | one gain-step shunt: DC block, rppd resistor, switch and bleed |
+| ip/lna_core.sp | the core: both stages, the bias block, the two step shunts, the damped supply decoupling and the vdd1 filter |
 | ip/coil.sp, ip/rf_pad.sp | coil model (Q of 8 at 5 GHz, self-resonance at 16 GHz, DC resistance rdc), pad with ESD diodes |
 | ip/lna.sp | the hard IP: core, five coils and two pads, with the parameter lg1_bond |
 | ip/fingers.py | types out the per-finger instances between `* fingers` and `* end fingers` (`make fingers`) |
@@ -183,7 +190,10 @@ most 100 minutes of user time, which keeps it inside CI's limit of 120 minutes o
 | layout/plot.py | writes doc/lna_core.png from the GDS (`make plot`) |
 | bench/sp.sp, noise.sp, power.sp, pd.sp, function.sp | the benches of the specification's rows, with the supply and ground feeds, the mixer input load (mixer_input.sp) and the bench reference source (iref_source.sp) |
 | bench/package_sp.sp, package_noise.sp | the sp and noise benches in the QFN package: 0.25 nH on each ground pin, a 1 nH bond wire to rf_in and Lg1 drawn shorter by the bond |
-| bench/stress.sp | peak Vds, Vgd and Vgs of M1 and M2 with a 5.5 GHz tone, settled, then 2 ns at a period/64 |
+| bench/step.sp, package_step.sp | sp in both modes and noise in low gain, on the bench and in the package |
+| bench/power_mode.sp | the supply power in low gain and its change between the modes |
+| bench/node_impedance.sp | the driving-point impedance at d1 and d2 that sizes the step shunts |
+| bench/stress.sp | peak Vds, Vgd and Vgs of M1, M2 and the step switches with a 5.5 GHz tone in each mode, settled, then 2 ns at a period/64 |
 | bench/startup.sp | the supply ramp with pd low, against the current reached after pd is released |
 | bench/supply.sp, bias.sp, decoupling.sp, stage1.sp | supply current, bias points, supply impedance at the chip, real part at the stage-1 input |
 | bench/iip3.sp, package_iip3.sp, linearity.sp | two-tone and input power sweep benches |
@@ -227,6 +237,7 @@ extraction and every run folder are built under build/, never committed.
 | `make iip3` | the two-tone IIP3 at typical on the bench feed and in the package |
 | `make crossings` | the short benches at the crossings of the specification's ranges (design/crossings.toml) |
 | `make linearity` | the input power sweep at 5.5 GHz at typical and fast_cold, for the transistors' P1dB |
+| `make step_p1db` | the high-gain input P1dB of the plain schematic with and without the step shunts (STEP_P1DB_CORNERS) |
 | `make schematic` | the benches of design/schematic.toml on the plain schematic at their corners, misses in build/schematic.txt |
 | `make datasheet` | doc/results.rst and the plots from the whole run in RUN (default build/signoff/lna), the schematic runs, and MODEL and LINEARITY folders when given |
 
