@@ -46,68 +46,89 @@ doc/lna_core.png is generated from build/gds/lna_core.gds by layout/plot.py (`ma
 ## Results
 
 Every figure below comes from one whole run, `signoff run signoff/lna.toml`, in `.ci/run` on a clean
-clone of commit 63b51a5 with an empty HOME. The netlist column says where each figure comes from:
-the extracted core (lna_core, drawn, then extracted by signoff with Magic) with the schematic coils
-and pads of ip/lna.sp attached, or the Verilog-A model fitted to that netlist by the model bench of
-the same run. signoff's own table calls these rows "met on the schematic" because the coils and pads
-have no layout. The figure is the worst over the corners that the row names, the range over them is
-in brackets, and worst corner names where the figure lies. Rows marked own are the project's: the
+clone of commit 758547d with an empty HOME, with the gain step in place and low_gain low in every
+high-gain row. The netlist column says where each figure comes from: the extracted core (lna_core,
+drawn, then extracted by signoff with Magic) with the schematic coils and pads of ip/lna.sp
+attached, or the Verilog-A model fitted to that netlist by the model bench of the same run.
+signoff's own table calls these rows "met on the schematic" because the coils and pads have no
+layout. The figure is the worst over the corners that the row names, the range over them is in
+brackets, and worst corner names where the figure lies. Rows marked own are the project's: the
 package rows have every ground pin at 0.25 nH and rf_in through a 1 nH bond wire of Q 30 with Lg1
-drawn shorter by the bond. Every row at every corner, the schematic figure beside the extracted
-one, the mismatch spread, the figures without a limit and the plots are in doc/datasheet.rst.
+drawn shorter by the bond, and the step rows judge the low-gain mode. Every row at every corner, the
+mismatch spread, the figures without a limit and the plots are in doc/datasheet.rst.
 
 | row | figure | worst corner | limit | netlist |
 |---|---|---|---|---|
-| s21 | 15.36 dB (15.36 to 16.94) | slow_hot | at least 12 dB | extracted |
-| nf | 3.47 dB (2.42 to 3.47) | fast_hot | at most 4.0 dB | extracted |
-| s11 | -16.47 dB (-18.25 to -16.47) | fast_cold | at most -8 dB | extracted |
-| rollett_k | 1.918 (1.918 to 2.384) | fast_cold | above 1 | extracted |
+| s21 | 14.09 dB (14.09 to 15.20) | slow_hot | at least 12 dB | extracted |
+| nf | 3.57 dB (2.50 to 3.57) | fast_hot | at most 4 dB | extracted |
+| s11 | -21.68 dB (-23.80 to -21.68) | fast_cold | at most -8 dB | extracted |
+| rollett_k | 1.357 (1.357 to 1.793) | fast_cold | above 1 | extracted |
 | delta | 0.976 (0.972 to 0.976) | slow_hot | below 1 | extracted |
-| power | 13.41 mW | typical | at most 16 mW | extracted |
-| pd_current | 0.96 uA | fast_hot | at most 5 uA | extracted |
-| function_typical | 17.30 dB | typical | at least 12 dB | extracted |
-| function | 16.22 dB (16.22 to 17.90) | slow_hot | at least 12 dB | extracted |
-| s21_mismatch | 16.17 dB (30 samples, 16.17 to 16.55) | typical | at least 12 dB | extracted |
-| power_mismatch | 13.88 mW (30 samples, 12.68 to 13.88) | typical | at most 16 mW | extracted |
-| p1db | -15.51 dBm (-15.51 to -14.73) | slow_cold | at least -22 dBm | model fitted to the extracted core |
-| model_s21 | 0.0068 dB (0.0002 to 0.0068) | fast_cold | at most 0.5 dB | model against the extracted core |
-| s11_stretch | -16.47 dB | fast_cold | at most -10 dB (stretch) | extracted |
-| nf_stretch | 3.47 dB | fast_hot | at most 3.5 dB (stretch) | extracted |
-| function_settled (own) | 15.4 ns (15.4 to 71.5) | slow_cold | at least 0 ns | extracted |
-| package_s21 (own) | 13.36 dB (13.36 to 14.35) | slow_hot | at least 12 dB | extracted |
-| package_s11 (own) | -13.97 dB (-15.44 to -13.97) | fast_hot | at most -8 dB | extracted |
-| package_nf (own) | 3.49 dB (2.37 to 3.49) | fast_hot | at most 4.0 dB | extracted |
-| package_k (own) | 2.153 (2.153 to 2.439) | fast_cold | above 1 | extracted |
+| power | 13.43 mW | typical | at most 16 mW | extracted |
+| pd_current | 2.43 uA | fast_hot | at most 5 uA | extracted |
+| function_typical | 16.13 dB | typical | at least 12 dB | extracted |
+| function | 15.28 dB (15.28 to 16.52) | slow_hot | at least 12 dB | extracted |
+| s21_mismatch | 14.62 dB (30 samples, 14.62 to 15.11) | typical | at least 12 dB | extracted |
+| power_mismatch | 13.89 mW (30 samples, 12.71 to 13.89) | typical | at most 16 mW | extracted |
+| p1db | -13.77 dBm (-13.77 to -13.05) | slow_hot | at least -22 dBm | model fitted to the extracted core |
+| model_s21 | 0.0088 dB (0.0024 to 0.0088) | fast_cold | at most 0.5 dB | model against the extracted core |
+| s11_stretch | -21.68 dB (-23.80 to -21.68) | fast_cold | at most -10 dB (stretch) | extracted |
+| nf_stretch | 3.57 dB (2.50 to 3.57), missed | fast_hot | at most 3.5 dB (stretch) | extracted |
+| function_settled (own) | 19.09 ns (19.09 to 73.99) | slow_cold | at least 0 ns | extracted |
+| package_s21 (own) | 12.05 dB (12.05 to 12.83) | slow_hot | at least 12 dB | extracted |
+| package_s11 (own) | -11.45 dB (-12.98 to -11.45) | fast_hot | at most -8 dB | extracted |
+| package_nf (own) | 3.59 dB (2.45 to 3.59) | fast_hot | at most 4 dB | extracted |
+| package_k (own) | 2.099 (2.099 to 2.305) | fast_cold | above 1 | extracted |
 | package_delta (own) | 0.976 (0.972 to 0.976) | slow_hot | below 1 | extracted |
-| model_s11 (own) | -16.74 dB (-18.20 to -16.74) | fast_cold | at most -8 dB | model fitted to the extracted core |
-| model_nf (own) | 3.44 dB (2.41 to 3.44) | fast_hot | at most 4.0 dB | model fitted to the extracted core |
-| pd_current_split (own) | 0.85 uA | fast_hot | at most 5 uA | extracted |
-| startup_ramp (own) | 147.2 ns (108.2 to 147.2) | slow_cold | at most 500 ns | extracted |
-| startup_match (own) | 0.000 % at every corner | every corner | at most 1 % | extracted |
-| stress_vds (own) | 1.480 V (1.193 to 1.480) | fast_cold | at most 1.6 V | extracted |
-| stress_vgd (own) | 0.884 V (0.475 to 0.884) | fast_hot | at most 1.6 V | extracted |
-| stress_vgs (own) | 0.845 V (0.696 to 0.845) | slow_cold | at most 1.6 V | extracted |
+| model_s11 (own) | -22.12 dB (-23.70 to -22.12) | fast_cold | at most -8 dB | model fitted to the extracted core |
+| model_nf (own) | 3.53 dB (2.48 to 3.53) | fast_hot | at most 4 dB | model fitted to the extracted core |
+| p1db_low (own) | -8.75 dBm (-8.75 to -6.26) | slow_cold | at least -10 dBm | model fitted to the extracted core |
+| s21_low_error (own) | 0.0030 dB (0.0004 to 0.0030) | slow_hot | at most 0.5 dB | model against the extracted core |
+| pd_current_split (own) | 2.05 uA | fast_hot | at most 5 uA | extracted |
+| startup_ramp (own) | 143.5 ns (105.1 to 143.5) | slow_cold | at most 500 ns | extracted |
+| startup_match (own) | 0.0155 % (0.0039 to 0.0155) | slow_cold | at most 1 % | extracted |
+| stress_vds (own) | 1.45 V (1.18 to 1.45) | fast_cold | at most 1.6 V | extracted |
+| stress_vgd (own) | 0.855 V (0.450 to 0.855) | fast_hot | at most 1.6 V | extracted |
+| stress_vgs (own) | 0.837 V (0.686 to 0.837) | slow_cold | at most 1.6 V | extracted |
+| step_settle_ns (own) | 1.31 ns (0.818 to 1.31) | slow_hot | at most 200 ns | extracted |
+| power_low_gain (own) | 13.41 mW | typical | at most 16 mW | extracted |
+| power_mode_change_pct (own) | 0.0282 % | typical | at most 1 % | extracted |
+| pd_current_low_gain (own) | 2.42 uA | fast_hot | at most 5 uA | extracted |
+| stress_low_vds (own) | 1.42 V (1.18 to 1.42) | fast_cold | at most 1.6 V | extracted |
+| stress_low_vgd (own) | 1.36 V (1.12 to 1.36) | fast_hot | at most 1.6 V | extracted |
+| stress_low_vgs (own) | 1.33 V (1.09 to 1.33) | fast_cold | at most 1.6 V | extracted |
+| switch_node_min (own) | -0.140 V (-0.140 to -0.108) | fast_cold | at least -0.2 V | extracted |
+| step_db (own) | 20.53 dB (17.51 to 20.53) | fast_cold | 15 to 21 dB | extracted |
+| s11_low (own) | -10.85 dB (-12.45 to -10.85) | fast_hot | at most -8 dB | extracted |
+| k_low (own) | 37.271 (37.271 to 42.390) | slow_cold | above 1 | extracted |
+| delta_low (own) | 0.976 (0.972 to 0.976) | slow_hot | below 1 | extracted |
+| nf_low (own) | 7.99 dB (5.98 to 7.99) | fast_hot | at most 12 dB | extracted |
+| package_step_db (own) | 15.31 dB (15.31 to 17.77) | slow_hot | 15 to 21 dB | extracted |
+| package_s11_low (own) | -11.62 dB (-12.76 to -11.62) | fast_hot | at most -8 dB | extracted |
+| package_k_low (own) | 3.592 (3.592 to 3.964) | slow_hot | above 1 | extracted |
 
-That run of signoff/lna.toml ends in SIGNOFF PASS: its spec check passes 27 of 27 items, and its
-three planted faults are caught (Ls1 returned to vss, caught by rollett_k; Ls1 returned to vss_in,
-caught by package_s11; Lg1 typed as 0.255 nH for 2.55 nH, caught by model_s11). The same run of
-signoff/lna_core.toml ends in SIGNOFF PASS: zero DRC markers, an LVS match, S21 with the extracted
-core of at least 12 dB at every corner, a core area of 59,636 um2 against the plan's 60,000 um2, and
-its planted layout fault caught by LVS.
+That run of signoff/lna.toml ends in SIGNOFF PASS: its spec check passes 45 of 45 items, and its
+four planted faults are caught (Ls1 returned to vss, caught by rollett_k; Ls1 returned to vss_in,
+caught by package_s11; Lg1 typed as 0.255 nH for 2.55 nH, caught by model_s11; low_gain tied to vss
+inside lna, caught by step_db). The stretch noise figure of 3.5 dB is missed at slow_hot and
+fast_hot, which gates nothing and stays in signoff/pending. The same run of signoff/lna_core.toml
+ends in SIGNOFF PASS: zero DRC markers, an LVS match, S21 with the extracted core of at least 12 dB
+at every corner, a core area of 69,782 um2 against the plan's 70,000 um2 with the step, and its
+planted layout fault caught by LVS.
 
-Figures that CI does not make come from recorded make targets on the same circuit, each named with
-its commit in the datasheet: IIP3 -6.78 dBm on the bench feed and -3.29 dBm in the package at
-typical (`make iip3` at 707cafe, extracted); P1dB of the transistors -14.97 dBm at typical and
--14.60 dBm at fast_cold (`make linearity` at 707cafe, extracted); absolute maximum RF input -25.4
-dBm, where M2's drain first reaches 1.6 V at fast_cold on the bench feed (`make stress JOBS=3` at
-743cd25, extracted); supply current 11.05, 11.17 and 11.24 mA at 1.08, 1.20 and 1.32 V at typical
-(`make supply` at 7a48f07, extracted).
+Figures that CI does not make come from recorded make targets, each named with its commit in the
+datasheet. These ran on the lna before the gain step and have not been run again with it: IIP3
+-6.78 dBm on the bench feed and -3.29 dBm in the package at typical (`make iip3` at 707cafe); the
+absolute maximum RF input of -25.4 dBm in high gain (`make stress JOBS=3` at 743cd25); the joint
+ground sweep (`make ground` at 743cd25). The high-gain P1dB lost to the off switches is from `make
+step_p1db` on the plain schematic (see the datasheet's Gain step).
 
 Items that signoff does not judge stay open in signoff/pending, which CI prints, each with its
 figure and reason: the specification's own measurement of two kit rules, the plan's targets that
-the design misses (gate resistance, bias current, typical power, package S12, wake-up), the design
-review's findings without a test yet, the plain schematic's misses, and the two cells that the
-specification names as later work, the gain step and the differential version.
+the design misses (gate resistance, bias current, typical power, S12, wake-up, the package gain
+ripple), the stretch noise figure, the design review's findings without a test yet, the plain
+schematic's misses, the step fault's reach beyond step_db, and the differential version, which the
+specification names as later work.
 
 ## Set-up
 
