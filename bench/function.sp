@@ -138,5 +138,16 @@ if unsettled > 0
 else
   echo "step_settle_ns = $&settle"
 end
+
+* the envelope in a plot of its own, whose scale is the end of each cycle, for the datasheet's
+* settling plot (doc/plots.py)
+set envelope_plot = $curplot
+setplot new
+let ends = {$envelope_plot}.ends
+let envelope = {$envelope_plot}.envelope
+setscale ends
+set wr_vecnames
+set wr_singlescale
+wrdata step_envelope.txt envelope
 .endc
 .end

@@ -1423,6 +1423,11 @@ bench on one core.
      - -15.10, -15.15
      - -68.59, -68.61
 
+With the gain step (``make iip3`` at commit 7977c49, extracted, low_gain low, each bench on one core,
+14 min 20 s and 14 min 52 s) iip3_dbm is -4.56 dBm on the bench feed and -1.30 dBm in the package,
+oip3_dbm 11.79 and 12.40 dBm, gain_db 16.35 and 13.69 dB, and the product slopes 2.99 and 3.00 dB
+per dB. The intercepts rose by 2.2 and 2.0 dB, and OIP3 by 1.0 and 0.8 dB, with 1.2 dB less gain.
+
 Before the bias loops and the coil's DC resistance (``make iip3`` at commit db3c837) the intercept
 was -7.41 dBm on the bench feed and -3.76 dBm in the package, with 0.8 dB more gain. Halving the step
 to 1.25 ps on the bench feed at that commit (``signoff sim design/iip3.toml iip3 --corner typical
@@ -1652,7 +1657,43 @@ Vdb leads by 0.02 dB. The lowest level is -25.42 dBm at fast_cold on the bench f
 the top of the high-gain range. In the package the gain is about 2.7 dB lower there and the limit
 moves to -22.68 dBm. Before the bias loops and the coil's DC resistance (``make stress`` at commit
 baaf593) the lowest level was -26.09 dBm at the same corner. Inputs up to -10 dBm, the low-gain
-range, rely on the gain step, which is not built yet.
+range, rely on the gain step.
+
+With the gain step in place (``make stress JOBS=3`` at commit 7977c49, extracted, high gain, 79 min
+of wall time on three cores beside other runs, 194 CPU minutes, because every run of the stress
+bench now carries its low-gain transient as well) the crossings are, in dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M2 Vds, bench / package
+     - M2 Vdb, bench / package
+     - M2 Vgd, bench / package
+   * - typical
+     - -19.65 / -17.14
+     - -19.69 / -16.75
+     - -13.79 / -11.41
+   * - slow_hot
+     - -15.56 / -13.35
+     - -15.72 / -13.11
+     - -11.39 / above -10
+   * - slow_cold
+     - -16.54 / -14.17
+     - -16.67 / -13.88
+     - -11.72 / above -10
+   * - fast_cold
+     - -23.83 / -21.11
+     - -23.83 / -20.62
+     - -15.89 / -13.23
+   * - fast_hot
+     - -23.17 / -20.54
+     - -23.18 / -20.07
+     - -15.89 / -13.31
+
+M1 and M2's Vgs stay below 1.6 V up to -10 dBm at every corner on both feeds. The lowest level is
+-23.83 dBm at fast_cold on the bench feed (M2's Vds), 1.6 dB above the level before the step, and it
+is the datasheet's absolute maximum RF input. The low-gain sweep (--low-gain) has not been run.
 
 
 Low-gain benches
@@ -1815,6 +1856,35 @@ off switches therefore do not compress before the stages do. Once Ld1 and Ld2 ar
 switches, the copy without the blocks keeps the shorter coils, so it must also take the coil values
 of the lna without the step before the comparison holds the gain. Each run took 29 to 31 CPU
 minutes. fast_cold has not been run.
+
+With the retuned step (commit 7977c49, ``make step_p1db JOBS=4``, both corners, the copy without the
+blocks taking Ld1 = 1.15 nH, Lg2 = 2.62 nH and Ld2 = 1.58 nH from before the step, plain schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input P1dB (dBm), with / without the blocks
+     - P1dB lost (dB)
+     - Small-signal gain (dB), with / without
+     - Output P1dB (dBm), with / without
+   * - typical
+     - -11.75 / -12.75
+     - -0.99
+     - 14.93 / 15.38
+     - 2.17 / 1.63
+   * - fast_cold
+     - -10.82 / -12.24
+     - -1.42
+     - 15.27 / 15.91
+     - 3.46 / 2.67
+
+The input P1dB is higher with the blocks at both corners, so nothing is lost against the target of
+0.2 dB and the limit of 0.5 dB. The comparison is between the lna as built and the lna as it was
+before the step, coils included, so it does not separate the off switches from the retuned coils:
+the gain is 0.45 and 0.64 dB lower with the step and the output P1dB 0.54 and 0.79 dB higher. An off
+switch that compressed first would lower the output P1dB, which it does not. The runs took 21 to
+34 CPU minutes each (34 min wall on four cores for the four); build/step_p1db.txt holds the record.
 
 Circuit fault
 -------------
@@ -2725,14 +2795,83 @@ Power-down after a supply ramp
 With the step in place the pd bench reads 2.43 uA at fast_hot, against 0.96 uA before. The pd bench
 ramps the supply and measures from 300 to 400 ns. Each DC block then still charges toward vdd through
 its bleed with a time constant near 95 ns (4.6 pF and 20 kohm), and the two blocks add about 1.5 uA in
-that window. Once they have charged, power-down draws no more than before. The figure is under the
-limit of 5 uA, and the bleed was kept at 20 kohm, because a lower bleed would load the d2 tank in high
-gain (not run).
+that window. Once they have charged, power-down draws what it drew before: the pd deck of the whole
+run at 7977c49 at fast_hot, run again to 2 us with its averages taken from 1.9 to 2.0 us, gives 0.98
+uA with low_gain low and with it high, and 0.87 uA on split supplies (design run, extracted, 8 min on
+one core), against 0.96 and 0.85 uA before the step. The row's figure is under the limit of 5 uA,
+and the bleed was kept at 20 kohm, because a lower bleed would load the d2 tank in high gain (not
+run).
 
 The shunt at d2 is a single switch. Two switches in series, as planned for d2's swing, share the
 drain-source voltage but not the drain-body voltage, because every NMOS body is the substrate on
-vss_in, so the upper switch's drain junction meets d2's whole swing either way. The switch-node
-minimum at the high-gain P1dB was not run.
+vss_in, so the upper switch's drain junction meets d2's whole swing either way. The stress bench at fast_cold
+with its high-gain tone raised (``signoff sim signoff/lna.toml stress --corner fast_cold --samples 0
+--at pin_dbm=L``, commit 7977c49, extracted, about 1 min each) gives the lowest switch node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (dBm)
+     - d1 switch node min (V)
+     - d2 switch node min (V)
+     - M2 peak Vds (V)
+   * - -30 (whole run)
+     - -0.021
+     - -0.140
+     - 1.452
+   * - -25
+     - -0.038
+     - -0.248
+     - 1.564
+   * - -20
+     - -0.069
+     - -0.412
+     - 1.754
+   * - -13
+     - -0.170
+     - -0.553
+     - 2.230
+
+Near the transistors' P1dB the d2 switch's drain junction conducts on each negative peak, against
+the plan's margin of about 0.1 V. That input lies above the absolute maximum rating, where M2's drain
+already passes 1.6 V, and ``make step_p1db`` finds no P1dB lost to the blocks, so the single switch
+was kept and the plan's margin stays open in signoff/pending.
+
+Runs with the step outside CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the step was drawn, the whole run of .ci/run on a clean clone at 758547d and again at 7977c49
+(whose circuits and benches are the same) gave the same figures for every row, 45 of 45 spec items
+and the four faults caught. The recorded targets were then run again at 7977c49 on the extracted
+core, each beside others on the eight cores:
+
+- ``make supply``: 11.06, 11.19 and 11.26 mA at 1.08, 1.20 and 1.32 V at typical (1.74% over the
+  range) and 11.64, 11.72 and 11.77 mA at fast_hot (1.13%), against 11.05, 11.17 and 11.24 mA at
+  typical before the step (7a48f07).
+- ``make linearity``: input P1dB -13.23 dBm at typical and -12.54 dBm at fast_cold, small-signal
+  gain 16.45 and 16.85 dB, output P1dB 2.21 and 3.30 dBm, 27.4 and 24.4 min on one core each. The
+  model fitted in the whole run gives -13.51 and -13.05 dBm.
+- ``make stage1`` (fast_cold and slow_cold, 9 s): the lowest real part at the stage-1 input from
+  0.1 to 20 GHz is 3.46 ohm at 19.1 GHz at fast_cold and 2.48 ohm at 18.9 GHz at slow_cold, against
+  2.65 and 1.61 ohm at 20 GHz before the step (743cd25).
+- ``make coils`` (the coils' DC resistance at 1.5 ohm for each nH, five corners): every row of the
+  sp, noise, power and function benches holds, with S21 at least 14.40 dB (slow_hot), the noise
+  figure at most 3.42 dB (fast_hot) and 13.14 mW at typical.
+- ``make isolation``: in the package S12 is -28.10 to -28.37 dB as it stands, -30.37 to -31.23 dB
+  with vss_in alone at 0.1 nH and -30.76 to -31.66 dB with every pin at 0.1 nH, so vss_in still
+  carries the coupling.
+- ``make iip3``, ``make step_p1db`` and ``make stress``: in their own sections above.
+- ``make ground JOBS=7`` (typical, slow_hot and fast_cold, high gain): every row holds to 0.25 nH on
+  every ground pin together in all three conditions (bench, package and test package), and S21 at
+  slow_hot fails first at 0.30 nH (11.81, 11.59 and 11.60 dB). K is at least 1.357 (bench,
+  fast_cold, 0.1 nH) over the whole sweep to 0.50 nH. Before the step the tolerance was 0.35 nH on
+  the bench and in the package and 0.30 nH in the test package (743cd25), so the retune for the
+  package at 0.25 nH used that margin up. The low-gain rows were not swept.
+- ``make schematic``: on the plain schematic the noise figure misses 4 dB at slow_hot (4.15 dB) and
+  fast_hot (4.20 dB), and the package benches give S21 of 10.74 to 11.32 dB against the package
+  rows' 12 dB, so the target ends in error. Every other row of design/schematic.toml holds, and
+  every row holds on the extracted core. The plain schematic's bench S21 at typical is 13.29 dB
+  against 14.89 dB extracted.
 
 Simulator traps met
 -------------------

@@ -441,6 +441,45 @@ def plot_compression(pyplot, model, tones, linearity, path):
     save(pyplot, chart, path)
 
 
+def plot_step(pyplot, high, low, package_high, package_low, path):
+    """S21 in both modes at every corner, on the bench feed and in the package."""
+    chart, (bench, package) = pyplot.subplots(1, 2, figsize=(6, 4), sharey=True)
+    for axes, modes in ((bench, (high, low)), (package, (package_high, package_low))):
+        for mode, style in zip(modes, ("-", "--")):
+            for corner, curve in mode.items():
+                axes.plot(curve["freq"] / 1e9, curve["s21"], color=COLORS.get(corner), linestyle=style)
+        shade(axes)
+        axes.set_xlim(4, 7)
+        axes.set_xlabel("frequency (GHz)")
+    every = [curve for mode in (high, low, package_high, package_low) for curve in mode.values()]
+    values = np.concatenate([curve["s21"][(curve["freq"] >= 4e9) & (curve["freq"] <= 7e9)] for curve in every])
+    # room below the low-gain curves for the legend
+    bench.set_ylim(np.floor(values.min() / 5) * 5 - 5, np.ceil(values.max() / 5) * 5)
+    bench.set_title("bench feed", fontsize=8)
+    package.set_title("package", fontsize=8)
+    bench.set_ylabel("S21 (dB)")
+    for corner in high:
+        package.plot([], [], color=COLORS.get(corner), label=corner)
+    package.plot([], [], color="grey", label="high gain")
+    package.plot([], [], color="grey", linestyle="--", label="low gain")
+    package.legend(loc="lower center", fontsize=6, ncol=3)
+    save(pyplot, chart, path)
+
+
+def plot_settling(pyplot, envelopes, levels, path):
+    """The gain over a sliding cycle of the tone through both edges of low_gain, at every corner."""
+    chart, axes = pyplot.subplots(figsize=(6, 4))
+    for corner, curve in envelopes.items():
+        axes.plot(curve[:, 0] * 1e9, curve[:, 1], color=COLORS.get(corner), label=corner)
+        for level in levels[corner]:
+            axes.axhspan(level - 1, level + 1, color=COLORS.get(corner), alpha=0.08, linewidth=0)
+    axes.axhspan(0, 0, color="grey", alpha=0.3, label="within 1 dB of the settled gain")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("gain over one cycle at 5.5 GHz (dB)")
+    axes.legend(loc="center right", fontsize=7)
+    save(pyplot, chart, path)
+
+
 # assembly
 
 def band_limit(rows, prefix):
@@ -532,6 +571,15 @@ def build(args):
         plot_sparameter(pyplot, curves, typical_schematic, key, label, band_limit(rows, f"{key}_"), out / f"{key}.png")
     plot_noise(pyplot, noise, minimum, band_limit(rows, "nf_"), out / "nf.png")
     plot_k(pyplot, curves, out / "rollett_k.png")
+    step_curves = [{corner: sparameters(extracted.file(bench, corner, name)) for corner in corners}
+                   for bench, name in (("step", "lna_high.s2p"), ("step", "lna_low.s2p"),
+                                       ("package_step", "lna_high.s2p"), ("package_step", "lna_low.s2p"))]
+    plot_step(pyplot, *step_curves, out / "step.png")
+    envelopes = {corner: read_columns(extracted.file("function", corner, "step_envelope.txt"), ["ends", "envelope"])
+                 for corner in corners}
+    levels = {corner: (extracted.printed("function", corner, "gain_db"),
+                       extracted.printed("function", corner, "gain_low_db")) for corner in corners}
+    plot_settling(pyplot, envelopes, levels, out / "settling.png")
     compression_png = out / "compression.png"
     if compression["model"] or compression["linearity"]:
         plot_compression(pyplot, compression["model"], compression["tones"], compression["linearity"], compression_png)
@@ -746,6 +794,11 @@ def plots_section(with_schematic, with_compression, commit):
     text += figure("nf.png", f"Noise figure from the noise bench and NFmin from the two-port analysis at every "
                              f"corner ({source}).")
     text += figure("rollett_k.png", f"Rollett K from 0.1 to 20 GHz at every corner ({source}).")
+    text += figure("step.png", f"S21 in high gain (solid) and low gain (dashed) at every corner, on the step bench's "
+                               f"feed and in the package of the package step bench ({source}).")
+    text += figure("settling.png", f"Gain of the -30 dBm tone at 5.5 GHz over a sliding cycle while low_gain falls at "
+                                   f"6 ns and rises at 16 ns, function bench, at every corner, with the band of 1 dB "
+                                   f"about each mode's settled gain shaded ({source}).")
     if with_compression:
         text += figure("compression.png", "Gain at 5.5 GHz against input power, the model at every corner and the "
                                           "transistors where their runs were given.")

@@ -46,7 +46,7 @@ doc/lna_core.png is generated from build/gds/lna_core.gds by layout/plot.py (`ma
 ## Results
 
 Every figure below comes from one whole run, `signoff run signoff/lna.toml`, in `.ci/run` on a clean
-clone of commit 758547d with an empty HOME, with the gain step in place and low_gain low in every
+clone of commit 7977c49 with an empty HOME, with the gain step in place and low_gain low in every
 high-gain row. The netlist column says where each figure comes from: the extracted core (lna_core,
 drawn, then extracted by signoff with Magic) with the schematic coils and pads of ip/lna.sp
 attached, or the Verilog-A model fitted to that netlist by the model bench of the same run.
@@ -116,17 +116,22 @@ ends in SIGNOFF PASS: zero DRC markers, an LVS match, S21 with the extracted cor
 at every corner, a core area of 69,782 um2 against the plan's 70,000 um2 with the step, and its
 planted layout fault caught by LVS.
 
-Figures that CI does not make come from recorded make targets, each named with its commit in the
-datasheet. These ran on the lna before the gain step and have not been run again with it: IIP3
--6.78 dBm on the bench feed and -3.29 dBm in the package at typical (`make iip3` at 707cafe); the
-absolute maximum RF input of -25.4 dBm in high gain (`make stress JOBS=3` at 743cd25); the joint
-ground sweep (`make ground` at 743cd25). The high-gain P1dB lost to the off switches is from `make
-step_p1db` on the plain schematic (see the datasheet's Gain step).
+Figures that CI does not make come from recorded make targets on the extracted core with the gain
+step, each named with its commit in the datasheet: IIP3 -4.56 dBm on the bench feed and -1.30 dBm in
+the package at typical (`make iip3` at 7977c49); the transistors' input P1dB, -13.23 dBm at typical
+and -12.54 dBm at fast_cold (`make linearity` at 7977c49); the absolute maximum RF input of -23.8 dBm
+in high gain, where M2's drain first reaches 1.6 V at fast_cold on the bench feed (`make stress
+JOBS=3` at 7977c49); the supply current, 11.06, 11.19 and 11.26 mA at 1.08, 1.20 and 1.32 V at
+typical (`make supply` at 7977c49). The comparison of the high-gain P1dB with and without the step
+blocks is on the plain schematic (`make step_p1db JOBS=4` at 7977c49): the blocks and their retune
+lose none of it (-11.75 against -12.75 dBm at typical).
 
 Items that signoff does not judge stay open in signoff/pending, which CI prints, each with its
 figure and reason: the specification's own measurement of two kit rules, the plan's targets that
 the design misses (gate resistance, bias current, typical power, S12, wake-up, the package gain
-ripple), the stretch noise figure, the design review's findings without a test yet, the plain
+ripple, and in low gain abs(Delta), P1dB, the power-down current as the bench reads it, the peak
+voltage and the noise the off switches add in high gain), the switch node's margin at the high-gain
+P1dB, the stretch noise figure, the design review's findings without a test yet, the plain
 schematic's misses, the step fault's reach beyond step_db, and the differential version, which the
 specification names as later work.
 
@@ -148,10 +153,10 @@ the number of cores).
 
 The test command is `.ci/run`. It installs python3-venv, make and git with apt where they are
 missing, checks for ngspice, openvaf, klayout, magic, netgen, signoff and the kit, prints
-signoff/pending, then runs `make venv` and `make check`. On a clean clone of commit 63b51a5 with an
-empty HOME and 8 cores it took 9 min 44 s of wall time and 45 min 6 s of user time (50 s of system
-time), of which the pytest suite took 24.5 s. Its 45 min of CPU time would spread over about 23 min
-of wall time on 2 cores (estimated, not run). The aims are 30 minutes of wall time on 8 cores and at
+signoff/pending, then runs `make venv` and `make check`. On a clean clone of commit 7977c49 with an
+empty HOME and 8 cores it took 13 min 2 s of wall time and 63 min 50 s of user time (1 min 5 s of
+system time), of which the pytest suite took 31 s. Its 64 min of CPU time would spread over about
+33 min of wall time on 2 cores (estimated, not run). The aims are 30 minutes of wall time on 8 cores and at
 most 100 minutes of user time, which keeps it inside CI's limit of 120 minutes on 2 cores.
 
 ## Ports
@@ -173,18 +178,18 @@ most 100 minutes of user time, which keeps it inside CI's limit of 120 minutes o
 
 - Grounds: every ground pin reaches the board ground on its own downbonds, at most 0.25 nH on each
   pin with the 1 nH bond wire in Lg1. The package rows hold there at every corner with the gain step,
-  with package S21 at slow_hot 12.05 dB, the first row to fail beyond it. Before the step, the joint
-  sweep of every pin at the same inductance held every row up to 0.35 nH with vdd fed through 1 ohm
-  and 0.5 nH, and up to 0.30 nH in a test package that also bonds vdd (1 nH from 100 pF at the
-  package pin) and rf_out (1 nH to the port), with K above 1.8 up to 0.50 nH (`make ground JOBS=1`
-  at 743cd25, extracted). That sweep has not been run again with the step.
+  with package S21 at slow_hot 12.05 dB, the first row to fail beyond it. The joint sweep of every
+  pin at the same inductance holds every row up to 0.25 nH, with vdd fed through 1 ohm and 0.5 nH
+  and in a test package that also bonds vdd (1 nH from 100 pF at the package pin) and rf_out (1 nH
+  to the port) alike, and S21 at slow_hot fails at 0.30 nH; K stays above 1.3 up to 0.50 nH (`make
+  ground JOBS=7` at 7977c49, extracted, high gain).
 - rf_in: Lg1 is the whole series inductance from the package pin to the core's lg1 port, bond wire
   included, so the coil is drawn shorter by the bond (parameter lg1_bond of lna, 1.55 nH for a 1 nH
-  bond). The operating input range in high gain is up to -30 dBm; the absolute maximum is -25.4 dBm
+  bond). The operating input range in high gain is up to -30 dBm; the absolute maximum is -23.8 dBm
   (5.5 GHz tone, see Results).
 - Coils: the integrator's coils must have a DC resistance of 0.3 to 1.5 ohm for each nH. The netlist
   carries 0.3 ohm for each nH, where the supply power is highest, and the sp, noise, power and
-  function rows hold at 1.5 ohm for each nH as well (`make coils` at 4fb040c, extracted).
+  function rows hold at 1.5 ohm for each nH as well (`make coils` at 7977c49, extracted).
 - iref: the source keeps at least 0.3 V of compliance below vdd; the pin sits at about 0.56 V at
   typical and 0.70 V at slow_cold. The source's own supply may lie anywhere from 1.08 to 1.32 V
   whatever vdd is: power-down still holds (row pd_current_split).
