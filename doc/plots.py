@@ -473,10 +473,12 @@ def plot_settling(pyplot, envelopes, levels, path):
         axes.plot(curve[:, 0] * 1e9, curve[:, 1], color=COLORS.get(corner), label=corner)
         for level in levels[corner]:
             axes.axhspan(level - 1, level + 1, color=COLORS.get(corner), alpha=0.08, linewidth=0)
-    axes.axhspan(0, 0, color="grey", alpha=0.3, label="within 1 dB of the settled gain")
+    from matplotlib.patches import Patch
+    handles, _ = axes.get_legend_handles_labels()
+    handles.append(Patch(color="grey", alpha=0.3, label="within 1 dB of the settled gain"))
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("gain over one cycle at 5.5 GHz (dB)")
-    axes.legend(loc="center right", fontsize=7)
+    axes.legend(handles=handles, loc="center right", fontsize=7)
     save(pyplot, chart, path)
 
 
@@ -646,6 +648,9 @@ def corner_table(rows, extracted, schematic, model):
                         other = number(schematic.row(row, corner), row["unit"], row["name"])
                     except DatasheetError:
                         other = "not run"
+                elif schematic and not schematic.corner_folders(row["bench"], corner):
+                    # make schematic runs a subset of the benches; a bench it left out has no folder
+                    other = "not run"
                 elif schematic:
                     other = number(schematic.row(row, corner), row["unit"], row["name"])
             body.append([row["name"] + unit, where, value, other])

@@ -155,8 +155,9 @@ The test command is `.ci/run`. It installs python3-venv, make and git with apt w
 missing, checks for ngspice, openvaf, klayout, magic, netgen, signoff and the kit, prints
 signoff/pending, then runs `make venv` and `make check`. On a clean clone of commit 7977c49 with an
 empty HOME and 8 cores it took 13 min 2 s of wall time and 63 min 50 s of user time (1 min 5 s of
-system time), of which the pytest suite took 31 s. Its 64 min of CPU time would spread over about
-33 min of wall time on 2 cores (estimated, not run). The aims are 30 minutes of wall time on 8 cores and at
+system time), of which the pytest suite took 31 s, and at commit 6299135 12 min 58 s and 64 min 18
+s. Its 64 min of CPU time would spread over about 33 min of wall time on 2 cores (estimated, not
+run). The aims are 30 minutes of wall time on 8 cores and at
 most 100 minutes of user time, which keeps it inside CI's limit of 120 minutes on 2 cores.
 
 ## Ports
