@@ -1,8 +1,10 @@
 CONFIG := signoff/lna.toml
 BENCHES := sp noise power pd function
 CORNER ?= typical
-CROSSINGS := slow_cold_high fast_hot_low slow_bcs fast_wcs
-CROSSING_BENCHES := stage1 bias sp noise power pd
+CROSSINGS := slow_cold_high fast_hot_low slow_bcs fast_wcs typical_cold_low typical_cold_high typical_hot_low \
+  typical_hot_high slow_hot_high fast_cold_low slow_bcs_cold slow_bcs_hot_high slow_bcs_cold_high fast_wcs_hot \
+  fast_wcs_cold_low fast_wcs_hot_low
+CROSSING_BENCHES ?= stage1 bias sp noise power pd package_sp package_noise
 LINEARITY_CORNERS := typical fast_cold
 STEP_P1DB_CORNERS ?= typical fast_cold
 IIP3_BENCHES := iip3 package_iip3
@@ -117,15 +119,21 @@ returns: extracted $(PYTHON)
 	mkdir -p build
 	set -o pipefail; python3 design/returns.py --jobs $(JOBS) $(RETURNS_ARGS) 2>&1 | tee build/returns.txt
 
-# every run is recorded, failures too, and the target fails if any run did
+# one run folder a bench and corner, so that the runs can go side by side. every run is recorded,
+# failures too, and the target fails if any run did
+crossings: SHELL := /bin/bash
 crossings: layout $(PYTHON)
-	mkdir -p build
+	mkdir -p build/crossings
 	: > build/crossings.txt
 	status=0; \
 	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; \
+	done | xargs -P $(JOBS) -n 2 bash -c 'signoff sim design/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out build/signoff/crossings.$$0.$$1 > build/crossings/$$0.$$1.log 2>&1' || status=1; \
+	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim design/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings.$$bench.$$corner.log 2>&1 || status=1; \
-	    grep -E "^$$bench $$corner:|^row " build/crossings.$$bench.$$corner.log | tee -a build/crossings.txt; \
+	    grep -E "^$$bench $$corner:|^row " build/crossings/$$bench.$$corner.log | tee -a build/crossings.txt; \
+	    grep -qE "^$$bench $$corner:" build/crossings/$$bench.$$corner.log || status=1; \
 	  done; \
 	done; \
 	exit $$status
