@@ -5,8 +5,9 @@
 * coil values, shared with the stage-1 bench
 * ld1 and ld2 are shorter than before the gain step by the switches' off capacitance, and lg2 longer
 * to win back the gain that the shorter tanks lose in the package
+* the package inductance of vss_ls1 adds to ls1, which is kept short for the package gain when hot
 .param lg1_inductance=2.55n
-.param ls1_inductance=0.50n
+.param ls1_inductance=0.40n
 .param ld1_inductance=1.00n
 .param lg2_inductance=3.20n
 .param ld2_inductance=1.50n

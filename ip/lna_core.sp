@@ -10,10 +10,10 @@ xbias iref pd low_gain step vb1 vb2 vdd vss_supply vss_in lna_bias
 
 * gain step, one shunt at each drain to that stage's own ground, so no shunt current flows in vss_ls1
 * d1 and d2 each give about 9 dB. a 78 um switch is 7.9 ohm on at typical (6.4 to 10.9 ohm over the
-* corners), about 26 ohm with its resistor, and its off capacitance
+* corners), about 21 ohm with its resistor, and its off capacitance
 * sits across the node's tank in high gain, which ld1 and ld2 are shortened to absorb
-xstep1 d1 step vss_in vss_in switch1 lna_step cstep_w=39u rstep_w=20u rstep_l=1.0u switch_ng=12 switch_finger=6.5u
-xstep2 d2 step vss vss_in switch2 lna_step cstep_w=39u rstep_w=20u rstep_l=1.0u switch_ng=12 switch_finger=6.5u
+xstep1 d1 step vss_in vss_in switch1 lna_step cstep_w=39u rstep_w=20u rstep_l=0.75u switch_ng=12 switch_finger=6.5u
+xstep2 d2 step vss vss_in switch2 lna_step cstep_w=39u rstep_w=20u rstep_l=0.75u switch_ng=12 switch_finger=6.5u
 
 * damped supply decoupling, returned on vss_supply
 * on vss it shared the output stage's ground feed with stage 2, and k fell to 0.9

@@ -28,7 +28,8 @@ xdamp2 d2 damp2 vss_in rppd w=4u l=15u
 xdamp2_cap damp2 vss cap_cmim w=36.51u l=36.51u
 
 * output series capacitor with ld2
-xc2 d2 out cap_cmim w=16.28u l=16.28u
+* about 0.6 pF, which lifts the package gain at 5.85 GHz
+xc2 d2 out cap_cmim w=16.28u l=24.57u
 
 * power-down clamp
 xclamp gate pd vss vss_in sg13_lv_nmos w=1u l=0.13u

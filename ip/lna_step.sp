@@ -8,7 +8,7 @@ xcstep_1 node block cap_cmim w={cstep_w} l={cstep_w}
 xcstep_2 node block cap_cmim w={cstep_w} l={cstep_w}
 
 * step resistor
-* rppd for its low temperature coefficient. 20 um by 1.0 um is about 17 ohm, so the switch's on
+* rppd for its low temperature coefficient. 20 um by 0.75 um is about 13 ohm, so the switch's on
 * resistance, which moves most with the corners, is the smaller part of the shunt
 xrstep block switch sub rppd w={rstep_w} l={rstep_l}
 

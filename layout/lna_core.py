@@ -62,7 +62,8 @@ RB2 = ("rppd", "0.5u", "3.845u")
 RG2 = ("rppd", "20u", "2u")
 DAMP_D2 = ("rppd", "4u", "15u")
 DAMP_D2_CAP = 36.51
-C2_SIDE = 16.28
+C2_W = 16.28
+C2_L = 24.57
 
 # bias reference row
 REFERENCE_W = 8.0
@@ -113,7 +114,7 @@ FILTER_CAP_COUNT = 2
 
 # gain step, as in ip/lna_core.sp
 STEP_CAP = 39.0
-STEP_RESISTOR = ("rppd", "20u", "1.0u")
+STEP_RESISTOR = ("rppd", "20u", "0.75u")
 STEP_SWITCH_FINGERS = 12
 STEP_SWITCH_W = 6.5
 BLEED = ("rppd", "0.5u", "38u")
@@ -646,7 +647,7 @@ def lna_stage2(layout):
     # d2 bus to the bottom edge and c2
     stack(cell, "Metal2", "Metal4", row_x, 0.0, 105.0, 4.0)
     d.port("Metal4", 78.0, 0.5, D2)
-    c2 = mim(cell, 98.0, 6.0, C2_SIDE, C2_SIDE)
+    c2 = mim(cell, 98.0, 6.0, C2_W, C2_L)
     stack(cell, "Metal4", "TopMetal1", 99.0, 0.0, 104.0, 3.5)
     rect(cell, "TopMetal1", 99.0, 0.0, 104.0, 8.0)
     rect(cell, "Metal5", c2[2], 10.0, right, 14.0)
@@ -713,11 +714,11 @@ def lna_stage2(layout):
     d.port("Metal4", 95.0, VSS_EXIT_LEVEL, VSS)
 
     # drain damping
-    low, high = resistor(cell, DAMP_D2, 108.0, 29.0)
+    low, high = resistor(cell, DAMP_D2, 108.0, c2[3] + 5.0)
     stack(cell, "Metal1", "Metal4", *low)
-    rect(cell, "Metal4", 108.0, 26.5, 112.0, low[3])
-    stack(cell, "Metal4", "TopMetal1", 108.0, 26.5, 112.0, 29.0)
-    rect(cell, "TopMetal1", 108.0, c2[3] - 1.0, 112.0, 29.0)
+    rect(cell, "Metal4", 108.0, c2[3] + 1.5, 112.0, low[3])
+    stack(cell, "Metal4", "TopMetal1", 108.0, c2[3] + 1.5, 112.0, c2[3] + 4.0)
+    rect(cell, "TopMetal1", 108.0, c2[3] - 1.0, 112.0, c2[3] + 4.0)
     stack(cell, "Metal1", "Metal4", *high)
     rect(cell, "Metal4", 108.0, high[1], 112.0, 72.5)
     stack(cell, "Metal4", "TopMetal1", 108.0, 70.0, 112.0, 72.5)
