@@ -240,10 +240,13 @@ def lna_tones(bench, levels=TONES_DBM, low_gain=False):
     """Transistor gain at each tone level, one run a level."""
     amplitudes = source_amplitude(levels)
     result = []
+    # the tone starts one sample after the operating point, because a tone from t = 0 stopped the
+    # low-gain run at typical on its first step (timestep too small at the supply feed)
+    delay = 1 / (48 * TONE_HZ)
     for index, (dbm, amplitude) in enumerate(zip(levels, amplitudes)):
         name = f"lna_tone{suffix(low_gain)}_{index}"
         bench.run(name, tone_deck(f"lna alone, {dbm:g} dBm tone at 5.5 GHz, {mode_name(low_gain)}", f"""{bench.transistors(low_gain)}
-vsource source 0 dc 0 sin(0 {amplitude:.9g} {TONE_HZ:.9g})
+vsource source 0 dc 0 sin(0 {amplitude:.9g} {TONE_HZ:.9g} {delay:.9g})
 rsource source rf_in 50
 {LNA}
 rload rf_out 0 50
