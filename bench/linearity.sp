@@ -47,11 +47,12 @@ let gain_db = vector(level_count)
 echo "pin_dbm gain_db" > compression.txt
 
 * one transient a level, each from the operating point
+* the tone starts one step late, because from t = 0 the -31 dBm level stopped on its first step
 let index = 0
 while index < level_count
   let pin = pin_first + index * pin_step
   let vtone = sqrt(8 * 50 * 1e-3 * 10^(pin / 10))
-  alter @vsource[sin] = [ 0 $&vtone $&ftone ]
+  alter @vsource[sin] = [ 0 $&vtone $&ftone $&tstep ]
   save v(source) v(rf_out) v(vss) v(xdut.s1) v(xdut.d1) v(xdut.d2) v(xdut.xcore.gate1) v(xdut.xcore.gate2)
   tran $&tstep $&tstop 0 $&tstep
 
