@@ -1158,78 +1158,177 @@ not mended here.
 Crossings
 ---------
 
-``make crossings`` runs the short benches once at each crossing of design/crossings.toml, which
-lies outside signoff/ and so outside CI. slow_cold at 1.08 V is a locked corner. The ss and ff
-crossings with the other passives take the temperature and supply at which their risk is largest:
-slow devices with bcs passives hot and at 1.08 V, where gain and noise are worst, and fast devices
-with wcs passives cold and at 1.32 V, where gain and the damping resistors are highest. The figures
-below are from the extracted core with the bias loops and the coil model's own DC resistance, run
-at commit 707cafe.
+``make crossings`` runs the short benches and the package benches once at each crossing of
+design/crossings.toml, which lies outside signoff/ and so outside CI: every crossing of 1.08 and
+1.32 V with -40 and 85 C at tt, ss and ff (slow_cold and fast_hot are locked corners and are left
+out), and ss with bcs passives and ff with wcs passives, each at the four crossings of supply and
+temperature. Each bench and crossing has its own run folder, so the runs go side by side. The
+figures below are from ``make crossings JOBS=2`` at commit 26d5801, on the extracted core in high
+gain. The package columns have every ground pin at 0.25 nH and the 1 nH bond in Lg1, and the pd
+column gives the pd bench with low_gain low, with it high, and on split supplies.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - slow_cold_high (ss, 1.32 V, -40 C, wcs)
-     - fast_hot_low (ff, 1.08 V, 85 C, bcs)
-     - slow_bcs (ss, 1.08 V, 85 C, bcs)
-     - fast_wcs (ff, 1.32 V, -40 C, wcs)
-   * - stage1 lowest real part (ohm)
-     - 1.41
-     - 2.92
-     - 2.51
-     - 1.87
-   * - bias stage currents (mA)
-     - 5.90, 3.82
-     - 6.61, 4.21
-     - 6.10, 3.85
-     - 6.34, 4.09
-   * - s21_min_db
-     - 16.83
-     - 15.74
-     - 15.17
-     - 17.15
-   * - s11_max_db
-     - -17.25
-     - -16.46
-     - -16.26
-     - -17.58
-   * - s12_max_db
-     - -33.04
-     - -31.58
-     - -31.63
-     - -32.95
-   * - k_min
-     - 2.005
-     - 2.209
-     - 2.421
-     - 1.897
-   * - delta_max
-     - 0.975
-     - 0.973
-     - 0.973
-     - 0.975
-   * - nf_max_db
-     - 2.38
+   * - crossing
+     - S21 min (dB), bench / package
+     - S11 max (dB), bench / package
+     - NF max (dB), bench / package
+     - K min, bench / package
+     - power (mW)
+     - pd (uA)
+     - stage1 (ohm)
+   * - slow_cold_high
+     - 16.04 / 13.94
+     - -19.23 / -13.77
+     - 2.33 / 2.29
+     - 1.349 / 2.166
+     - 13.88
+     - 5.14 / 5.14 / 4.20
+     - 2.31
+   * - fast_hot_low
+     - 14.96 / 12.78
+     - -19.82 / -11.41
+     - 3.44 / 3.48
+     - 1.520 / 2.252
+     - 12.58
+     - 2.04 / 2.03 / 2.05
+     - 3.73
+   * - slow_bcs
+     - 14.44 / 12.34
+     - -18.77 / -12.09
+     - 3.45 / 3.50
+     - 1.678 / 2.366
+     - 11.59
+     - 1.24 / 1.24 / 1.24
+     - 3.39
+   * - fast_wcs
+     - 16.33 / 14.17
+     - -18.96 / -12.86
+     - 2.36 / 2.32
+     - 1.269 / 2.107
+     - 14.85
+     - 5.14 / 5.14 / 4.21
+     - 2.70
+   * - typical_cold_low
+     - 15.57 / 13.43
+     - -19.61 / -12.21
+     - 2.43 / 2.41
+     - 1.334 / 2.140
+     - 11.36
+     - 2.43 / 2.43 / 2.43
+     - 3.03
+   * - typical_cold_high
+     - 16.02 / 13.83
+     - -20.39 / -12.70
+     - 2.39 / 2.37
+     - 1.314 / 2.151
+     - 14.19
+     - 2.97 / 2.97 / 2.43
+     - 2.89
+   * - typical_hot_low
+     - 14.90 / 12.82
+     - -19.68 / -12.15
+     - 3.39 / 3.41
+     - 1.560 / 2.286
+     - 12.37
+     - 2.74 / 2.73 / 2.74
+     - 3.23
+   * - typical_hot_high
+     - 15.32 / 13.20
+     - -20.22 / -12.56
+     - 3.35 / 3.37
+     - 1.521 / 2.283
+     - 15.36
+     - 3.33 / 3.32 / 2.74
+     - 3.08
+   * - slow_hot_high
+     - 15.16 / 13.16
+     - -20.54 / -13.53
+     - 3.31 / 3.30
+     - 1.587 / 2.321
+     - 15.09
+     - 5.39 / 5.38 / 4.41
+     - 2.55
+   * - fast_cold_low
+     - 15.57 / 13.33
+     - -20.51 / -11.45
+     - 2.47 / 2.47
+     - 1.305 / 2.115
+     - 11.61
+     - 1.14 / 1.14 / 1.14
      - 3.51
-     - 3.54
-     - 2.40
-   * - power_mw
-     - 13.83
-     - 12.56
-     - 11.56
-     - 14.80
-   * - pd_current_ua
-     - 0.0001
-     - 0.84
-     - 0.021
-     - 0.0042
+   * - slow_bcs_cold
+     - 15.28 / 13.10
+     - -20.85 / -12.25
+     - 2.45 / 2.45
+     - 1.405 / 2.189
+     - 10.69
+     - 1.14 / 1.14 / 1.14
+     - 3.16
+   * - slow_bcs_hot_high
+     - 14.89 / 12.75
+     - -19.26 / -12.45
+     - 3.41 / 3.45
+     - 1.624 / 2.355
+     - 14.60
+     - 1.52 / 1.52 / 1.24
+     - 3.25
+   * - slow_bcs_cold_high
+     - 15.75 / 13.52
+     - -21.80 / -12.69
+     - 2.41 / 2.41
+     - 1.373 / 2.195
+     - 13.47
+     - 1.39 / 1.39 / 1.14
+     - 3.00
+   * - fast_wcs_hot
+     - 15.65 / 13.58
+     - -20.18 / -12.77
+     - 3.30 / 3.29
+     - 1.459 / 2.228
+     - 15.99
+     - 6.29 / 6.26 / 5.21
+     - 2.87
+   * - fast_wcs_cold_low
+     - 15.89 / 13.77
+     - -18.27 / -12.30
+     - 2.40 / 2.36
+     - 1.280 / 2.093
+     - 11.96
+     - 4.21 / 4.21 / 4.21
+     - 2.86
+   * - fast_wcs_hot_low
+     - 15.25 / 13.20
+     - -19.43 / -12.29
+     - 3.35 / 3.33
+     - 1.487 / 2.227
+     - 12.98
+     - 5.19 / 5.16 / 5.21
+     - 3.07
 
-Every row that applies at every corner holds at every crossing. The stretch noise figure of 3.5 dB
-is missed at fast_hot_low (3.51 dB) and slow_bcs (3.54 dB), and that row gates nothing. The bias
-loops hold the stage currents within 6.0 to 6.6 mA (stage 1) over the crossings, so the power at
-fast_wcs fell from 16.47 mW to 14.80 mW. The lowest real part at the stage-1 input is smallest at
-slow_cold_high, 1.41 ohm at 20 GHz.
+Every row of the sp, noise, power and package benches holds at every crossing. The package S21 is
+lowest at slow_bcs, 12.34 dB, the bench S21 14.44 dB there, and the noise figure at most 3.45 dB on
+the bench and 3.50 dB in the package (slow_bcs), so the stretch noise figure is met as well. Bench K
+is lowest at fast_wcs, 1.269, and the real part at the stage-1 input at slow_cold_high, 2.31 ohm.
+The bias loops hold the stage currents over the crossings, and the supply power at fast_wcs_hot is
+15.99 mW, where no power row applies.
+
+The pd bench reads more than the pd_current limit of 5 uA at five crossings at 1.32 V, up to 6.29 uA
+at fast_wcs_hot. The limit is stated at fast_hot, where the row reads 2.43 uA. The bench averages
+300 to 400 ns after its supply ramp, while each DC block of the step still charges through its 20
+kohm bleed, and that charge is largest at 1.32 V. The same decks run to 2 us and averaged from 1.9 to
+2.0 us give 0.98 uA at fast_wcs_hot (0.98 uA with low_gain high, 0.87 uA on split supplies) and
+0.0002 uA at slow_cold_high (design runs of the pd decks of make crossings at 26d5801, extracted), so
+the settled leakage meets the limit and the row's own figure does not. The case is listed in
+signoff/pending (crossing_pd_current). Before the package mend (``make crossings`` at b63e229) the
+pd bench read 6.29 uA at fast_wcs_hot as well.
+
+The first run of the crossings with the package benches, at b63e229, found the package S21 under
+12 dB at three crossings (Package gain at the hot crossings). Before the gain step (``make
+crossings`` at commit 707cafe, four crossings, no package benches) every row held, the stretch noise
+figure was missed at fast_hot_low (3.51 dB) and slow_bcs (3.54 dB), and the lowest real part at the
+stage-1 input was 1.41 ohm at slow_cold_high.
 
 Before the bias loops (``make crossings`` at commit 3f27e54) the lowest real part was 0.066 ohm at
 slow_cold_high, the supply power at fast_wcs was 16.47 mW, and S21 reached 18.67 dB there. The
@@ -1693,7 +1792,45 @@ bench now carries its low-gain transient as well) the crossings are, in dBm:
 
 M1 and M2's Vgs stay below 1.6 V up to -10 dBm at every corner on both feeds. The lowest level is
 -23.83 dBm at fast_cold on the bench feed (M2's Vds), 1.6 dB above the level before the step, and it
-is the datasheet's absolute maximum RF input. The low-gain sweep (--low-gain) has not been run.
+was then the datasheet's absolute maximum RF input. The low-gain sweep (--low-gain) has not been run.
+
+After the package mend the sweep was run at commit 26d5801 in two parts, each beside other runs:
+``make stress JOBS=2`` for typical, stopped once typical had finished because two sweeps at a time
+were too slow, and ``make stress JOBS=8 STRESS_ARGS="--corners slow_hot slow_cold fast_cold
+fast_hot"`` (64 min of wall time, 305 CPU minutes). The typical figures below come from the first
+part's tables, read by measure/stress.py. The crossings are, in dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M2 Vds, bench / package
+     - M2 Vdb, bench / package
+     - M2 Vgd, bench / package
+   * - typical
+     - -17.77 / -15.36
+     - -17.91 / -15.19
+     - -12.92 / -10.67
+   * - slow_hot
+     - -13.24 / -11.23
+     - -13.67 / -11.33
+     - -10.69 / above -10
+   * - slow_cold
+     - -14.38 / -12.23
+     - -14.73 / -12.21
+     - -11.03 / above -10
+   * - fast_cold
+     - -22.06 / -19.48
+     - -22.13 / -19.15
+     - -14.92 / -12.43
+   * - fast_hot
+     - -21.39 / -18.89
+     - -21.46 / -18.60
+     - -14.92 / -12.50
+
+M1 and M2's Vgs stay below 1.6 V up to -10 dBm at every corner on both feeds. The lowest level is
+-22.13 dBm at fast_cold on the bench feed (M2's Vdb), 1.7 dB above the level before the mend, and it
+is the datasheet's absolute maximum RF input.
 
 
 Low-gain benches
@@ -2648,9 +2785,9 @@ under its drain bus, with its own substrate ring around the switch.
      - reason
    * - Cstep
      - 2 x 39 um by 39 um, about 4.6 pF
-     - -j6.8 ohm at 5.15 GHz, under a third of the 24 to 29 ohm shunt at every corner
+     - -j6.8 ohm at 5.15 GHz, about a third of the 20 to 24 ohm shunt at every corner
    * - Rstep
-     - rppd 20 um by 1.0 um, about 17 ohm
+     - rppd 20 um by 0.75 um, about 13 ohm (1.0 um until the package gain at the hot crossings below)
      - the larger part of the shunt, so that the step follows the switch less over the corners
    * - switch
      - 12 fingers of 6.5 um (78 um), L = 0.13 um
@@ -2784,10 +2921,129 @@ The longer Lg2 also raised S21 in low gain, and the package step at slow_hot fel
 (package_step, extracted). The step resistors were cut from 1.1 to 1.0 um, which gave 15.31 dB there
 and 20.53 dB at fast_cold on the bench. With Lg2 = 3.20 nH, Ld1 = 1.00 nH, Ld2 = 1.50 nH and 1.0 um
 step resistors, every row holds at every corner (signoff sim of every bench before the whole run of
-f999cd9, extracted). The package S21 at slow_hot is 12.05 dB, and the ripple in the package is 1.98
-to 2.18 dB with the peak at 4.55 to 4.73 GHz, so the target of 1 dB stays open in signoff/pending.
-The stretch noise figure of 3.5 dB is missed at slow_hot (3.52 dB) and fast_hot (3.57 dB), against
-3.47 dB before the step, and stays open there as well.
+f999cd9, extracted). The package S21 at slow_hot was then 12.05 dB, and the ripple in the package
+1.98 to 2.18 dB with the peak at 4.55 to 4.73 GHz. The stretch noise figure of 3.5 dB was missed at
+slow_hot (3.52 dB) and fast_hot (3.57 dB), against 3.47 dB before the step. The next section took
+both further.
+
+Package gain at the hot crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the package sp and noise benches added to the crossings (design/crossings.toml, 16 crossings of
+1.08 and 1.32 V with -40 and 85 C at tt, ss and ff, and ss with bcs and ff with wcs passives), the
+package_s21 row missed at three of them on the circuit above (``make crossings`` at b63e229,
+extracted, every ground pin at 0.25 nH and the 1 nH bond in Lg1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - package S21 min (dB)
+   * - slow_bcs (ss, 1.08 V, 85 C, bcs)
+     - 11.50
+   * - fast_hot_low (ff, 1.08 V, 85 C, bcs)
+     - 11.89
+   * - slow_bcs_hot_high (ss, 1.32 V, 85 C, bcs)
+     - 11.91
+   * - typical_hot_low (tt, 1.08 V, 85 C)
+     - 12.05
+
+Each minimum lies at 5.85 GHz, on the falling side of a response that peaks at 4.5 to 4.7 GHz. The
+inductance of vss_ls1 adds to Ls1, so in the package the degeneration of stage 1 was 0.75 nH, and
+heat, the low supply and bcs passives each take some of the gain that the degeneration leaves. The
+locked corners had 0.05 dB to spare at slow_hot, and CI runs only those.
+
+The single changes below were run by design/match.py on the extraction of the mended core with the
+old values given back on its command line (Ls1 0.50 nH, C2 16.28 um, 1.0 um step resistors), at
+slow_bcs and fast_cold, worst of the two quoted: package S21 in the package feed, and K and the noise
+figure on the bench feed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - package S21 min (dB)
+     - bench K min
+     - bench NF max (dB)
+   * - none
+     - 11.49
+     - 1.357
+     - 3.63
+   * - Ls1 0.45 nH
+     - 11.76
+     - 1.318
+     - 3.54
+   * - Ls1 0.40 nH
+     - 12.04
+     - 1.261
+     - 3.46
+   * - C2 16.28 by 20 um
+     - 11.70
+     - 1.374
+     - not read
+   * - C2 16.28 by 24.57 um
+     - 11.80
+     - 1.391
+     - not read
+   * - Rg2 1.0 um
+     - 11.87
+     - 1.157
+     - not read
+   * - d1 damping 6 um
+     - 11.80
+     - 1.227
+     - not read
+   * - d1 damping 8 um
+     - 12.02
+     - 1.138
+     - not read
+   * - d2 damping 22.5 um
+     - 11.65
+     - 1.195
+     - not read
+   * - Lg2 3.0 nH
+     - 11.44
+     - not read
+     - not read
+   * - Lg2 3.4 nH
+     - 11.53
+     - not read
+     - not read
+   * - Ld1 0.95 nH
+     - 11.46
+     - not read
+     - not read
+   * - Ld1 1.05 nH
+     - 11.50
+     - not read
+     - not read
+
+A shorter Ls1 acts at the cause, and it also lowers the noise figure. With the 1 nH bond and the pins
+at 0.1 nH it raises S11 to -10.95 dB, under the limit of -8 dB. A longer C2 raises the output tank's
+gain at the top of the band and K with it. The damping resistors buy gain with K, and the coils of
+the interstage were already at their best. The reference stays at the specified 100 uA.
+
+The changes were judged against the rule that none may worsen a figure listed in signoff/pending by
+more than a tenth of its value.
+
+11. Ls1 0.40 nH and C2 16.28 by 24.57 um (about 0.6 pF), drawn and extracted (lna_core PASS). The
+    package S21 held at every crossing, but the package step fell to 14.21 dB at slow_hot and 14.45
+    dB at slow_cold, under the own window of 15 to 21 dB: the larger C2 cut the step by about 1.1
+    dB, and Ls1 alone moved it little.
+12. The same with the step resistors cut from 1.0 to 0.75 um (rppd 20 by 0.75 um, about 13 ohm,
+    measured 13.2 ohm against 16.5 ohm at typical). Every row holds at every locked corner, on the bench
+    and in the package, in both modes (whole runs at 2bdd7aa and 26d5801, extracted, SIGNOFF PASS,
+    45 of 45), and the package rows hold at every crossing.
+
+Against the circuit before the mend (whole run at 6299135, extracted), the package S21 at slow_hot
+rose from 12.05 to 12.73 dB and the bench S21 there from 14.09 to 14.68 dB. The noise figure fell
+to at most 3.40 dB (fast_hot), which meets the stretch limit of 3.5 dB. Bench K at fast_cold fell
+from 1.357 to 1.285, and S11 rose from -21.68 to -18.75 dB at worst. The model's high-gain P1dB
+moved from -13.77 to -14.40 dBm (slow_hot), a row met with 7.6 dB to spare. Of the figures listed in
+signoff/pending, the model's low-gain P1dB moved from -8.75 to -9.00 dBm (slow_cold, 3%), which fits
+the lower degeneration of stage 1, where low gain compresses first. The package ripple (2.00 to
+2.13 dB), S12, the low-gain peak voltage (1.408 V) and the switch node at -30 dBm (-0.119 V)
+improved, and the supply power moved from 13.43 to 13.44 mW.
 
 Power-down after a supply ramp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2873,6 +3129,53 @@ core, each beside others on the eight cores:
   every row holds on the extracted core. The plain schematic's bench S21 at typical is 13.29 dB
   against 14.89 dB extracted.
 
+Runs after the package mend
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Ls1 at 0.40 nH, C2 at 16.28 by 24.57 um and 0.75 um step resistors (9a97086, whose benches
+differ from those of 2bdd7aa and 26d5801 only in when a tone starts), the whole run of signoff/lna.toml
+at 2bdd7aa and again at 26d5801 ended in SIGNOFF PASS, 45 of 45 spec items and the four faults
+caught, with the same figures. The recorded targets were run again on the extracted core, each
+beside others on the eight cores:
+
+- ``make crossings JOBS=2`` at 26d5801: in Crossings above.
+- ``make supply`` at 26d5801: 11.08, 11.20 and 11.27 mA at 1.08, 1.20 and 1.32 V at typical (1.73%)
+  and 11.65, 11.73 and 11.78 mA at fast_hot (1.12%).
+- ``make linearity`` at 26d5801, one corner a clone: input P1dB -13.16 dBm at typical and -11.90
+  dBm at fast_cold, small-signal gain 17.02 and 17.51 dB, output P1dB 2.87 and 4.60 dBm, 44.7 and
+  47.4 CPU minutes (57 and 60 min of wall time). The model fitted in the whole run gives
+  -13.70 and -12.75 dBm.
+- ``make stage1`` at 26d5801: the lowest real part at the stage-1 input from 0.1 to 20 GHz is 3.36
+  ohm at 19.3 GHz at fast_cold and 2.48 ohm at 19.1 GHz at slow_cold.
+- ``make coils`` at 2bdd7aa: every row of the sp, noise, power and function benches holds with the
+  coils' DC resistance at 1.5 ohm for each nH, with S21 at least 14.99 dB (slow_hot), the noise figure
+  at most 3.25 dB (fast_hot) and 13.20 mW at typical.
+- ``make isolation`` at 26d5801: in the package S12 is -28.71 to -29.09 dB as it stands, -31.14 to
+  -32.11 dB with vss_in alone at 0.1 nH and -31.94 to -32.85 dB with every pin at 0.1 nH.
+- ``make ground JOBS=3`` at 26d5801 (typical, slow_hot and fast_cold, high gain): every row holds to
+  0.35 nH on every ground pin together on the bench feed, to 0.30 nH with the 1 nH bond and to 0.25
+  nH in the test package. S21 at slow_hot fails first on the bench feed (at 0.40 nH) and in the test
+  package (at 0.30 nH). K and abs(Delta) hold over the whole sweep to 0.50 nH in all three. Before the
+  mend every row held to 0.25 nH in all three (7977c49).
+- ``make step_p1db JOBS=3`` at 2bdd7aa (plain schematic, with the linearity bench before its tones
+  were delayed): input P1dB -11.54 dBm with the step blocks and -12.30 dBm without at typical, and
+  -10.09 and -11.32 dBm at fast_cold, so none is lost. The gain is 15.35 and 15.57 dB, and 15.78 and
+  16.19 dB, and the output P1dB 2.80 and 2.27 dBm, and 4.70 and 3.87 dBm.
+- ``make iip3`` at 26d5801 (each bench on one core, 29.7 and 25.3 CPU minutes): iip3_dbm is -5.10
+  dBm on the bench feed and -2.16 dBm in the package, oip3_dbm 11.85 and 12.30 dBm, gain_db 16.94 and
+  14.46 dB, and the product slopes 2.96 to 2.97 and 2.99 dB per dB. Against 7977c49 the gain rose by
+  0.6 and 0.8 dB, and the input intercepts fell by 0.5 and 0.9 dB.
+- ``make stress`` at 26d5801: in Input level of the 1.6 V limit above. The stress bench at fast_cold
+  with its input raised (``signoff sim signoff/lna.toml stress --corner fast_cold --samples 0 --at
+  pin_dbm=L``) gives the lowest switch node at -0.046 and -0.211 V (d1 and d2) at -25 dBm, -0.082 and
+  -0.368 V at -20 dBm and -0.198 and -0.533 V at -13 dBm, against -0.025 and -0.119 V at -30 dBm in
+  the whole run, with M2's Vds at 1.519, 1.673 and 2.050 V.
+- ``make schematic`` at 26d5801 (108 min on one core, two for the mismatch samples): on the plain
+  schematic the noise figure misses 4 dB at fast_hot (4.04 dB) and meets it at slow_hot (4.00 dB),
+  and the package benches give S21 of 11.25 to 12.08 dB against the package rows' 12 dB, so the
+  target ends in error. The plain schematic's bench S21 at typical is 13.85 dB against 15.60 dB
+  extracted.
+
 Simulator traps met
 -------------------
 
@@ -2884,6 +3187,12 @@ second analysis must be printed before that step, because the current plot chang
 subcircuit parameter cannot use pi (ngspice 45 stops on an undefined parameter), so the bond wire's
 loss is written as a number, 1.1519e9 ohm for each henry, for a Q of 30 at 5.5 GHz, and the coil
 model's angular frequencies likewise.
+
+A sine source that starts at time zero can stop a transient on its first step with 'timestep too
+small'. After the package mend the model bench's -40 dBm low-gain tone failed so at typical (whole
+run at 9a97086), and ``make linearity`` at its -31 dBm level (2bdd7aa), while the other levels ran.
+Each tone now starts one sample or one step after the operating point, which runs every level. A 1
+Tohm shunt on every node also cured the linearity case and was not kept.
 
 Every run prints 'V(i1,c) voltage is greater than specified by vmax' and its V(i2,c) twin once for
 each rppd and rsil whose ends are off ground (Rb1, Rb2, Rg2, the vdd1 filter, the d1 and d2 damping

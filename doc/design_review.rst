@@ -7,8 +7,8 @@ files, and ran no circuit simulation (R1 to R8). The first cut was reviewed in t
 each finding then checked by simulation of the landed netlists (R9 to R15). The drawn core and the
 model were reviewed by reviewers who ran signoff and their own decks on scratch copies (R16 to R27).
 The package re-centring and the plans of the gain step and the differential version were reviewed
-in the same way (R28 to R36). Findings that name a later part have no test or run yet and stay open
-in signoff/pending. The table keeps each
+in the same way (R28 to R36). R37 and R38 are faults found later in the released figures. Findings
+that name a later part have no test or run yet and stay open in signoff/pending. The table keeps each
 finding, its fix and the test or run that covers it in this project. A row that names a later part
 is not yet covered.
 
@@ -300,3 +300,13 @@ is not yet covered.
      - Re-centre the half for virtual-ground taps and take the differential P1dB and stress limits from
        the differential half (planned with the differential version).
      - None yet.
+   * - R37
+     - Package S21 fell to 11.50 dB at the hot, low-supply crossings.
+     - medium
+     - Ls1 0.40 nH, C2 about 0.6 pF, step resistors 0.75 um.
+     - ``make crossings`` with the package benches at all 16 crossings.
+   * - R38
+     - The datasheet gave a 3 dB band to 6.8 GHz and no reference-current tolerance.
+     - low
+     - Band and iref text taken from the project's runs.
+     - ``design/match.py --iref 90 100`` and the results' band table.

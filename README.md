@@ -10,7 +10,7 @@ matches the output. The five coils are lumped models (Q of 8 at 5 GHz, self-reso
 outside the drawn core. A mirror from a 100 uA reference current biases both stages through a diode
 beside each stage, two bias loops hold each diode's drain near its stage's drain so that the current
 does not follow the supply, and pd powers the amplifier down. The low_gain pin steps the gain down
-by about 18 dB for strong signals, with a switched shunt at each drain.
+by 17.5 to 20.4 dB for strong signals, with a switched shunt at each drain.
 
 ```
             vdd ---[12 ohm]--- vdd1          vdd
@@ -45,95 +45,100 @@ doc/lna_core.png is generated from build/gds/lna_core.gds by layout/plot.py (`ma
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/lna.toml`, in `.ci/run` on a clean
-clone of commit 7977c49 with an empty HOME, with the gain step in place and low_gain low in every
-high-gain row. The netlist column says where each figure comes from: the extracted core (lna_core,
-drawn, then extracted by signoff with Magic) with the schematic coils and pads of ip/lna.sp
-attached, or the Verilog-A model fitted to that netlist by the model bench of the same run.
-signoff's own table calls these rows "met on the schematic" because the coils and pads have no
-layout. The figure is the worst over the corners that the row names, the range over them is in
-brackets, and worst corner names where the figure lies. Rows marked own are the project's: the
-package rows have every ground pin at 0.25 nH and rf_in through a 1 nH bond wire of Q 30 with Lg1
-drawn shorter by the bond, and the step rows judge the low-gain mode. Every row at every corner, the
-mismatch spread, the figures without a limit and the plots are in doc/datasheet.rst.
+Every figure below comes from one whole run, `signoff run signoff/lna.toml -j 4`, on a clean clone
+of commit 26d5801, with low_gain low in every high-gain row. The netlist column says where each
+figure comes from: the extracted core (lna_core, drawn, then extracted by signoff with Magic) with
+the schematic coils and pads of ip/lna.sp attached, or the Verilog-A model fitted to that netlist by
+the model bench of the same run. signoff's own table calls these rows "met on the schematic" because
+the coils and pads have no layout. The figure is the worst over the corners that the row names, the
+range over them is in brackets, and worst corner names where the figure lies. Rows marked own are
+the project's: the package rows have every ground pin at 0.25 nH and rf_in through a 1 nH bond wire
+of Q 30 with Lg1 drawn shorter by the bond, and the step rows judge the low-gain mode. Every row at
+every corner, the mismatch spread, the figures without a limit and the plots are in
+doc/datasheet.rst.
 
 | row | figure | worst corner | limit | netlist |
 |---|---|---|---|---|
-| s21 | 14.09 dB (14.09 to 15.20) | slow_hot | at least 12 dB | extracted |
-| nf | 3.57 dB (2.50 to 3.57) | fast_hot | at most 4 dB | extracted |
-| s11 | -21.68 dB (-23.80 to -21.68) | fast_cold | at most -8 dB | extracted |
-| rollett_k | 1.357 (1.357 to 1.793) | fast_cold | above 1 | extracted |
+| s21 | 14.68 dB (14.68 to 16.01) | slow_hot | at least 12 dB | extracted |
+| nf | 3.40 dB (2.37 to 3.40) | fast_hot | at most 4 dB | extracted |
+| s11 | -18.75 dB (-21.68 to -18.75) | slow_cold | at most -8 dB | extracted |
+| rollett_k | 1.285 (1.285 to 1.637) | fast_cold | above 1 | extracted |
 | delta | 0.976 (0.972 to 0.976) | slow_hot | below 1 | extracted |
-| power | 13.43 mW | typical | at most 16 mW | extracted |
+| power | 13.44 mW | typical | at most 16 mW | extracted |
 | pd_current | 2.43 uA | fast_hot | at most 5 uA | extracted |
-| function_typical | 16.13 dB | typical | at least 12 dB | extracted |
-| function | 15.28 dB (15.28 to 16.52) | slow_hot | at least 12 dB | extracted |
-| s21_mismatch | 14.62 dB (30 samples, 14.62 to 15.11) | typical | at least 12 dB | extracted |
-| power_mismatch | 13.89 mW (30 samples, 12.71 to 13.89) | typical | at most 16 mW | extracted |
-| p1db | -13.77 dBm (-13.77 to -13.05) | slow_hot | at least -22 dBm | model fitted to the extracted core |
-| model_s21 | 0.0088 dB (0.0024 to 0.0088) | fast_cold | at most 0.5 dB | model against the extracted core |
-| s11_stretch | -21.68 dB (-23.80 to -21.68) | fast_cold | at most -10 dB (stretch) | extracted |
-| nf_stretch | 3.57 dB (2.50 to 3.57), missed | fast_hot | at most 3.5 dB (stretch) | extracted |
-| function_settled (own) | 19.09 ns (19.09 to 73.99) | slow_cold | at least 0 ns | extracted |
-| package_s21 (own) | 12.05 dB (12.05 to 12.83) | slow_hot | at least 12 dB | extracted |
-| package_s11 (own) | -11.45 dB (-12.98 to -11.45) | fast_hot | at most -8 dB | extracted |
-| package_nf (own) | 3.59 dB (2.45 to 3.59) | fast_hot | at most 4 dB | extracted |
-| package_k (own) | 2.099 (2.099 to 2.305) | fast_cold | above 1 | extracted |
+| function_typical | 16.74 dB | typical | at least 12 dB | extracted |
+| function | 15.76 dB (15.76 to 17.21) | slow_hot | at least 12 dB | extracted |
+| s21_mismatch | 15.43 dB (30 samples, 15.43 to 15.93) | typical | at least 12 dB | extracted |
+| power_mismatch | 14.17 mW (30 samples, 13.10 to 14.17) | typical | at most 16 mW | extracted |
+| p1db | -14.40 dBm (-14.40 to -12.75) | slow_hot | at least -22 dBm | model fitted to the extracted core |
+| model_s21 | 0.0039 dB (0.0014 to 0.0039) | fast_hot | at most 0.5 dB | model against the extracted core |
+| s11_stretch | -18.75 dB (-21.68 to -18.75) | slow_cold | at most -10 dB (stretch) | extracted |
+| nf_stretch | 3.40 dB (2.37 to 3.40) | fast_hot | at most 3.5 dB (stretch) | extracted |
+| function_settled (own) | 19.04 ns (19.04 to 73.97) | slow_cold | at least 0 ns | extracted |
+| package_s21 (own) | 12.73 dB (12.73 to 13.74) | slow_hot | at least 12 dB | extracted |
+| package_s11 (own) | -11.81 dB (-13.24 to -11.81) | fast_hot | at most -8 dB | extracted |
+| package_nf (own) | 3.44 dB (2.33 to 3.44) | fast_hot | at most 4 dB | extracted |
+| package_k (own) | 2.130 (2.130 to 2.334) | fast_cold | above 1 | extracted |
 | package_delta (own) | 0.976 (0.972 to 0.976) | slow_hot | below 1 | extracted |
-| model_s11 (own) | -22.12 dB (-23.70 to -22.12) | fast_cold | at most -8 dB | model fitted to the extracted core |
-| model_nf (own) | 3.53 dB (2.48 to 3.53) | fast_hot | at most 4 dB | model fitted to the extracted core |
-| p1db_low (own) | -8.75 dBm (-8.75 to -6.26) | slow_cold | at least -10 dBm | model fitted to the extracted core |
-| s21_low_error (own) | 0.0030 dB (0.0004 to 0.0030) | slow_hot | at most 0.5 dB | model against the extracted core |
+| model_s11 (own) | -18.43 dB (-21.13 to -18.43) | slow_cold | at most -8 dB | model fitted to the extracted core |
+| model_nf (own) | 3.37 dB (2.36 to 3.37) | fast_hot | at most 4 dB | model fitted to the extracted core |
+| p1db_low (own) | -9.00 dBm (-9.00 to -6.52) | slow_cold | at least -10 dBm | model fitted to the extracted core |
+| s21_low_error (own) | 0.0031 dB (0.0003 to 0.0031) | fast_hot | at most 0.5 dB | model against the extracted core |
 | pd_current_split (own) | 2.05 uA | fast_hot | at most 5 uA | extracted |
-| startup_ramp (own) | 143.5 ns (105.1 to 143.5) | slow_cold | at most 500 ns | extracted |
-| startup_match (own) | 0.0155 % (0.0039 to 0.0155) | slow_cold | at most 1 % | extracted |
-| stress_vds (own) | 1.45 V (1.18 to 1.45) | fast_cold | at most 1.6 V | extracted |
-| stress_vgd (own) | 0.855 V (0.450 to 0.855) | fast_hot | at most 1.6 V | extracted |
-| stress_vgs (own) | 0.837 V (0.686 to 0.837) | slow_cold | at most 1.6 V | extracted |
-| step_settle_ns (own) | 1.31 ns (0.818 to 1.31) | slow_hot | at most 200 ns | extracted |
-| power_low_gain (own) | 13.41 mW | typical | at most 16 mW | extracted |
+| startup_ramp (own) | 143.6 ns (105.1 to 143.6) | slow_cold | at most 500 ns | extracted |
+| startup_match (own) | 0.0159 % (0.0038 to 0.0159) | slow_cold | at most 1 % | extracted |
+| stress_vds (own) | 1.43 V (1.16 to 1.43) | fast_cold | at most 1.6 V | extracted |
+| stress_vgd (own) | 0.836 V (0.437 to 0.836) | fast_hot | at most 1.6 V | extracted |
+| stress_vgs (own) | 0.842 V (0.690 to 0.842) | slow_cold | at most 1.6 V | extracted |
+| step_settle_ns (own) | 1.34 ns (0.76 to 1.34) | slow_hot | at most 200 ns | extracted |
+| power_low_gain (own) | 13.42 mW | typical | at most 16 mW | extracted |
 | power_mode_change_pct (own) | 0.0282 % | typical | at most 1 % | extracted |
 | pd_current_low_gain (own) | 2.42 uA | fast_hot | at most 5 uA | extracted |
-| stress_low_vds (own) | 1.42 V (1.18 to 1.42) | fast_cold | at most 1.6 V | extracted |
+| stress_low_vds (own) | 1.41 V (1.16 to 1.41) | fast_cold | at most 1.6 V | extracted |
 | stress_low_vgd (own) | 1.36 V (1.12 to 1.36) | fast_hot | at most 1.6 V | extracted |
 | stress_low_vgs (own) | 1.33 V (1.09 to 1.33) | fast_cold | at most 1.6 V | extracted |
-| switch_node_min (own) | -0.140 V (-0.140 to -0.108) | fast_cold | at least -0.2 V | extracted |
-| step_db (own) | 20.53 dB (17.51 to 20.53) | fast_cold | 15 to 21 dB | extracted |
-| s11_low (own) | -10.85 dB (-12.45 to -10.85) | fast_hot | at most -8 dB | extracted |
-| k_low (own) | 37.271 (37.271 to 42.390) | slow_cold | above 1 | extracted |
+| switch_node_min (own) | -0.119 V (-0.119 to -0.092) | fast_cold | at least -0.2 V | extracted |
+| step_db (own) | 20.37 dB (17.46 to 20.37) | fast_cold | 15 to 21 dB | extracted |
+| s11_low (own) | -11.73 dB (-13.59 to -11.73) | fast_hot | at most -8 dB | extracted |
+| k_low (own) | 27.974 (27.974 to 45.662) | fast_cold | above 1 | extracted |
 | delta_low (own) | 0.976 (0.972 to 0.976) | slow_hot | below 1 | extracted |
-| nf_low (own) | 7.99 dB (5.98 to 7.99) | fast_hot | at most 12 dB | extracted |
-| package_step_db (own) | 15.31 dB (15.31 to 17.77) | slow_hot | 15 to 21 dB | extracted |
-| package_s11_low (own) | -11.62 dB (-12.76 to -11.62) | fast_hot | at most -8 dB | extracted |
-| package_k_low (own) | 3.592 (3.592 to 3.964) | slow_hot | above 1 | extracted |
+| nf_low (own) | 7.99 dB (6.00 to 7.99) | fast_hot | at most 12 dB | extracted |
+| package_step_db (own) | 15.35 dB (15.35 to 17.75) | slow_hot | 15 to 21 dB | extracted |
+| package_s11_low (own) | -12.17 dB (-13.19 to -12.17) | fast_hot | at most -8 dB | extracted |
+| package_k_low (own) | 3.757 (3.757 to 4.127) | slow_hot | above 1 | extracted |
 
 That run of signoff/lna.toml ends in SIGNOFF PASS: its spec check passes 45 of 45 items, and its
 four planted faults are caught (Ls1 returned to vss, caught by rollett_k; Ls1 returned to vss_in,
 caught by package_s11; Lg1 typed as 0.255 nH for 2.55 nH, caught by model_s11; low_gain tied to vss
-inside lna, caught by step_db). The stretch noise figure of 3.5 dB is missed at slow_hot and
-fast_hot, which gates nothing and stays in signoff/pending. The same run of signoff/lna_core.toml
-ends in SIGNOFF PASS: zero DRC markers, an LVS match, S21 with the extracted core of at least 12 dB
-at every corner, a core area of 69,782 um2 against the plan's 70,000 um2 with the step, and its
-planted layout fault caught by LVS.
+inside lna, caught by step_db). Both stretch rows are met. signoff/lna_core.toml ends in SIGNOFF
+PASS in .ci/run (see Set-up): zero DRC markers, an LVS match, S21 with the extracted core of at least
+12 dB at every corner, a core area of 69,782 um2 against the plan's 70,000 um2, and its planted
+layout fault caught by LVS.
 
-Figures that CI does not make come from recorded make targets on the extracted core with the gain
-step, each named with its commit in the datasheet: IIP3 -4.56 dBm on the bench feed and -1.30 dBm in
-the package at typical (`make iip3` at 7977c49); the transistors' input P1dB, -13.23 dBm at typical
-and -12.54 dBm at fast_cold (`make linearity` at 7977c49); the absolute maximum RF input of -23.8 dBm
-in high gain, where M2's drain first reaches 1.6 V at fast_cold on the bench feed (`make stress
-JOBS=3` at 7977c49); the supply current, 11.06, 11.19 and 11.26 mA at 1.08, 1.20 and 1.32 V at
-typical (`make supply` at 7977c49). The comparison of the high-gain P1dB with and without the step
-blocks is on the plain schematic (`make step_p1db JOBS=4` at 7977c49): the blocks and their retune
-lose none of it (-11.75 against -12.75 dBm at typical).
+The package rows also hold at every crossing of design/crossings.toml, the 16 crossings of 1.08 and
+1.32 V with -40 and 85 C at tt, ss and ff and with the passives swapped (`make crossings JOBS=2` at
+26d5801, extracted): the package S21 is lowest at slow_bcs (ss, 1.08 V, 85 C, bcs passives), 12.34
+dB.
+
+Figures that CI does not make come from recorded make targets on the extracted core, each named with
+its commit in the datasheet: IIP3 -5.10 dBm on the bench feed and -2.16 dBm in the package at
+typical (`make iip3` at 26d5801); the transistors' input P1dB, -13.16 dBm at typical and -11.90 dBm
+at fast_cold (`make linearity` at 26d5801); the absolute maximum RF input of -22.1 dBm in high gain,
+where M2's drain first reaches 1.6 V at fast_cold on the bench feed (`make stress` at 26d5801); the
+supply current, 11.08, 11.20 and 11.27 mA at 1.08, 1.20 and 1.32 V at typical (`make supply` at
+26d5801). The comparison of the high-gain P1dB with and without the step blocks is on the plain
+schematic (`make step_p1db JOBS=3` at 2bdd7aa): the blocks and their retune lose none of it (-11.54
+against -12.30 dBm at typical).
 
 Items that signoff does not judge stay open in signoff/pending, which CI prints, each with its
-figure and reason: the specification's own measurement of two kit rules, the plan's targets that
-the design misses (gate resistance, bias current, typical power, S12, wake-up, the package gain
-ripple, and in low gain abs(Delta), P1dB, the power-down current as the bench reads it, the peak
-voltage and the noise the off switches add in high gain), the switch node's margin at the high-gain
-P1dB, the stretch noise figure, the design review's findings without a test yet, the plain
-schematic's misses, the step fault's reach beyond step_db, and the differential version, which the
-specification names as later work.
+figure and reason: the specification's own measurement of two kit rules, the user time of .ci/run
+over its aim, the plan's targets that the design misses (gate resistance, bias current, typical
+power, S12, wake-up, the package gain ripple, and in low gain abs(Delta), P1dB, the power-down
+current as the bench reads it, the peak voltage and the noise the off switches add in high gain),
+the power-down current that the pd bench reads at five crossings at 1.32 V, the switch node's margin
+at the high-gain P1dB, the design review's findings without a test yet, the plain schematic's
+misses, the step fault's reach beyond step_db, and the differential version, which the specification
+names as later work.
 
 ## Set-up
 
@@ -153,12 +158,15 @@ the number of cores).
 
 The test command is `.ci/run`. It installs python3-venv, make and git with apt where they are
 missing, checks for ngspice, openvaf, klayout, magic, netgen, signoff and the kit, prints
-signoff/pending, then runs `make venv` and `make check`. On a clean clone of commit 7977c49 with an
-empty HOME and 8 cores it took 13 min 2 s of wall time and 63 min 50 s of user time (1 min 5 s of
-system time), of which the pytest suite took 31 s, and at commit 6299135 12 min 58 s and 64 min 18
-s. Its 64 min of CPU time would spread over about 33 min of wall time on 2 cores (estimated, not
-run). The aims are 30 minutes of wall time on 8 cores and at
-most 100 minutes of user time, which keeps it inside CI's limit of 120 minutes on 2 cores.
+signoff/pending, then runs `make venv` and `make check`. The aims are 30 minutes of wall time on 8
+cores and at most 100 minutes of user time, which keeps it inside CI's limit of 120 minutes on 2
+cores. On a clean clone of commit 26d5801 with an empty HOME and 8 cores it took 22 min 7 s of wall
+time and 104 min 32 s of user time (1 min 26 s of system time), with one other ngspice run beside it
+for its first 14 minutes, so the user time is over the aim (signoff/pending). The pytest suite took
+59 s of it. The code before the package mend, at 9cf8494, took 12 min 7 s and 58 min 39 s on an
+earlier day, and the function and power benches at typical, run side by side for both commits, take
+the same CPU time at both (125.8 and 125.4 s, 26.6 and 26.7 s), so the rise was not traced to the
+circuit or the benches.
 
 ## Ports
 
@@ -178,26 +186,30 @@ most 100 minutes of user time, which keeps it inside CI's limit of 120 minutes o
 ## Pin conditions
 
 - Grounds: every ground pin reaches the board ground on its own downbonds, at most 0.25 nH on each
-  pin with the 1 nH bond wire in Lg1. The package rows hold there at every corner with the gain step,
-  with package S21 at slow_hot 12.05 dB, the first row to fail beyond it. The joint sweep of every
-  pin at the same inductance holds every row up to 0.25 nH, with vdd fed through 1 ohm and 0.5 nH
-  and in a test package that also bonds vdd (1 nH from 100 pF at the package pin) and rf_out (1 nH
-  to the port) alike, and S21 at slow_hot fails at 0.30 nH; K stays above 1.3 up to 0.50 nH (`make
-  ground JOBS=7` at 7977c49, extracted, high gain).
+  pin with the 1 nH bond wire in Lg1. The package rows hold there at every corner and at every
+  crossing, with package S21 at least 12.73 dB at the locked corners (slow_hot) and 12.34 dB at the
+  crossings (slow_bcs). With vdd fed through 1 ohm and 0.5 nH, the joint sweep of every pin at the
+  same inductance holds every row up to 0.35 nH with rf_in fed straight from the port, up to 0.30 nH
+  with the 1 nH bond, and up to 0.25 nH in a test package that also bonds vdd (1 nH from 100 pF at
+  the package pin) and rf_out (1 nH to the port). K and abs(Delta) hold up to 0.50 nH (`make ground
+  JOBS=3` at 26d5801, extracted, high gain).
 - rf_in: Lg1 is the whole series inductance from the package pin to the core's lg1 port, bond wire
   included, so the coil is drawn shorter by the bond (parameter lg1_bond of lna, 1.55 nH for a 1 nH
-  bond). The operating input range in high gain is up to -30 dBm; the absolute maximum is -23.8 dBm
-  (5.5 GHz tone, see Results).
+  bond). The operating input range in high gain is up to -30 dBm, and the absolute maximum is -22.1
+  dBm (5.5 GHz tone, see Results).
 - Coils: the integrator's coils must have a DC resistance of 0.3 to 1.5 ohm for each nH. The netlist
   carries 0.3 ohm for each nH, where the supply power is highest, and the sp, noise, power and
-  function rows hold at 1.5 ohm for each nH as well (`make coils` at 7977c49, extracted).
-- iref: the source keeps at least 0.3 V of compliance below vdd; the pin sits at about 0.56 V at
-  typical and 0.70 V at slow_cold. The source's own supply may lie anywhere from 1.08 to 1.32 V
-  whatever vdd is: power-down still holds (row pd_current_split).
+  function rows hold at 1.5 ohm for each nH as well (`make coils` at 2bdd7aa, extracted).
+- iref: every row is judged with 100 uA, and S21 falls with the reference current. A reference 10%
+  low keeps the package S21 row at every locked corner (12.32 dB at slow_hot) but fails it at ss,
+  1.08 V, 85 C with bcs passives (11.89 dB). The source keeps at least 0.3 V of compliance below vdd,
+  and the pin sits at about 0.56 V at typical and 0.70 V at slow_cold. The source's own supply may
+  lie anywhere from 1.08 to 1.32 V whatever vdd is, and power-down still holds (row
+  pd_current_split).
 - pd: a static input from a register of the microcontroller; with pd high the reference source need
   not stop.
 - low_gain: set by the receiver's gain control during a preamble's training field and held for the
-  packet. The gain settles within 1 dB 0.93 ns after either edge at typical (row step_settle_ns).
+  packet. The gain settles within 1 dB 0.92 ns after either edge at typical (row step_settle_ns).
 - rf_out: loaded by the mixer's transconductor gate (20 um by 0.13 um, about 26.5 fF at 5.5 GHz) and
   a 50 ohm port.
 
