@@ -131,14 +131,13 @@ schematic (`make step_p1db JOBS=3` at 2bdd7aa): the blocks and their retune lose
 against -12.30 dBm at typical).
 
 Items that signoff does not judge stay open in signoff/pending, which CI prints, each with its
-figure and reason: the specification's own measurement of two kit rules, the user time of .ci/run
-over its aim, the plan's targets that the design misses (gate resistance, bias current, typical
-power, S12, wake-up, the package gain ripple, and in low gain abs(Delta), P1dB, the power-down
-current as the bench reads it, the peak voltage and the noise the off switches add in high gain),
-the power-down current that the pd bench reads at five crossings at 1.32 V, the switch node's margin
-at the high-gain P1dB, the design review's findings without a test yet, the plain schematic's
-misses, the step fault's reach beyond step_db, and the differential version, which the specification
-names as later work.
+figure and reason: the specification's own measurement of two kit rules, the plan's targets that the
+design misses (gate resistance, bias current, typical power, S12, wake-up, the package gain ripple,
+and in low gain abs(Delta), P1dB, the power-down current as the bench reads it, the peak voltage and
+the noise the off switches add in high gain), the power-down current that the pd bench reads at five
+crossings at 1.32 V, the switch node's margin at the high-gain P1dB, the design review's findings
+without a test yet, the plain schematic's misses, the step fault's reach beyond step_db, and the
+differential version, which the specification names as later work.
 
 ## Set-up
 
@@ -160,13 +159,15 @@ The test command is `.ci/run`. It installs python3-venv, make and git with apt w
 missing, checks for ngspice, openvaf, klayout, magic, netgen, signoff and the kit, prints
 signoff/pending, then runs `make venv` and `make check`. The aims are 30 minutes of wall time on 8
 cores and at most 100 minutes of user time, which keeps it inside CI's limit of 120 minutes on 2
-cores. On a clean clone of commit 26d5801 with an empty HOME and 8 cores it took 22 min 7 s of wall
-time and 104 min 32 s of user time (1 min 26 s of system time), with one other ngspice run beside it
-for its first 14 minutes, so the user time is over the aim (signoff/pending). The pytest suite took
-59 s of it. The code before the package mend, at 9cf8494, took 12 min 7 s and 58 min 39 s on an
-earlier day, and the function and power benches at typical, run side by side for both commits, take
-the same CPU time at both (125.8 and 125.4 s, 26.6 and 26.7 s), so the rise was not traced to the
-circuit or the benches.
+cores. On a clean clone of commit 0bc6e26 with an empty HOME and 8 cores, on an otherwise idle
+machine, it took 21 min 47 s of wall time and 96 min 9 s of user time (1 min 21 s of system time),
+of which the pytest suite took 40 s. That is 4 minutes inside the aim. Its CPU time would spread
+over about 50 min of wall time on 2 cores (estimated, not run). At 26d5801, whose circuits and
+benches are those of 0bc6e26, it took 22 min 7 s and 104 min 32 s, with one other ngspice run beside
+it for its first 14 minutes, and at 9cf8494, before the package mend, 12 min 7 s and 58 min 39 s on
+an earlier day. The function and power benches at typical, run side by side for 9cf8494 and 26d5801,
+take the same CPU time at both (125.8 and 125.4 s, 26.6 and 26.7 s), so the rise since 9cf8494 was
+not traced to the circuit or the benches.
 
 ## Ports
 
