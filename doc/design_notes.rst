@@ -1160,9 +1160,9 @@ Crossings
 
 ``make crossings`` runs the short benches and the package benches once at each crossing of
 design/crossings.toml, which lies outside signoff/ and so outside CI: every crossing of 1.08 and
-1.32 V with -40 and 85 C at tt, ss and ff (slow_cold and fast_hot are locked corners and are left
-out), and ss with bcs passives and ff with wcs passives, each at the four crossings of supply and
-temperature. Each bench and crossing has its own run folder, so the runs go side by side. The
+1.32 V with -40 and 85 C at tt, ss and ff (the locked corners slow_hot, slow_cold, fast_cold and
+fast_hot are left out), and ss with bcs passives and ff with wcs passives, each at the four crossings
+of supply and temperature. Each bench and crossing has its own run folder, so the runs go side by side. The
 figures below are from ``make crossings JOBS=2`` at commit 26d5801, on the extracted core in high
 gain. The package columns have every ground pin at 0.25 nH and the 1 nH bond in Lg1, and the pd
 column gives the pd bench with low_gain low, with it high, and on split supplies.
